@@ -1,0 +1,39 @@
+* ============================================================================
+* integrator1.sp           first MOSFET-C integrator with test switches
+* ============================================================================
+* outp - outn = (1/(R1 C1)) * integral of (inp - inn) + (dacp - dacn).
+* HOLD closes the test switches onto ATP/ATN for the trim ramp.
+
+.subckt integrator1 inp inn dacp dacn outp outn atp atn hold vg vcm ibias vdd vss
+
+xres inp inn dacp dacn sump sumn vg vss int1_resistors
+xota sump sumn outp outn vcm ibias vdd vss ota1
+
+* C1, 15.3 pF a side in four 3.83 pF units
+* top plate on the summing node, so the bottom plate loads the OTA output
+xc1p1 sump outn cap_cmim w=50.5u l=50.5u
+xc1p2 sump outn cap_cmim w=50.5u l=50.5u
+xc1p3 sump outn cap_cmim w=50.5u l=50.5u
+xc1p4 sump outn cap_cmim w=50.5u l=50.5u
+xc1n1 sumn outp cap_cmim w=50.5u l=50.5u
+xc1n2 sumn outp cap_cmim w=50.5u l=50.5u
+xc1n3 sumn outp cap_cmim w=50.5u l=50.5u
+xc1n4 sumn outp cap_cmim w=50.5u l=50.5u
+
+* hold inverter
+xhin holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhip holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* test switches, 2 kohm or less over 0.1 to 0.5 V against the tester's load
+xtpn outp hold  atp vss sg13_lv_nmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtpp outp holdb atp vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtnn outn hold  atn vss sg13_lv_nmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtnp outn holdb atn vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends integrator1

@@ -1,0 +1,1 @@
+"""Bench, measurement and tester code of the subrail telemetry modulator."""

@@ -1,0 +1,65 @@
+# ============================================================================
+# spice.py                 batch ngspice runs for command benches
+# ============================================================================
+"""Runs ngspice decks built from the corner header and the cell netlists."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"(?im)^\s*(error|.*\btimestep too small\b|.*\bsingular matrix\b|.*\bno convergence\b)")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or a figure that the bench needs is missing."""
+
+
+def environment():
+    """The corner header, the leaf cells and the work folder that signoff hands over."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+def cells(*names):
+    """.include lines for the project's own levels above the leaf cells."""
+    return "\n".join(f".include {ROOT / 'cells' / (name + '.sp')}" for name in names)
+
+
+def run(title, body, folder, name, minutes=20):
+    """Writes and runs one deck; returns its printed figures and the log."""
+    header, netlist, _ = environment()
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from error
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        raise SimulationError(f"{deck}: ngspice failed, see {name}.log")
+    return parse(log), log
+
+
+def parse(log):
+    """Figures printed as 'name = number'; a name printed twice keeps its last value."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    return figures
+
+
+def need(figures, *names):
+    """The named figures, or SimulationError naming those that are missing."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"missing figures: {', '.join(missing)}")
+    return [figures[name] for name in names]
