@@ -1,0 +1,28 @@
+# ============================================================================
+# Makefile                 simulation, tests and sign-off of the modulator
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= typical
+
+.PHONY: run test unit signoff bench
+
+# whole modulator at one corner
+run:
+	signoff sim signoff/modulator.toml half_scale --corner $(CORNER) | grep -E "density|power_mw|peak|Not a sign-off"
+
+# one bench at one corner, e.g. make bench BENCH=ota1_loop CORNER=slow_cold
+bench:
+	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	cat signoff/pending; exit $$status

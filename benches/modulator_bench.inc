@@ -1,0 +1,58 @@
+* ============================================================================
+* modulator_bench.inc      whole modulator from a supply ramp, DC input
+* ============================================================================
+* Needs .param dc_fs, the DC input in full scale. The code is the one that
+* trims the typical corner at 27 C.
+
+.include cells/integrator1.sp
+.include cells/integrator2.sp
+.include cells/modulator.sp
+
+.param code = 16
+.param ramp = 2u
+
+* supplies and references
+vvdd  vdd  0 pwl(0 0 {ramp} {vdd})
+vvddh vddh 0 pwl(0 0 {ramp} {vddh})
+vrp   vrefp_source 0 0.55
+vrn   vrefn_source 0 0.05
+rrp   vrefp_source vrefp 50
+rrn   vrefn_source vrefn 50
+
+* input, 0.3 V common mode through 100 ohm
+vinp  inp_source 0 {0.3 + 0.25 * dc_fs}
+vinn  inn_source 0 {0.3 - 0.25 * dc_fs}
+rinp  inp_source inp 100
+rinn  inn_source inn 100
+vfs   dc_fs 0 {dc_fs}
+
+* 5.12 MHz clock with 1 ns edges through 50 ohm
+vclk  clk_source 0 pulse(0 {vdd} 97.66n 1n 1n 96.66n 195.31n)
+rclk  clk_source clk 50
+
+* trim code and HOLD, static
+vt4   trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vt3   trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt2   trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt1   trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt0   trim0 0 {vdd * (code - 2 * floor(code / 2))}
+vhold hold  0 0
+
+* tester pins and BS pin load
+catp  atp 0 10p
+catn  atn 0 10p
+cbs   bs  0 200f
+
+xdut vdd 0 vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0 hold atp atn bs modulator
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+tran 1n 75.5u 0 2n
+let o1p = v(xdut.o1p)
+let o1n = v(xdut.o1n)
+let o2p = v(xdut.o2p)
+let o2n = v(xdut.o2n)
+wrdata modulator.dat v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) o1p o1n o2p o2n
+.endc

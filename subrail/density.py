@@ -1,0 +1,124 @@
+# ============================================================================
+# density.py               bitstream density, power and swings of a run
+# ============================================================================
+"""Post-processing of the half_scale and transfer decks."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+FULL_SCALE = 0.5
+FIRST_CLOCK = 128
+CLOCKS = 256
+DATA_FILE = "modulator.dat"
+COLUMNS = ("time", "v(clk)", "v(bs)", "v(vdd)", "v(vddh)", "i(vvdd)", "i(vvddh)",
+           "v(dc_fs)", "o1p", "o1n", "o2p", "o2n")
+
+
+class MeasureError(ValueError):
+    """The run's data cannot give the figure."""
+
+
+def read_table(path, columns=COLUMNS):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    try:
+        rows = numpy.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from error
+    if rows.ndim != 2 or rows.shape[1] != len(names) or rows.shape[0] < 2 or not numpy.all(numpy.isfinite(rows)):
+        raise MeasureError(f"{path}: ragged, short or not finite")
+    return {name: rows[:, names.index(name)] for name in columns}
+
+
+def rising_edges(times, clock, threshold):
+    """Interpolated times at which the clock rises through the threshold."""
+    index = numpy.flatnonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))
+    share = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def bits_at(times, signal, edges, threshold):
+    """The bitstream as the logic sees it: BS taken at each rising clock edge."""
+    return (numpy.interp(edges, times, signal) > threshold).astype(int)
+
+
+def window(edges, first=FIRST_CLOCK, count=CLOCKS):
+    if len(edges) < first + count:
+        raise MeasureError(f"only {len(edges)} clock edges, {first + count} needed")
+    return edges[first:first + count]
+
+
+def density(bits):
+    bits = numpy.asarray(bits)
+    if bits.size == 0:
+        raise MeasureError("no bits to count")
+    return float(bits.mean())
+
+
+def expected_density(dc_fs):
+    """A DC input of dc_fs (in full scale) settles to a density of (1 + dc_fs) / 2."""
+    return (1 + dc_fs) / 2
+
+
+def mean_power(times, start, stop, *rails):
+    """Mean power over [start, stop] from (voltage, current into the source) pairs."""
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("too few points in the power window")
+    power = sum(-volts[inside] * amps[inside] for volts, amps in rails)
+    return float(numpy.trapezoid(power, times[inside]) / (times[inside][-1] - times[inside][0]))
+
+
+def peak(times, start, stop, positive, negative):
+    inside = (times >= start) & (times <= stop)
+    return float(numpy.max(numpy.abs(positive[inside] - negative[inside])))
+
+
+def figures(table):
+    times = table["time"]
+    supply = float(numpy.median(table["v(vdd)"][len(times) // 2:]))
+    edges = rising_edges(times, table["v(clk)"], supply / 2)
+    counted = window(edges)
+    bits = bits_at(times, table["v(bs)"], counted, supply / 2)
+    dc_fs = float(table["v(dc_fs)"][-1])
+    start, stop = counted[0], counted[-1]
+    result = {
+        "density": density(bits),
+        "density_first_half": density(bits[:CLOCKS // 2]),
+        "density_second_half": density(bits[CLOCKS // 2:]),
+        "power_mw": 1e3 * mean_power(times, start, stop, (table["v(vdd)"], table["i(vvdd)"]),
+                                     (table["v(vddh)"], table["i(vvddh)"])),
+        "int1_peak_vfs": peak(times, start, stop, table["o1p"], table["o1n"]) / FULL_SCALE,
+        "int2_peak_vfs": peak(times, start, stop, table["o2p"], table["o2n"]) / FULL_SCALE,
+        "dc_fs": dc_fs,
+    }
+    result["worst_density_error"] = abs(result["density"] - expected_density(dc_fs))
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("density: SIGNOFF_DIR is unset")
+    try:
+        result = figures(read_table(Path(folder) / DATA_FILE))
+    except MeasureError as error:
+        sys.exit(f"density: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

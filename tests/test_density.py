@@ -1,0 +1,99 @@
+# ============================================================================
+# test_density.py          density, power and swing against known answers
+# ============================================================================
+
+import numpy
+import pytest
+
+from subrail import density
+
+PERIOD = 1 / 5.12e6
+STEP = PERIOD / 40
+
+
+def run(bits, dc_fs=0.5, clocks=400, vdd_current=-100e-6, vddh_current=-10e-6):
+    """A run whose BS holds bits[k] from the falling edge before rising edge k."""
+    times = numpy.arange(0, (clocks + 1) * PERIOD, STEP)
+    phase = (times % PERIOD) / PERIOD
+    clock = numpy.where((phase >= 0.25) & (phase < 0.75), 1.2, 0.0)   # rises at 0.25 T, falls at 0.75 T
+    period_index = numpy.floor(times / PERIOD + 0.25).astype(int)          # changes at each falling edge
+    stream = numpy.array([bits(index) for index in range(clocks + 2)])
+    table = {
+        "time": times, "v(clk)": clock, "v(bs)": 1.2 * stream[period_index],
+        "v(vdd)": numpy.full_like(times, 1.2), "v(vddh)": numpy.full_like(times, 3.3),
+        "i(vvdd)": numpy.full_like(times, vdd_current), "i(vvddh)": numpy.full_like(times, vddh_current),
+        "v(dc_fs)": numpy.full_like(times, dc_fs),
+        "o1p": 0.3 + 0.1 * numpy.sin(times * 1e6), "o1n": 0.3 - 0.1 * numpy.sin(times * 1e6),
+        "o2p": numpy.full_like(times, 0.35), "o2n": numpy.full_like(times, 0.25),
+    }
+    return table
+
+
+def three_quarters(index):
+    return int(128 <= index < 384 and index % 4 != 0)
+
+
+def write(table, path):
+    names = list(density.COLUMNS)
+    rows = numpy.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
+    return path
+
+
+def test_known_density_in_window(tmp_path):
+    result = density.figures(density.read_table(write(run(three_quarters), tmp_path / "run.dat")))
+    assert result["density"] == pytest.approx(0.75)
+    assert result["worst_density_error"] == pytest.approx(0.0)
+    assert result["density_first_half"] == pytest.approx(0.75)
+
+
+def test_window_starts_at_clock_128():
+    result = density.figures(run(lambda index: int(index < 128 or index >= 384)))
+    assert result["density"] == 0.0
+    result = density.figures(run(lambda index: int(index == 128)))
+    assert result["density"] == pytest.approx(1 / 256)
+
+
+def test_halves_are_reported_apart():
+    result = density.figures(run(lambda index: int(index >= 256)))
+    assert result["density_first_half"] == 0.0
+    assert result["density_second_half"] == 1.0
+
+
+def test_error_against_negative_input():
+    result = density.figures(run(three_quarters, dc_fs=-0.5))
+    assert result["worst_density_error"] == pytest.approx(0.5)
+    assert density.expected_density(-0.5) == pytest.approx(0.25)
+    assert density.expected_density(0.25) == pytest.approx(0.625)
+
+
+def test_rising_not_falling_edges():
+    times = numpy.linspace(0, 100e-9, 1001)
+    clock = numpy.where((times > 10e-9) & (times < 60e-9), 1.2, 0.0)
+    edges = density.rising_edges(times, clock, 0.6)
+    assert len(edges) == 1 and edges[0] == pytest.approx(10e-9, abs=0.2e-9)
+
+
+def test_power_and_swings():
+    result = density.figures(run(three_quarters))
+    assert result["power_mw"] == pytest.approx(0.12 + 0.033, rel=1e-6)
+    assert result["int1_peak_vfs"] == pytest.approx(0.4, rel=1e-3)
+    assert result["int2_peak_vfs"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_missing_and_garbled_input_fail(tmp_path):
+    with pytest.raises(density.MeasureError):
+        density.read_table(tmp_path / "absent.dat")
+    path = write(run(three_quarters), tmp_path / "run.dat")
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:50] + ["1.0 nonsense"] + text[51:]))
+    with pytest.raises(density.MeasureError):
+        density.read_table(path)
+    path.write_text(text[0].replace("v(bs)", "v(other)") + "\n" + "\n".join(text[1:]))
+    with pytest.raises(density.MeasureError):
+        density.read_table(path)
+
+
+def test_short_run_fails():
+    with pytest.raises(density.MeasureError):
+        density.figures(run(three_quarters, clocks=300))

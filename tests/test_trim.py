@@ -1,0 +1,103 @@
+# ============================================================================
+# test_trim.py             tester procedure against known answers
+# ============================================================================
+
+import math
+
+import numpy
+import pytest
+
+from subrail import trim
+
+
+def ramp(tau, direction=1.0, limit=0.4, stop=None):
+    times = numpy.linspace(0, trim.PARK_TIME + trim.RAMP_TIME, 20001)
+    slope = direction * trim.STEP_INPUT / tau
+    values = -direction * limit + slope * numpy.clip(times - trim.PARK_TIME, 0, None)
+    values = numpy.clip(values, -limit, limit if stop is None else stop)
+    return times, values
+
+
+# ramp timing
+
+def test_known_time_constant():
+    times, values = ramp(1.1489e-6)
+    interval = trim.ramp_interval(times, values)
+    assert interval == pytest.approx(0.3 / 0.25 * 1.1489e-6, rel=1e-3)
+    assert trim.time_constant(interval) == pytest.approx(1.1489e-6, rel=1e-3)
+
+
+def test_slower_ramp_gives_longer_time_constant():
+    fast = trim.time_constant(trim.ramp_interval(*ramp(1.0e-6)))
+    slow = trim.time_constant(trim.ramp_interval(*ramp(2.0e-6)))
+    assert slow / fast == pytest.approx(2.0, rel=1e-3)
+
+
+def test_reversed_ramp_fails():
+    with pytest.raises(trim.TrimError):
+        trim.ramp_interval(*ramp(1.1489e-6, direction=-1.0))
+
+
+def test_ramp_without_high_crossing_fails():
+    with pytest.raises(trim.TrimError):
+        trim.ramp_interval(*ramp(1.1489e-6, stop=0.1))
+
+
+def test_crossing_before_step_is_ignored():
+    times, values = ramp(1.1489e-6)
+    values[100:110] = 0.3
+    assert trim.ramp_interval(times, values) == pytest.approx(0.3 / 0.25 * 1.1489e-6, rel=1e-3)
+
+
+def test_garbled_ramp_fails():
+    times, values = ramp(1.1489e-6)
+    values[5000] = math.nan
+    with pytest.raises(trim.TrimError):
+        trim.ramp_interval(times, values)
+    with pytest.raises(trim.TrimError):
+        trim.ramp_interval(times[:10], values)
+    with pytest.raises(trim.TrimError):
+        trim.time_constant(-1e-6)
+
+
+# binary search
+
+def curve(code):
+    return 1.6e-6 * 0.98 ** code
+
+
+@pytest.mark.parametrize("code", [3, 12, 17, 29])
+@pytest.mark.parametrize("share", [0.3, 0.7])
+def test_search_lands_on_nearest_code(code, share):
+    target = curve(code) + share * (curve(code + 1) - curve(code))
+    nearest = code if share < 0.5 else code + 1
+    found, value, visited = trim.search(curve, target)
+    assert found == nearest
+    assert value == curve(nearest)
+    assert len(visited) <= 7
+
+
+def test_search_at_range_ends_is_refused():
+    found, _, _ = trim.search(curve, 10e-6)
+    with pytest.raises(trim.TrimError):
+        trim.check_code(found)
+    found, _, _ = trim.search(curve, 0.1e-6)
+    with pytest.raises(trim.TrimError):
+        trim.check_code(found)
+    assert trim.check_code(15) == 15
+
+
+# unity-gain frequency
+
+def test_unity_gain_of_ideal_integrator():
+    frequency = numpy.logspace(3, 7, 81)
+    gain = 1 / (1j * frequency / 138.5e3)
+    assert trim.unity_gain_frequency(frequency, gain) == pytest.approx(138.5e3, rel=1e-3)
+    assert trim.ugf_error_pct(trim.UGF_TARGET * 1.02) == pytest.approx(2.0)
+    assert trim.ugf_error_pct(trim.UGF_TARGET * 0.97) == pytest.approx(-3.0)
+
+
+def test_gain_that_never_crosses_fails():
+    frequency = numpy.logspace(3, 5, 21)
+    with pytest.raises(trim.TrimError):
+        trim.unity_gain_frequency(frequency, 10 * numpy.ones_like(frequency))
