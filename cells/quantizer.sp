@@ -22,7 +22,7 @@ xpclki clki clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * outp rises when inp > inn, because the inn device then carries more current.
 
-* tail, 2u: about 40 uA peak, on only while CLK is high
+* tail, 2u: on only while CLK is high
 xtail tail clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
