@@ -13,6 +13,7 @@ from subrail import spice
 from subrail.linearity import SweepError, fit, hd3_dbc, ratios
 
 TARGET = 75e3
+LOWEST_TAP, HIGHEST_TAP = 0.57, 0.90
 AMPLITUDE = 0.25
 SWEEP = "linearity_sweep.txt"
 
@@ -64,7 +65,8 @@ def measure(name):
     return f"op\nlet {name} = 0.01 / abs(i(vsump))"
 
 
-def control(temperature):
+def dc_search():
+    """Control lines that leave in $code the code whose R1 is nearest the target at 27 C."""
     # Every op opens a new plot and hides the vectors of the last one, so the
     # search state is kept in control variables.
     search = []
@@ -77,9 +79,6 @@ def control(temperature):
                    "  set code = $trial",
                    "end"]
     return f"""\
-.control
-set num_threads=1
-
 * The string at 3.6 V gives a singular matrix on a direct solve from zero,
 * so every operating point starts with gmin stepping.
 option noopiter
@@ -114,7 +113,23 @@ echo "code = $code"
 echo "r1_ohm = $&resistance"
 let fraction = v(vg) / v(vddh)
 echo "vg_fraction = $&fraction"
+alter vdiff dc = 0
+"""
 
+
+def check_code(code, fraction):
+    """The search must end inside the range, on a VG that lies on the string."""
+    if not LOWEST_TAP - 0.01 < fraction < HIGHEST_TAP + 0.01:
+        raise spice.SimulationError(f"vg is {fraction:.3f} of VDDH at code {int(code)}, off the string")
+    if int(code) in (0, 31):
+        print(f"note: the DC search ended on code {int(code)}, the end of the trim range", file=sys.stderr)
+
+
+def control(temperature):
+    return f"""\
+.control
+set num_threads=1
+{dc_search()}
 * sweep at the corner temperature
 option temp={temperature}
 dc vdiff -0.5 0.5 0.01
@@ -136,8 +151,7 @@ def main():
     figures, _ = spice.run("linearity_bench.sp trimmed R1 pair swept at the corner", body, folder,
                            "linearity", minutes=8)
     code, resistance, fraction, _ = spice.need(figures, "code", "r1_ohm", "vg_fraction", "sweep_done")
-    if not 0.6 < fraction < 0.85:
-        raise spice.SimulationError(f"vg is {fraction:.3f} of VDDH at code {int(code)}, off the string")
+    check_code(code, fraction)
     if not sweep.exists():
         raise spice.SimulationError(f"{sweep} was not written")
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILURE = re.compile(r"(?im)^\s*(error|.*\btimestep too small\b|.*\bsingular matrix\b|.*\bno convergence\b)")
+# a singular matrix that gmin stepping then solves is only a warning
+FAILURE = re.compile(r"(?im)^\s*(error|.*\btimestep too small\b|.*\bno convergence\b|.*\baborted\b)")
 
 
 class SimulationError(RuntimeError):
