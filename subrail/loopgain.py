@@ -1,0 +1,177 @@
+# ============================================================================
+# loopgain.py              loop-gain figures of the OTA benches
+# ============================================================================
+"""Reads the AC tables of an OTA loop bench and prints its gain and margins."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MODES_FILE = "loop_modes.txt"
+OUTPUT_CM_RANGE = (0.25, 0.35)
+COLUMNS = ("vret", "vfwd", "iret", "ifwd", "cret", "cfwd", "gout", "gin", "ocm")
+
+
+class LoopGainError(RuntimeError):
+    """A table is missing or unreadable, or a loop gain has no unity crossing."""
+
+
+# ----------------------------------------------------------------------------
+# Loop algebra
+# ----------------------------------------------------------------------------
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current injection ratios Tv and Ti."""
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def injection_ratio(returned, forward):
+    """Tv = -v_return / v_forward, or the same for currents."""
+    return -np.asarray(returned, dtype=complex) / np.asarray(forward, dtype=complex)
+
+
+def unity_crossings(frequency, gain):
+    """Every frequency where |T| passes through 1, with the phase there in degrees.
+
+    Magnitude and phase are interpolated linearly against log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.size != gain.size:
+        raise LoopGainError("a loop gain needs two or more points, one per frequency")
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    logf = np.log10(frequency)
+    crossings = []
+    for index in range(frequency.size - 1):
+        low, high = magnitude[index], magnitude[index + 1]
+        if (low >= 0 > high) or (low < 0 <= high):
+            fraction = low / (low - high)
+            at = logf[index] + fraction * (logf[index + 1] - logf[index])
+            angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+            crossings.append((10 ** at, angle, low >= 0))
+    return crossings
+
+
+def margin(angle):
+    """Distance in degrees from -180 of a loop-gain phase, on any branch."""
+    wrapped = (angle + 180.0) % 360.0 - 180.0
+    return 180.0 - abs(wrapped)
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin over every unity crossing, and the highest falling crossing."""
+    crossings = unity_crossings(frequency, gain)
+    if not crossings:
+        raise LoopGainError("the loop gain never crosses unity in the swept band")
+    worst = min(margin(angle) for _, angle, _ in crossings)
+    falling = [f for f, _, down in crossings if down]
+    if not falling:
+        raise LoopGainError("the loop gain never falls through unity in the swept band")
+    return worst, max(falling)
+
+
+def gain_db(output, input_, index=0):
+    """Magnitude in dB of output over input at one frequency point."""
+    ratio = complex(np.asarray(output)[index]) / complex(np.asarray(input_)[index])
+    if ratio == 0 or not math.isfinite(abs(ratio)):
+        raise LoopGainError("the open-loop gain is zero or not finite")
+    return 20 * math.log10(abs(ratio))
+
+
+def worst(values):
+    """The lowest of the figures of all modes."""
+    values = list(values)
+    if not values:
+        raise LoopGainError("no mode gave a figure")
+    return min(values)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """A wrdata table (single scale, vector names) as frequency and complex columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopGainError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise LoopGainError(f"{path}: fewer than two data rows")
+    header, rows = lines[0], lines[1:]
+    if header[0] != "frequency" or (len(header) - 1) % 2:
+        raise LoopGainError(f"{path}: header is not a frequency and real-imaginary pairs")
+    names = [name.split(".")[-1] for name in header[1::2]]
+    if names != [name.split(".")[-1] for name in header[2::2]]:
+        raise LoopGainError(f"{path}: header pairs do not match")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise LoopGainError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise LoopGainError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise LoopGainError(f"{path}: holds a value that is not finite")
+    frequency = data[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise LoopGainError(f"{path}: frequencies are not positive and rising")
+    columns = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise LoopGainError(f"{path}: missing columns {', '.join(missing)}")
+    return frequency, columns
+
+
+def mode_figures(frequency, columns):
+    """Gain, margins and crossover of one mode."""
+    output_cm = float(np.real(columns["ocm"][0]))
+    if not OUTPUT_CM_RANGE[0] <= output_cm <= OUTPUT_CM_RANGE[1]:
+        raise LoopGainError(f"output common mode {output_cm:.3f} V is out of range")
+    differential = middlebrook(injection_ratio(columns["vret"], columns["vfwd"]),
+                               injection_ratio(columns["iret"], columns["ifwd"]))
+    common = injection_ratio(columns["cret"], columns["cfwd"])
+    pm, crossover = phase_margin(frequency, differential)
+    cm_pm, cm_crossover = phase_margin(frequency, common)
+    return {
+        "dc_gain_db": gain_db(columns["gout"], columns["gin"]),
+        "phase_margin_deg": pm,
+        "cm_phase_margin_deg": cm_pm,
+        "unity_gain_mhz": crossover / 1e6,
+        "cm_unity_gain_mhz": cm_crossover / 1e6,
+        "output_cm_v": output_cm,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise LoopGainError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    modes_path = folder / MODES_FILE
+    if not modes_path.is_file():
+        raise LoopGainError(f"{modes_path}: missing")
+    modes = modes_path.read_text().split()
+    if not modes:
+        raise LoopGainError(f"{modes_path}: names no mode")
+    figures = {mode: mode_figures(*read_table(folder / f"loop_{mode}.dat")) for mode in modes}
+
+    for mode in modes:
+        for name, value in figures[mode].items():
+            print(f"{mode}_{name} = {value:.4g}")
+    for name in ("dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg"):
+        print(f"{name} = {worst(f[name] for f in figures.values()):.4g}")
+    print(f"gbw_mhz = {worst(f['unity_gain_mhz'] for f in figures.values()):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LoopGainError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        sys.exit(1)
