@@ -13,7 +13,7 @@ import numpy
 
 from .spice import SimulationError
 
-FAILURE = re.compile(r"(?i)\b(error|timestep too small|no convergence|aborted|no such command)\b")
+FAILURE = re.compile(r"(?i)\b(error|timestep too small|no convergence|aborted|no such command|too many parameters|too few parameters|unknown subckt|could not find|unable to find)\b")
 
 
 class VectorInfo(ctypes.Structure):

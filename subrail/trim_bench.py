@@ -42,10 +42,7 @@ xvcm  vrefp vrefn vcm 0 vcm
 xdac  q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd 0 dac
 xint1 inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 vdd 0 integrator1
 
-* second-integrator input as load, tester pins
-xload2 o1p o1n 0 0 lp ln 0 0 vg 0 int1_resistors
-vlp   lp 0 0.3
-vln   ln 0 0.3
+* tester pins
 catp  atp 0 10p
 catn  atn 0 10p
 ratp  atp vcm 1meg
