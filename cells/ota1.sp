@@ -1,7 +1,8 @@
 * ============================================================================
 * ota1.sp                  two-stage first-integrator OTA
 * ============================================================================
-* Every current source mirrors the 10u/1u diode on IBIAS in 10 um fingers.
+* Current sources mirror the 10u/1u diode on IBIAS, in 10 um fingers apart
+* from the pull-ups.
 * Junction areas count ng/2+1 source and ng/2 drain ends of 0.34 um.
 
 .subckt ota1 inp inn outp outn vcm ibias vdd vss
@@ -14,32 +15,32 @@ xpb   ibias ibias vdd   vdd   sg13_lv_pmos w=10u l=1u ng=1
 * input stage, 40 uA tail
 xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=80u l=1u ng=8
 + as=17p ad=13.6p ps=103.4u pd=82.72u
-* 60u/1.5u: weak inversion for gm, area for flicker noise
+* 60u/3u: weak inversion for gm, area and length for flicker noise
 xpip  xp    inp   tail  tail  sg13_lv_pmos w=60u l=3u ng=6
 + as=13.6p ad=10.2p ps=82.72u pd=62.04u
 xpin  xn    inn   tail  tail  sg13_lv_pmos w=60u l=3u ng=6
 + as=13.6p ad=10.2p ps=82.72u pd=62.04u
-* 1 uA pull-ups: with the pair cut off they still lift the first stage, so
+* 0.25 uA pull-ups: with the pair cut off they still lift the first stage, so
 * the output cannot latch high when the input common mode follows it up
-xpup  xp    ibias vdd   vdd   sg13_lv_pmos w=2u l=1u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpun  xn    ibias vdd   vdd   sg13_lv_pmos w=2u l=1u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpup  xp    ibias vdd   vdd   sg13_lv_pmos w=0.5u l=1u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpun  xn    ibias vdd   vdd   sg13_lv_pmos w=0.5u l=1u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cascoded loads, 20 uA each under common-mode control
-* 12u/3u: long and moderately inverted, so its gm stays well below the pair's
-xnlp  sp    cmc   vss   vss   sg13_lv_nmos w=12u l=1.5u ng=2
-+ as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xnln  sn    cmc   vss   vss   sg13_lv_nmos w=12u l=1.5u ng=2
-+ as=4.08p ad=2.04p ps=25.36u pd=12.68u
-* 12u/1u: the lv NMOS gives gm/gds near 25 at 0.3 V, too little without it
-xncp  xp    vcas  sp    vss   sg13_lv_nmos w=12u l=1u ng=2
-+ as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xncn  xn    vcas  sn    vss   sg13_lv_nmos w=12u l=1u ng=2
-+ as=4.08p ad=2.04p ps=25.36u pd=12.68u
+* 12u/1.5u in 3 um fingers: low saturation voltage under the cascode
+xnlp  sp    cmc   vss   vss   sg13_lv_nmos w=12u l=1.5u ng=4
++ as=3.06p ad=2.04p ps=20.04u pd=13.36u
+xnln  sn    cmc   vss   vss   sg13_lv_nmos w=12u l=1.5u ng=4
++ as=3.06p ad=2.04p ps=20.04u pd=13.36u
+* 12u/1u cascodes: the lv NMOS gives gm/gds near 25 at 0.3 V, too little alone
+xncp  xp    vcas  sp    vss   sg13_lv_nmos w=12u l=1u ng=4
++ as=3.06p ad=2.04p ps=20.04u pd=13.36u
+xncn  xn    vcas  sn    vss   sg13_lv_nmos w=12u l=1u ng=4
++ as=3.06p ad=2.04p ps=20.04u pd=13.36u
 
 * output stage, 20 uA a side
-* 16u/1u: sets the first-stage level near 0.3 V for the cascodes
+* 6u/2u: its 0.4 V gate-source voltage is the headroom of the cascoded loads
 xnop  outp  xp    vss   vss   sg13_lv_nmos w=6u l=2u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnon  outn  xn    vss   vss   sg13_lv_nmos w=6u l=2u ng=1
@@ -49,9 +50,11 @@ xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
 xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
 + as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
-* Miller compensation, 3 pF with a 3 kohm zero resistor
-xrzp  xp    zp    vss   rppd w=1u l=57u b=0
-xrzn  xn    zn    vss   rppd w=1u l=57u b=0
+* Miller compensation, 5 pF with a 12 kohm zero resistor
+* Rz is well above 1/gm of the output stage, so the zero is left-half-plane and
+* keeps the margin with the 10 pF tester load in hold mode.
+xrzp  xp    zp    vss   rppd w=1u l=46u b=0
+xrzn  xn    zn    vss   rppd w=1u l=46u b=0
 xccp  zp    outp  cap_cmim w=57.7u l=57.7u
 xccn  zn    outn  cap_cmim w=57.7u l=57.7u
 
@@ -64,17 +67,18 @@ xcsn  outn  cms   cap_cmim w=11.5u l=11.5u
 * common-mode amplifier, 10 uA tail
 xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=20u l=1u ng=2
 + as=6.8p ad=3.4p ps=41.36u pd=20.68u
-* 4u/0.5u: small gate, so the sense node stays lightly loaded
+* 1u/1u: low gm keeps the common-mode crossover below the cmc pole, and the
+* small gate leaves the sense node lightly loaded
 xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=1u l=1u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpcr  vcas  vcm   ctail ctail sg13_lv_pmos w=1u l=1u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wide-swing copy of the loads at a quarter size
+* wide-swing copy of the loads, one of their four fingers
 xncc  cmc   vcas  sc    vss   sg13_lv_nmos w=3u l=1u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xncs  sc    cmc   vss   vss   sg13_lv_nmos w=3u l=1.5u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 1u/2u: the reference side's diode doubles as the cascode bias
+* 1u/4u: the reference side's diode doubles as the cascode bias
 xncr  vcas  vcas  vss   vss   sg13_lv_nmos w=1u l=4u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
