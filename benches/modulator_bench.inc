@@ -8,7 +8,7 @@
 .include cells/integrator2.sp
 .include cells/modulator.sp
 
-.param code = 16
+.param code = 19
 .param ramp = 2u
 
 * supplies and references

@@ -8,7 +8,7 @@
 
 * gate voltage, bias and common mode
 xgate trim4 trim3 trim2 trim1 trim0 vg vddh vdd vss gate_generator
-xbias ib1 ib2 vdd vss bias
+xbias ib1 ib2 ib3 vdd vss bias
 xvcm  vrefp vrefn vcm vss vcm
 
 * loop filter

@@ -89,15 +89,22 @@ def ugf_error_pct(ugf, target=UGF_TARGET):
     return 100 * (ugf - target) / target
 
 
-def unity_gain_frequency(frequency, gain):
-    """Lowest frequency at which |gain| falls through 1, interpolated in log-log."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    magnitude = numpy.abs(numpy.asarray(gain))
-    if frequency.shape != magnitude.shape or frequency.size < 2:
-        raise TrimError("AC data is empty or ragged")
-    crossings = numpy.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if not crossings.size:
-        raise TrimError("the gain never falls through unity")
-    index = crossings[0]
-    share = math.log(magnitude[index]) / math.log(magnitude[index] / magnitude[index + 1])
-    return math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
+def tone_unity_gain(times, values, start, stop, frequency, amplitude):
+    """Unity-gain frequency f |H(f)| from a tone riding on the ramp between start and stop.
+
+    The output is fitted with an offset, a slope and the tone's sine and cosine,
+    so the ramp carries the integrator through its linear range while the tone
+    gives the gain at the one frequency.
+    """
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if times.shape != values.shape or not numpy.all(numpy.isfinite(values)):
+        raise TrimError("tone data is ragged or not finite")
+    inside = (times >= start) & (times <= stop)
+    if (stop - start) * frequency < 1 or inside.sum() < 50:
+        raise TrimError("the fit window holds less than one period of the tone")
+    phase = 2 * math.pi * frequency * times[inside]
+    basis = numpy.column_stack([numpy.ones(inside.sum()), times[inside] - start, numpy.sin(phase), numpy.cos(phase)])
+    coefficients, *_ = numpy.linalg.lstsq(basis, values[inside], rcond=None)
+    gain = math.hypot(coefficients[2], coefficients[3]) / abs(amplitude)
+    return frequency * gain

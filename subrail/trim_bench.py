@@ -1,39 +1,52 @@
 # ============================================================================
 # trim_bench.py            tester trim procedure run on the transistors
 # ============================================================================
-"""Times the first integrator's ramp in HOLD, searches TRIM, then measures f_u by AC."""
+"""Times the first integrator's ramp in HOLD, searches TRIM, then measures f_u with a tone."""
 
 import os
 import sys
 
+import numpy
+
 from . import spice, trim
 from .session import Session
+
+# Every run starts from a supply ramp. The self-biased blocks and the level
+# shifters have more than one DC solution, and a plain operating point can
+# land on a wrong one, so no analysis here starts from .op alone.
+RAMP = 1e-6
+SETTLE = 25e-6
+STEP_TIME = SETTLE + trim.PARK_TIME
+TONE_STEP = 0.05
+TONE_AMPLITUDE = 0.04
 
 CIRCUIT = """\
 .include {integrator}
 
-* supplies and references
-vvdd  vdd  0 {{vdd}}
-vvddh vddh 0 {{vddh}}
-vrp   vrefp_source 0 0.55
-vrn   vrefn_source 0 0.05
+* supplies and references ramped from zero
+vvdd  vdd  0 pwl(0 0 {ramp} {{vdd}})
+vvddh vddh 0 pwl(0 0 {ramp} {{vddh}})
+vrp   vrefp_source 0 pwl(0 0 {ramp} 0.55)
+vrn   vrefn_source 0 pwl(0 0 {ramp} 0.05)
 rrp   vrefp_source vrefp 50
 rrn   vrefn_source vrefn 50
 
-* tester input: park, then step
-vinp  inp_source 0 pwl(0 {park_p} {park_time} {park_p} {step_time} {step_p}) ac 0.5
-vinn  inn_source 0 pwl(0 {park_n} {park_time} {park_n} {step_time} {step_n}) ac 0.5 180
+* tester input: park, step, and a tone that is off during the search
+vinp  inp_step 0 pwl({step_p})
+vinn  inn_step 0 pwl({step_n})
+vtp   inp_source inp_step sin(0 0 {frequency} 0 0)
+vtn   inn_source inn_step sin(0 0 {frequency} 0 0)
 rinp  inp_source inp 100
 rinn  inn_source inn 100
 
-* trim code, HOLD and a static DAC state
+* trim code, HOLD, and a DAC state that HOLD overrides
 vt4   trim4 0 0
 vt3   trim3 0 0
 vt2   trim2 0 0
 vt1   trim1 0 0
 vt0   trim0 0 0
-vhold hold 0 {{vdd}}
-vq    q    0 {{vdd}}
+vhold hold 0 pwl(0 0 {ramp} {{vdd}})
+vq    q    0 0
 vqb   qb   0 0
 
 xgate trim4 trim3 trim2 trim1 trim0 vg vddh vdd 0 gate_generator
@@ -47,63 +60,62 @@ catp  atp 0 10p
 catn  atn 0 10p
 ratp  atp vcm 1meg
 ratn  atn vcm 1meg
-
-* bench inductors close the integrator at DC for the operating point
-lbp   o1n xint1.sump 1g
-lbn   o1p xint1.sumn 1g
 """
 
 
-def bits(code, supply):
-    return {f"vt{bit}": supply * ((code >> bit) & 1) for bit in range(5)}
+def steps(step):
+    """PWL points of each input side: park, then the differential step at STEP_TIME."""
+    park, move = trim.PARK_INPUT / 2, step / 2
+    return [f"0 {0.3 + sign * park} {STEP_TIME} {0.3 + sign * park} {STEP_TIME + 1e-9} {0.3 + sign * move}"
+            for sign in (1, -1)]
 
 
 def main():
     header, netlist, folder = spice.environment()
     supply = float(os.environ["SIGNOFF_VDD"])
-    half = trim.PARK_INPUT / 2, trim.STEP_INPUT / 2
-    body = CIRCUIT.format(
-        integrator=spice.ROOT / "cells" / "integrator1.sp", park_time=trim.PARK_TIME,
-        step_time=trim.PARK_TIME + 1e-9, park_p=0.3 + half[0], park_n=0.3 - half[0],
-        step_p=0.3 + half[1], step_n=0.3 - half[1])
-    session = Session()
-    session.load(f"trim search\n.include {header}\n.include {netlist}\n{body}")
+    positive, negative = steps(trim.STEP_INPUT)
+    body = CIRCUIT.format(integrator=spice.ROOT / "cells" / "integrator1.sp", ramp=RAMP,
+                          step_p=positive, step_n=negative, frequency=trim.UGF_TARGET)
     (folder / "trim.sp").write_text(body)
+    session = Session()
 
-    def set_code(code):
-        for source, volts in bits(code, supply).items():
-            session.command(f"alter {source} dc={volts}")
+    def run(code, stop):
+        for bit in range(5):
+            session.command(f"alter vt{bit} dc={supply * ((code >> bit) & 1)}")
+        session.command(f"tran 5n {stop} 0 10n")
+        session.command("let ramp = v(atp) - v(atn)")
+        return session.vector("time"), session.vector("ramp")
 
     def ramp_tau(code):
-        set_code(code)
-        session.command("alter vhold dc=" + str(supply))
-        session.command(f"tran 2n {trim.PARK_TIME + trim.RAMP_TIME} 0 5n")
-        session.command("let ramp = v(atp) - v(atn)")
-        tau = trim.time_constant(trim.ramp_interval(session.vector("time"), session.vector("ramp")))
+        times, values = run(code, STEP_TIME + trim.RAMP_TIME)
+        tau = trim.time_constant(trim.ramp_interval(times, values, after=STEP_TIME))
         print(f"code {code:2d}: tau = {tau * 1e6:.4f} us", file=sys.stderr)
         return tau
 
     try:
+        session.load(f"trim search\n.include {header}\n.include {netlist}\n{body}")
         code, tau, visited = trim.search(ramp_tau)
         print(f"code = {code}")
         print(f"tau_us = {tau * 1e6:.5g}")
         trim.check_code(code)
 
-        # AC at the chosen code, DAC connected as in operation
-        set_code(code)
-        session.command("alter vhold dc=0")
-        session.command("op")
-        common = float((session.vector("o1p")[0] + session.vector("o1n")[0]) / 2)
-        print(f"output_cm_v = {common:.4g}", file=sys.stderr)
-        if not 0.25 <= common <= 0.35:
-            raise trim.TrimError(f"OTA1 output common mode {common:.3f} V lies outside 0.25 to 0.35 V")
-        session.command("ac dec 100 10k 1meg")
-        session.command("let gain = (v(o1p) - v(o1n)) / (v(inp) - v(inn))")
-        ugf = trim.unity_gain_frequency(session.vector("frequency").real, session.vector("gain"))
+        # tone on a slow ramp, fitted where the output is linear
+        positive, negative = steps(TONE_STEP)
+        session.command(f"alter @vinp[pwl] = [ {positive} ]")
+        session.command(f"alter @vinn[pwl] = [ {negative} ]")
+        session.command(f"alter @vtp[sin] = [ 0 {TONE_AMPLITUDE / 2} {trim.UGF_TARGET} {STEP_TIME} 0 ]")
+        session.command(f"alter @vtn[sin] = [ 0 {-TONE_AMPLITUDE / 2} {trim.UGF_TARGET} {STEP_TIME} 0 ]")
+        stop = STEP_TIME + 0.8 * tau / TONE_STEP + 2e-6
+        times, values = run(code, stop)
+        start = trim.rising_crossing(times, values, -0.25, STEP_TIME)
+        end = trim.rising_crossing(times, values, 0.25, start)
+        ugf = trim.tone_unity_gain(times, values, start, end, trim.UGF_TARGET, TONE_AMPLITUDE)
     except (trim.TrimError, spice.SimulationError) as error:
         (folder / "trim.log").write_text("".join(session.log))
         sys.exit(f"trim: {error}")
     (folder / "trim.log").write_text("".join(session.log))
+    vg = float(numpy.mean(session.vector("vg")[-10:]))
+    print(f"vg_v = {vg:.4g}")
     print(f"ugf_khz = {ugf / 1e3:.5g}")
     print(f"ugf_error_pct = {trim.ugf_error_pct(ugf):.4g}")
     print(f"searched_codes = {len(visited)}")

@@ -87,17 +87,35 @@ def test_search_at_range_ends_is_refused():
     assert trim.check_code(15) == 15
 
 
-# unity-gain frequency
+# unity-gain frequency from a tone on the ramp
 
-def test_unity_gain_of_ideal_integrator():
-    frequency = numpy.logspace(3, 7, 81)
-    gain = 1 / (1j * frequency / 138.5e3)
-    assert trim.unity_gain_frequency(frequency, gain) == pytest.approx(138.5e3, rel=1e-3)
+def tone_run(tau, frequency=trim.UGF_TARGET, amplitude=0.04, slope=0.05):
+    times = numpy.linspace(0, 20e-6, 40001)
+    # an ideal integrator turns A sin(wt) into -A cos(wt) / (w tau)
+    omega = 2 * math.pi * frequency
+    values = -0.3 + slope / tau * times - amplitude / (omega * tau) * numpy.cos(omega * times)
+    return times, values
+
+
+def test_tone_gives_unity_gain_frequency():
+    times, values = tone_run(trim.TAU_TARGET)
+    found = trim.tone_unity_gain(times, values, 1e-6, 19e-6, trim.UGF_TARGET, 0.04)
+    assert found == pytest.approx(trim.UGF_TARGET, rel=1e-3)
+    assert trim.ugf_error_pct(found) == pytest.approx(0.0, abs=0.1)
+
+
+def test_tone_on_a_slower_integrator():
+    times, values = tone_run(2 * trim.TAU_TARGET)
+    found = trim.tone_unity_gain(times, values, 1e-6, 19e-6, trim.UGF_TARGET, 0.04)
+    assert found == pytest.approx(trim.UGF_TARGET / 2, rel=1e-3)
     assert trim.ugf_error_pct(trim.UGF_TARGET * 1.02) == pytest.approx(2.0)
     assert trim.ugf_error_pct(trim.UGF_TARGET * 0.97) == pytest.approx(-3.0)
 
 
-def test_gain_that_never_crosses_fails():
-    frequency = numpy.logspace(3, 5, 21)
+def test_tone_window_too_short_fails():
+    times, values = tone_run(trim.TAU_TARGET)
     with pytest.raises(trim.TrimError):
-        trim.unity_gain_frequency(frequency, 10 * numpy.ones_like(frequency))
+        trim.tone_unity_gain(times, values, 1e-6, 3e-6, trim.UGF_TARGET, 0.04)
+    values[100] = math.nan
+    with pytest.raises(trim.TrimError):
+        trim.tone_unity_gain(times, values, 1e-6, 19e-6, trim.UGF_TARGET, 0.04)
