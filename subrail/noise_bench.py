@@ -55,38 +55,74 @@ lb2n  o2p xint2.sumn 1g
 """
 
 
-def control(temperature):
-    return f"""\
+SEARCH = """\
 .control
 set num_threads=1
-{dc_search()}
-* noise at the corner temperature
+{search}
+.endc
+"""
+
+NOISE = """\
+.control
+set num_threads=1
+{options}
 option temp={temperature}
 op
+let fraction = v(vg) / v(vddh)
 let common1 = (v(o1p) + v(o1n)) / 2
 let common2 = (v(o2p) + v(o2n)) / 2
+echo "vg_fraction = $&fraction"
 echo "output_cm1_v = $&common1"
 echo "output_cm2_v = $&common2"
 noise v(o2p, o2n) vin dec 20 10 40k
 setplot noise1
 set wr_singlescale
-wrdata {SPECTRUM} inoise_spectrum
+wrdata {spectrum} inoise_spectrum
 echo "noise_done = 1"
 .endc
 """
+
+# A fresh operating point of both loops, the string's level shifters and the
+# bias reference does not always converge, so a failed one is tried again
+# with another solver path. The result is checked either way.
+SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
+
+
+def fixed_code(code):
+    """The trim sources of the search circuit, set to one code at VDD."""
+    return "\n".join(f"alter vtrim{bit} dc = {float(os.environ['SIGNOFF_VDD']) * ((code >> bit) & 1)}"
+                     for bit in range(5))
 
 
 def main():
     _, _, folder = spice.environment()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     spectrum = Path(folder) / SPECTRUM
-    spectrum.unlink(missing_ok=True)
 
-    body = SEARCH_CIRCUIT + LOOP.format(integrator1=spice.ROOT / "cells" / "integrator1.sp",
-                                        integrator2=spice.ROOT / "cells" / "integrator2.sp") + control(temperature)
-    figures, _ = spice.run("noise_bench.sp trimmed integrators under .noise", body, folder, "noise", minutes=15)
-    code, fraction, common1, common2, _ = spice.need(figures, "code", "vg_fraction", "output_cm1_v",
-                                                     "output_cm2_v", "noise_done")
+    # trim code from the DC search at 27 C, on the pair alone
+    figures, _ = spice.run("noise_search.sp DC trim search", SEARCH_CIRCUIT + SEARCH.format(search=dc_search()),
+                           folder, "noise_search", minutes=8)
+    code, fraction = spice.need(figures, "code", "vg_fraction")
+    check_code(code, fraction)
+    code = int(code)
+
+    loop = SEARCH_CIRCUIT + LOOP.format(integrator1=spice.ROOT / "cells" / "integrator1.sp",
+                                        integrator2=spice.ROOT / "cells" / "integrator2.sp")
+    failures = []
+    for attempt, options in enumerate(SOLVER_PATHS):
+        spectrum.unlink(missing_ok=True)
+        control = NOISE.format(options=fixed_code(code) + "\n" + options, temperature=temperature,
+                               spectrum=SPECTRUM)
+        try:
+            figures, _ = spice.run("noise_bench.sp trimmed integrators under .noise", loop + control, folder,
+                                   f"noise_{attempt}", minutes=10)
+            fraction, common1, common2, _ = spice.need(figures, "vg_fraction", "output_cm1_v", "output_cm2_v",
+                                                       "noise_done")
+            break
+        except spice.SimulationError as error:
+            failures.append(str(error))
+    else:
+        raise spice.SimulationError("no operating point: " + "; ".join(failures))
     check_code(code, fraction)
     for stage, common in (("OTA1", common1), ("OTA2", common2)):
         if not COMMON_MODE[0] <= common <= COMMON_MODE[1]:
@@ -103,7 +139,8 @@ def main():
 
     print(f"input_noise_uv = {total * 1e6:.4g}")
     print(f"density_1khz_nv = {density * 1e9:.4g}")
-    print(f"code = {int(code)}")
+    print(f"code = {code}")
+    print(f"solver_path = {attempt}")
 
 
 if __name__ == "__main__":
