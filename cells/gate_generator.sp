@@ -1,8 +1,8 @@
 * ============================================================================
 * gate_generator.sp        rppd string and 5-bit gate-voltage tree
 * ============================================================================
-* Taps run from 0.57 to 0.90 of VDDH so that each code moves the triode
-* resistance by an equal 2.4 % at tt and 27 C. That span is what the trim
+* Taps run from 0.56 to 0.95 of VDDH so that each code moves the triode
+* resistance by an equal 2.7 % at tt and 27 C. That span is what the trim
 * needs at 27 C across process, capacitor corners and VDDH. A 2 % step
 * would leave slow_cold and fast_hot outside the range. Tap lengths come
 * from tools/gate_taper.py.
@@ -17,52 +17,52 @@
 * its length includes its own 70 ohm of heads, so the piece count must be kept
 * when the string is redrawn.
 
-* bottom, 0.57 VDDH in eight equal pieces
-xrb1  vss      bottom1  vss rppd w=1u l=82.43u b=0
-xrb2  bottom1  bottom2  vss rppd w=1u l=82.43u b=0
-xrb3  bottom2  bottom3  vss rppd w=1u l=82.43u b=0
-xrb4  bottom3  bottom4  vss rppd w=1u l=82.43u b=0
-xrb5  bottom4  bottom5  vss rppd w=1u l=82.43u b=0
-xrb6  bottom5  bottom6  vss rppd w=1u l=82.43u b=0
-xrb7  bottom6  bottom7  vss rppd w=1u l=82.43u b=0
-xrb8  bottom7  tap0     vss rppd w=1u l=82.43u b=0
+* bottom, 0.56 VDDH in eight equal pieces
+xrb1  vss      bottom1  vss rppd w=1u l=80.98u b=0
+xrb2  bottom1  bottom2  vss rppd w=1u l=80.98u b=0
+xrb3  bottom2  bottom3  vss rppd w=1u l=80.98u b=0
+xrb4  bottom3  bottom4  vss rppd w=1u l=80.98u b=0
+xrb5  bottom4  bottom5  vss rppd w=1u l=80.98u b=0
+xrb6  bottom5  bottom6  vss rppd w=1u l=80.98u b=0
+xrb7  bottom6  bottom7  vss rppd w=1u l=80.98u b=0
+xrb8  bottom7  tap0     vss rppd w=1u l=80.98u b=0
 
-* tap segments, each sized for a 2.4 % triode step
-xrs0  tap0     tap1     vss rppd w=1u l=6.63u b=0
-xrs1  tap1     tap2     vss rppd w=1u l=6.83u b=0
-xrs2  tap2     tap3     vss rppd w=1u l=7.05u b=0
-xrs3  tap3     tap4     vss rppd w=1u l=7.27u b=0
-xrs4  tap4     tap5     vss rppd w=1u l=7.51u b=0
-xrs5  tap5     tap6     vss rppd w=1u l=7.75u b=0
-xrs6  tap6     tap7     vss rppd w=1u l=8.00u b=0
-xrs7  tap7     tap8     vss rppd w=1u l=8.27u b=0
-xrs8  tap8     tap9     vss rppd w=1u l=8.55u b=0
-xrs9  tap9     tap10    vss rppd w=1u l=8.84u b=0
-xrs10 tap10    tap11    vss rppd w=1u l=9.14u b=0
-xrs11 tap11    tap12    vss rppd w=1u l=9.46u b=0
-xrs12 tap12    tap13    vss rppd w=1u l=9.80u b=0
-xrs13 tap13    tap14    vss rppd w=1u l=10.15u b=0
-xrs14 tap14    tap15    vss rppd w=1u l=10.52u b=0
-xrs15 tap15    tap16    vss rppd w=1u l=10.92u b=0
-xrs16 tap16    tap17    vss rppd w=1u l=11.34u b=0
-xrs17 tap17    tap18    vss rppd w=1u l=11.78u b=0
-xrs18 tap18    tap19    vss rppd w=1u l=12.26u b=0
-xrs19 tap19    tap20    vss rppd w=1u l=12.76u b=0
-xrs20 tap20    tap21    vss rppd w=1u l=13.30u b=0
-xrs21 tap21    tap22    vss rppd w=1u l=13.89u b=0
-xrs22 tap22    tap23    vss rppd w=1u l=14.52u b=0
-xrs23 tap23    tap24    vss rppd w=1u l=15.21u b=0
-xrs24 tap24    tap25    vss rppd w=1u l=15.96u b=0
-xrs25 tap25    tap26    vss rppd w=1u l=16.78u b=0
-xrs26 tap26    tap27    vss rppd w=1u l=17.69u b=0
-xrs27 tap27    tap28    vss rppd w=1u l=18.71u b=0
-xrs28 tap28    tap29    vss rppd w=1u l=19.87u b=0
-xrs29 tap29    tap30    vss rppd w=1u l=21.18u b=0
-xrs30 tap30    tap31    vss rppd w=1u l=22.71u b=0
+* tap segments, each sized for a 2.7 % triode step
+xrs0  tap0     tap1     vss rppd w=1u l=7.14u b=0
+xrs1  tap1     tap2     vss rppd w=1u l=7.38u b=0
+xrs2  tap2     tap3     vss rppd w=1u l=7.64u b=0
+xrs3  tap3     tap4     vss rppd w=1u l=7.91u b=0
+xrs4  tap4     tap5     vss rppd w=1u l=8.20u b=0
+xrs5  tap5     tap6     vss rppd w=1u l=8.49u b=0
+xrs6  tap6     tap7     vss rppd w=1u l=8.80u b=0
+xrs7  tap7     tap8     vss rppd w=1u l=9.13u b=0
+xrs8  tap8     tap9     vss rppd w=1u l=9.47u b=0
+xrs9  tap9     tap10    vss rppd w=1u l=9.83u b=0
+xrs10 tap10    tap11    vss rppd w=1u l=10.21u b=0
+xrs11 tap11    tap12    vss rppd w=1u l=10.60u b=0
+xrs12 tap12    tap13    vss rppd w=1u l=11.03u b=0
+xrs13 tap13    tap14    vss rppd w=1u l=11.48u b=0
+xrs14 tap14    tap15    vss rppd w=1u l=11.95u b=0
+xrs15 tap15    tap16    vss rppd w=1u l=12.46u b=0
+xrs16 tap16    tap17    vss rppd w=1u l=13.00u b=0
+xrs17 tap17    tap18    vss rppd w=1u l=13.58u b=0
+xrs18 tap18    tap19    vss rppd w=1u l=14.21u b=0
+xrs19 tap19    tap20    vss rppd w=1u l=14.88u b=0
+xrs20 tap20    tap21    vss rppd w=1u l=15.62u b=0
+xrs21 tap21    tap22    vss rppd w=1u l=16.42u b=0
+xrs22 tap22    tap23    vss rppd w=1u l=17.30u b=0
+xrs23 tap23    tap24    vss rppd w=1u l=18.27u b=0
+xrs24 tap24    tap25    vss rppd w=1u l=19.35u b=0
+xrs25 tap25    tap26    vss rppd w=1u l=20.57u b=0
+xrs26 tap26    tap27    vss rppd w=1u l=21.96u b=0
+xrs27 tap27    tap28    vss rppd w=1u l=23.57u b=0
+xrs28 tap28    tap29    vss rppd w=1u l=25.47u b=0
+xrs29 tap29    tap30    vss rppd w=1u l=27.76u b=0
+xrs30 tap30    tap31    vss rppd w=1u l=30.62u b=0
 
-* top, 0.10 VDDH in two pieces
-xrt1  tap31    top1     vss rppd w=1u l=57.77u b=0
-xrt2  top1     vddh     vss rppd w=1u l=57.77u b=0
+* top, 0.05 VDDH in two pieces
+xrt1  tap31    top1     vss rppd w=1u l=28.75u b=0
+xrt2  top1     vddh     vss rppd w=1u l=28.75u b=0
 
 * ----------------------------------------------------------------------------
 * Level shifters
@@ -146,8 +146,8 @@ xpun0    shift0    shift0_n  vddh  vddh  sg13_hv_pmos w=0.5u l=2u ng=1
 * ----------------------------------------------------------------------------
 * Selection tree
 * ----------------------------------------------------------------------------
-* PMOS only, wells on VDDH. The lowest tap (1.91 V at slow_cold) still leaves
-* 1.1 V of overdrive against the body-raised threshold. At 1u/0.6u a switch
+* PMOS only, wells on VDDH. The lowest tap (1.68 V at slow_cold) must still
+* turn its switches on against the body-raised threshold. At 1u/0.6u a switch
 * is 12 to 27 kohm, which only sets the settling time because vg draws no
 * current. The upper branch of every pair opens on shiftK_n, the lower on
 * shiftK.

@@ -13,7 +13,7 @@ from subrail import spice
 from subrail.linearity import SweepError, fit, hd3_dbc, ratios
 
 TARGET = 75e3
-LOWEST_TAP, HIGHEST_TAP = 0.57, 0.90
+LOWEST_TAP, HIGHEST_TAP = 0.56, 0.95
 AMPLITUDE = 0.25
 SWEEP = "linearity_sweep.txt"
 

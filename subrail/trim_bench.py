@@ -88,6 +88,7 @@ def main():
 
     def ramp_tau(code):
         times, values = run(code, STEP_TIME + trim.RAMP_TIME)
+        numpy.savetxt(folder / f"ramp_{code:02d}.txt", numpy.column_stack([times, values, session.vector("vg")]))
         tau = trim.time_constant(trim.ramp_interval(times, values, after=STEP_TIME))
         print(f"code {code:2d}: tau = {tau * 1e6:.4f} us", file=sys.stderr)
         return tau

@@ -14,7 +14,7 @@ TRIODE = [(1.8, 128287), (1.9, 112962), (2.0, 101094), (2.1, 91695), (2.2, 84113
           (3.0, 54699), (3.1, 52972), (3.2, 51470), (3.3, 50163)]
 VDDH = 3.3
 STRING = 300e3
-LOW, HIGH = 0.57, 0.90
+LOW, HIGH = 0.56, 0.95
 BOTTOM_PIECES, TOP_PIECES = 8, 2
 SHEET, HEADS, WIDTH = 260.0, 70.0, 1.006   # ohm/sq, ohm per piece, effective um
 
