@@ -39,8 +39,9 @@ run exists in the sign-off configuration and has been run.
      - Blocks OTA, noise and trim rows
      - Bench inductors of 1 GH across C1 and across Rz plus C2. The noise
        bench puts VREFP and VREFN at VCM.
-     - ota1_loop, ota2_loop, noise and trim check the OTA output common mode
-       and print no figure outside 0.25 to 0.35 V (covered).
+     - ota1_loop, ota2_loop and noise check the OTA output common mode and
+       print no figure outside 0.25 to 0.35 V (covered). The trim bench
+       starts every run from a supply ramp and needs no operating point.
    * - DR3
      - With the DAC held in one state the ramp runs one way, starts wherever
        the loop left OTA1 and leaves the linear range in about 1 us.
@@ -53,8 +54,9 @@ run exists in the sign-off configuration and has been run.
      - A uniform string steps about 3.5 % in R at fast_hot and code 0 cannot
        reach the fast target, so plain bisection ends up to 7 % off.
      - Blocks the trim row
-     - String from 0.50 to 1.0 VDDH with tapered segments, steps of at most
-       2 % in R. The search ends by comparing the two neighbouring codes.
+     - Tapered string from 0.56 to 0.95 VDDH. The search ends by comparing
+       the two neighbouring codes. Five bits of at most 2 % cannot span the
+       trim range, so the steps are 2.7 % at typical (open, listed).
      - trim prints the code and fails on code 0 or 31; gate_sweep steps all
        32 codes at every corner (covered).
    * - DR5
