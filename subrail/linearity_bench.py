@@ -7,7 +7,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from subrail import spice
 from subrail.linearity import SweepError, fit, hd3_dbc, ratios
@@ -152,10 +151,7 @@ def main():
                            "linearity", minutes=8)
     code, resistance, fraction, _ = spice.need(figures, "code", "r1_ohm", "vg_fraction", "sweep_done")
     check_code(code, fraction)
-    if not sweep.exists():
-        raise spice.SimulationError(f"{sweep} was not written")
-
-    data = np.loadtxt(sweep, ndmin=2)
+    data = spice.columns(sweep)
     try:
         k2, k3 = ratios(fit(data[:, 0], data[:, 1]))
     except (SweepError, IndexError) as error:
@@ -170,8 +166,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "linearity")

@@ -4,7 +4,6 @@
 """Trims at 27 C by the DC search, then runs .noise at the corner with the DAC held."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy
@@ -128,9 +127,7 @@ def main():
         if not COMMON_MODE[0] <= common <= COMMON_MODE[1]:
             raise spice.SimulationError(f"{stage} output common mode {common:.3f} V lies outside "
                                         f"{COMMON_MODE[0]} to {COMMON_MODE[1]} V")
-    if not spectrum.exists():
-        raise spice.SimulationError(f"{spectrum} was not written")
-    data = numpy.loadtxt(spectrum, ndmin=2)
+    data = spice.columns(spectrum)
     try:
         total = noise.integrated_rms(data[:, 0], data[:, 1])
     except (noise.NoiseError, IndexError) as error:
@@ -144,8 +141,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "noise")

@@ -6,7 +6,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -64,3 +67,22 @@ def need(figures, *names):
     if missing:
         raise SimulationError(f"missing figures: {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def columns(path):
+    """The numbers of a wrdata file, or SimulationError when it is missing or garbled."""
+    if not Path(path).exists():
+        raise SimulationError(f"{path} was not written")
+    try:
+        return numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from error
+
+
+def command(main, name):
+    """Runs a command bench's main; a failed simulation exits non-zero with its reason."""
+    try:
+        main()
+    except SimulationError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
