@@ -153,7 +153,7 @@ corner, against a clip level of 0.8 VFS.
 
 The first-integrator pair misses its HD3 row at every corner. Its k3 stays
 near -0.025 /V2 whatever the gate voltage (2.35 to 3.3 V), channel length
-(10 to 110 um) or bulk bias (-1 to 0.3 V), so the plan's budget of 0.004 /V2
+(10 to 110 um) or bulk bias (-1 to 0.3 V), so the block budget of 0.004 /V2 (architecture, section 4)
 cannot be reached by resizing the sg13_hv_nmos device.
 
 Both OTAs lose gain at fast_hot, where the NMOS cascode of the first stage
