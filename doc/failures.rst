@@ -50,6 +50,11 @@ The failures met in the circuits are listed in the table below.
      - A 1 um VREFP switch was 370 kohm at 0.55 V at slow_cold because both
        devices sat near threshold.
      - The switch PMOS sits in an n-well tied to VREFP and is 96 um wide.
+   * - dac
+     - A transfer run at -0.5 FS stopped at 73.8 us with a timestep too small
+       on VREFP, at a DAC edge. The node had only junction capacitance
+       behind the 50 ohm source.
+     - 2 pF of cap_cmim on each reference inside the dac block.
    * - gate_generator
      - Taps from 0.637 to 0.821 of VDDH could not reach the slow_cold and
        fast_hot targets. The trim search then ended on code 31 at slow_cold
