@@ -48,8 +48,9 @@ xdut vdd 0 vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0 hold atp a
 .control
 set wr_singlescale
 set wr_vecnames
+* a 2 ns maximum step stalled at a StrongArm decision
 save v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-tran 1n 75.5u 0 2n
+tran 1n 75.5u 0 1n
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)

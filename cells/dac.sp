@@ -104,8 +104,7 @@ xs2nnp dac2n highsideb vrefn vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1
 * Reference decoupling
 * ----------------------------------------------------------------------------
 * 2 pF on each reference takes the switching charge locally, so the kicks do
-* not ride on the pin's source impedance. Without it, ngspice stopped a
-* modulator run at a DAC edge with a timestep too small on VREFP.
+* not ride on the pin's source impedance.
 xdecp vrefp vss cap_cmim w=36.5u l=36.5u
 xdecn vrefn vss cap_cmim w=36.5u l=36.5u
 

@@ -50,11 +50,6 @@ The failures met in the circuits are listed in the table below.
      - A 1 um VREFP switch was 370 kohm at 0.55 V at slow_cold because both
        devices sat near threshold.
      - The switch PMOS sits in an n-well tied to VREFP and is 96 um wide.
-   * - dac
-     - A transfer run at -0.5 FS stopped at 73.8 us with a timestep too small
-       on VREFP, at a DAC edge. The node had only junction capacitance
-       behind the 50 ohm source.
-     - 2 pF of cap_cmim on each reference inside the dac block.
    * - gate_generator
      - Taps from 0.637 to 0.821 of VDDH could not reach the slow_cold and
        fast_hot targets. The trim search then ended on code 31 at slow_cold
@@ -80,6 +75,15 @@ below.
    * - Bench
      - Failure and cause
      - Fix
+   * - half_scale, transfer
+     - Whole-modulator runs stopped with "timestep too small" at 73.8 us
+       (transfer, -0.5 FS) and at 26.1 us (half_scale, fast_hot). ngspice
+       named VREFP, but VREFP and the DAC were quiet there. Both stops fell
+       on a rising clock edge, where the StrongArm regenerates. 2 pF of
+       decoupling on each reference, kept as a design choice, did not cure
+       the second one.
+     - A maximum time step of 1 ns in the modulator decks. The same
+       half_scale run then passes the edge.
    * - trim
      - A plain operating point of the trim circuit landed on wrong states of
        the level shifters and the bias reference (VG of 1.14 V at code 1),

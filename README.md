@@ -73,7 +73,7 @@ matplotlib for `tools/plots.py`. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending
 list.
 
-One whole-modulator run (384 clocks at one corner) takes about 13 minutes on
+One whole-modulator run (384 clocks at one corner) takes about 13 to 20 minutes on
 one core, and it is the longest run of the configuration. The CI run above
 took 980 s on eight cores.
 
