@@ -82,8 +82,11 @@ below.
        on a rising clock edge, where the StrongArm regenerates. 2 pF of
        decoupling on each reference, kept as a design choice, did not cure
        the second one.
-     - A maximum time step of 1 ns in the modulator decks. The same
-       half_scale run then passes the edge.
+     - A maximum time step of 1 ns in the modulator decks passed that
+       half_scale edge, but a transfer run then stalled at 56.2 us on a
+       falling edge. Every stop fell 0.3 to 0.4 ns into a clock-source edge.
+       1 Tohm from every node to ground (rshunt) was added for the nodes
+       that float during the edges, and it passed the fast_hot edge alone.
    * - trim
      - A plain operating point of the trim circuit landed on wrong states of
        the level shifters and the bias reference (VG of 1.14 V at code 1),
