@@ -85,8 +85,9 @@ below.
      - A maximum time step of 1 ns in the modulator decks passed that
        half_scale edge, but a transfer run then stalled at 56.2 us on a
        falling edge. Every stop fell 0.3 to 0.4 ns into a clock-source edge.
-       1 Tohm from every node to ground (rshunt) was added for the nodes
-       that float during the edges, and it passed the fast_hot edge alone.
+       1 Tohm from every node to ground (rshunt) passed the fast_hot edge
+       alone but not a later transfer run. The clock source is now a
+       smooth tanh square wave with no corners.
    * - trim
      - A plain operating point of the trim circuit landed on wrong states of
        the level shifters and the bias reference (VG of 1.14 V at code 1),
