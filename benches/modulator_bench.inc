@@ -26,7 +26,7 @@ rinp  inp_source inp 100
 rinn  inn_source inn 100
 vfs   dc_fs 0 {dc_fs}
 
-* 5.12 MHz clock with smooth 4 ns edges through 50 ohm. Every stall of the
+* 5.12 MHz clock with smooth 6 ns edges through 50 ohm. Every stall of the
 * pulse source came just after one of its corners, so the edges carry none.
 bclk  clk_source 0 v = {vdd / 2} * (1 + tanh(12 * sin(2 * pi * 5.12e6 * time)))
 rclk  clk_source clk 50

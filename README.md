@@ -23,8 +23,10 @@ bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VRE
 
 ## Results
 
-The table below holds every row of the sign-off configuration as the CI run
-of 2026-12-22 (`signoff run signoff/modulator.toml`, 980 s) measured it. Every
+The table below holds every row of the sign-off configuration as a CI run
+of 2026-12-22 (`signoff run signoff/modulator.toml`, 980 s) measured it. That
+run predates the reference decoupling, the node shunts and the smooth bench
+clock, so later runs can differ in the last digits. Every
 figure comes from the schematic with junction areas and estimated wire loads.
 No layout is drawn and no model is built yet, so no figure comes from an
 extracted layout or from the model. Rows marked open are in `signoff/pending`.
@@ -74,8 +76,8 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending
 list.
 
 One whole-modulator run (384 clocks at one corner) takes about 13 to 20 minutes on
-one core, and it is the longest run of the configuration. The CI run above
-took 980 s on eight cores.
+one core, and it is the longest run of the configuration. A whole CI run takes
+16 to 20 minutes on eight cores.
 
 ## Layout of the repository
 
