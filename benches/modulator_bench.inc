@@ -11,32 +11,31 @@
 .param code = 19
 .param ramp = 2u
 
-* every source ramps from zero, so the first operating point is trivial
+* supplies and references
 vvdd  vdd  0 pwl(0 0 {ramp} {vdd})
 vvddh vddh 0 pwl(0 0 {ramp} {vddh})
-vrp   vrefp_source 0 pwl(0 0 {ramp} 0.55)
-vrn   vrefn_source 0 pwl(0 0 {ramp} 0.05)
+vrp   vrefp_source 0 0.55
+vrn   vrefn_source 0 0.05
 rrp   vrefp_source vrefp 50
 rrn   vrefn_source vrefn 50
 
 * input, 0.3 V common mode through 100 ohm
-vinp  inp_source 0 pwl(0 0 {ramp} {0.3 + 0.25 * dc_fs})
-vinn  inn_source 0 pwl(0 0 {ramp} {0.3 - 0.25 * dc_fs})
+vinp  inp_source 0 {0.3 + 0.25 * dc_fs}
+vinn  inn_source 0 {0.3 - 0.25 * dc_fs}
 rinp  inp_source inp 100
 rinn  inn_source inn 100
 vfs   dc_fs 0 {dc_fs}
 
-* 5.12 MHz clock with smooth 6 ns edges through 50 ohm. Every stall of the
-* pulse source came just after one of its corners, so the edges carry none.
-bclk  clk_source 0 v = {vdd / 2} * (1 + tanh(12 * sin(2 * pi * 5.12e6 * time)))
+* 5.12 MHz clock with 1 ns edges through 50 ohm
+vclk  clk_source 0 pulse(0 {vdd} 97.66n 1n 1n 96.66n 195.31n)
 rclk  clk_source clk 50
 
-* trim code and HOLD, static after the ramp
-vt4   trim4 0 pwl(0 0 {ramp} {vdd * (floor(code / 16) - 2 * floor(code / 32))})
-vt3   trim3 0 pwl(0 0 {ramp} {vdd * (floor(code / 8) - 2 * floor(code / 16))})
-vt2   trim2 0 pwl(0 0 {ramp} {vdd * (floor(code / 4) - 2 * floor(code / 8))})
-vt1   trim1 0 pwl(0 0 {ramp} {vdd * (floor(code / 2) - 2 * floor(code / 4))})
-vt0   trim0 0 pwl(0 0 {ramp} {vdd * (code - 2 * floor(code / 2))})
+* trim code and HOLD, static
+vt4   trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vt3   trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt2   trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt1   trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt0   trim0 0 {vdd * (code - 2 * floor(code / 2))}
 vhold hold  0 0
 
 * tester pins and BS pin load
@@ -49,9 +48,8 @@ xdut vdd 0 vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0 hold atp a
 .control
 set wr_singlescale
 set wr_vecnames
-* a 2 ns maximum step stalled at a StrongArm decision
 save v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-tran 1n 75.5u 0 1n
+tran 1n 75.5u 0 2n
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)

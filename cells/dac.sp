@@ -100,12 +100,4 @@ xs2nnn dac2n highside  vrefn vss   sg13_lv_nmos w=1u l=0.13u ng=1
 xs2nnp dac2n highsideb vrefn vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ----------------------------------------------------------------------------
-* Reference decoupling
-* ----------------------------------------------------------------------------
-* 2 pF on each reference takes the switching charge locally, so the kicks do
-* not ride on the pin's source impedance.
-xdecp vrefp vss cap_cmim w=36.5u l=36.5u
-xdecn vrefn vss cap_cmim w=36.5u l=36.5u
-
 .ends dac

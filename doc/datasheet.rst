@@ -75,7 +75,7 @@ given beside the devices.
    ota2, "as ota1 at half the current"
    integrator2, "ota2, int2_resistors and C2"
    quantizer, "PMOS StrongArm, NOR SR latch, falling-edge master-slave flip-flop"
-   dac, "reference transmission gates with NOR drivers and 2 pF reference decoupling, HOLD opens every switch"
+   dac, "reference transmission gates with NOR drivers, HOLD opens every switch"
    gate_generator, "rppd string from VDDH, 5-bit PMOS tree, level shifters, 15.3 pF on VG"
    bias, "beta-multiplier reference with a start-up branch, three 5 uA sinks"
    vcm, "rppd divider between VREFP and VREFN with 3 pF decoupling"

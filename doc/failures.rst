@@ -76,18 +76,11 @@ below.
      - Failure and cause
      - Fix
    * - half_scale, transfer
-     - Whole-modulator runs stopped with "timestep too small" at 73.8 us
-       (transfer, -0.5 FS) and at 26.1 us (half_scale, fast_hot). ngspice
-       named VREFP, but VREFP and the DAC were quiet there. Both stops fell
-       on a rising clock edge, where the StrongArm regenerates. 2 pF of
-       decoupling on each reference, kept as a design choice, did not cure
-       the second one.
-     - A maximum time step of 1 ns in the modulator decks passed that
-       half_scale edge, but a transfer run then stalled at 56.2 us on a
-       falling edge. Every stop fell 0.3 to 0.4 ns into a clock-source edge.
-       1 Tohm from every node to ground (rshunt) passed the fast_hot edge
-       alone but not a later transfer run. The clock source is now a
-       smooth tanh square wave with no corners.
+     - Whole-modulator runs stop now and then with "timestep too small" at a
+       clock edge (ngspice names VREFP, which is quiet there). Reference
+       decoupling, a 1 ns step, node shunts and a smooth clock each moved
+       the stall to another run, so the decks are kept as they first passed.
+     - Open. The cause is not found yet.
    * - trim
      - A plain operating point of the trim circuit landed on wrong states of
        the level shifters and the bias reference (VG of 1.14 V at code 1),

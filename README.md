@@ -24,9 +24,9 @@ bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VRE
 ## Results
 
 The table below holds every row of the sign-off configuration as a CI run
-of 2026-12-22 (`signoff run signoff/modulator.toml`, 980 s) measured it. That
-run predates the reference decoupling, the node shunts and the smooth bench
-clock, so later runs can differ in the last digits. Every
+of 2026-12-22 (`signoff run signoff/modulator.toml`, 980 s) measured it.
+Whole-modulator runs can stop with "timestep too small" at a clock edge, so a
+CI run can fail on a stalled simulation (see the failure log). Every
 figure comes from the schematic with junction areas and estimated wire loads.
 No layout is drawn and no model is built yet, so no figure comes from an
 extracted layout or from the model. Rows marked open are in `signoff/pending`.
@@ -75,7 +75,7 @@ matplotlib for `tools/plots.py`. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending
 list.
 
-One whole-modulator run (384 clocks at one corner) takes about 13 to 20 minutes on
+One whole-modulator run (384 clocks at one corner) takes about 13 minutes on
 one core, and it is the longest run of the configuration. A whole CI run takes
 16 to 20 minutes on eight cores.
 
