@@ -8,17 +8,11 @@
 
 xres inp inn dacp dacn sump sumn vg vss int1_resistors
 xota sump sumn outp outn vcm ibias vdd vss ota1
+xcap sump sumn outp outn int1_capacitors
 
-* C1, 15.3 pF a side in four 3.83 pF units
-* top plate on the summing node, so the bottom plate loads the OTA output
-xc1p1 sump outn cap_cmim w=50.5u l=50.5u
-xc1p2 sump outn cap_cmim w=50.5u l=50.5u
-xc1p3 sump outn cap_cmim w=50.5u l=50.5u
-xc1p4 sump outn cap_cmim w=50.5u l=50.5u
-xc1n1 sumn outp cap_cmim w=50.5u l=50.5u
-xc1n2 sumn outp cap_cmim w=50.5u l=50.5u
-xc1n3 sumn outp cap_cmim w=50.5u l=50.5u
-xc1n4 sumn outp cap_cmim w=50.5u l=50.5u
+* estimated loads of the wires that join the three cells
+cw_sump sump vss 20f
+cw_sumn sumn vss 20f
 
 * hold inverter
 xhin holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

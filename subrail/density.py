@@ -1,10 +1,8 @@
 # ============================================================================
 # density.py               bitstream density, power and swings of a run
 # ============================================================================
-"""Post-processing of the half_scale and transfer decks."""
+"""Figures of a whole-modulator run from its wrdata table."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy
@@ -106,19 +104,3 @@ def figures(table):
     }
     result["worst_density_error"] = abs(result["density"] - expected_density(dc_fs))
     return result
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("density: SIGNOFF_DIR is unset")
-    try:
-        result = figures(read_table(Path(folder) / DATA_FILE))
-    except MeasureError as error:
-        sys.exit(f"density: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -89,6 +89,16 @@ def ugf_error_pct(ugf, target=UGF_TARGET):
     return 100 * (ugf - target) / target
 
 
+def worst_shift_pct(reference, *shifted):
+    """The shift of f_u from its reference value that is largest in size, signed, in percent."""
+    if not shifted:
+        raise TrimError("no shifted f_u to compare")
+    values = (reference,) + shifted
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise TrimError(f"f_u values {values} are not all positive")
+    return max((100 * (value - reference) / reference for value in shifted), key=abs)
+
+
 def tone_unity_gain(times, values, start, stop, frequency, amplitude):
     """Unity-gain frequency f |H(f)| from a tone riding on the ramp between start and stop.
 

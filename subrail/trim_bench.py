@@ -1,7 +1,11 @@
 # ============================================================================
 # trim_bench.py            tester trim procedure run on the transistors
 # ============================================================================
-"""Times the first integrator's ramp in HOLD, searches TRIM, then measures f_u with a tone."""
+"""Times the first integrator's ramp in HOLD, searches TRIM, then measures f_u with a tone.
+
+The found code is then measured again at VDDH 3.0, 3.3 and 3.6 V, which gives
+the shift of f_u that a part trimmed at 3.3 V sees across its gate rail.
+"""
 
 import os
 import sys
@@ -11,6 +15,8 @@ import numpy
 from . import spice, trim
 from .session import Session
 
+DECK = spice.ROOT / "benches" / "trim.sp"
+
 # Every run starts from a supply ramp. The self-biased blocks and the level
 # shifters have more than one DC solution, and a plain operating point can
 # land on a wrong one, so no analysis here starts from .op alone.
@@ -19,48 +25,8 @@ SETTLE = 25e-6
 STEP_TIME = SETTLE + trim.PARK_TIME
 TONE_STEP = 0.05
 TONE_AMPLITUDE = 0.04
-
-CIRCUIT = """\
-.include {integrator}
-
-* supplies and references ramped from zero
-vvdd  vdd  0 pwl(0 0 {ramp} {{vdd}})
-vvddh vddh 0 pwl(0 0 {ramp} {{vddh}})
-vrp   vrefp_source 0 pwl(0 0 {ramp} 0.55)
-vrn   vrefn_source 0 pwl(0 0 {ramp} 0.05)
-rrp   vrefp_source vrefp 50
-rrn   vrefn_source vrefn 50
-
-* tester input: park, step, and a tone that is off during the search
-vinp  inp_step 0 pwl({step_p})
-vinn  inn_step 0 pwl({step_n})
-vtp   inp_source inp_step sin(0 0 {frequency} 0 0)
-vtn   inn_source inn_step sin(0 0 {frequency} 0 0)
-rinp  inp_source inp 100
-rinn  inn_source inn 100
-
-* trim code, HOLD, and a DAC state that HOLD overrides
-vt4   trim4 0 0
-vt3   trim3 0 0
-vt2   trim2 0 0
-vt1   trim1 0 0
-vt0   trim0 0 0
-vhold hold 0 pwl(0 0 {ramp} {{vdd}})
-vq    q    0 0
-vqb   qb   0 0
-
-xgate trim4 trim3 trim2 trim1 trim0 vg vddh vdd 0 gate_generator
-xbias ib1 ib2 ib3 vdd 0 bias
-xvcm  vrefp vrefn vcm 0 vcm
-xdac  q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd 0 dac
-xint1 inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 vdd 0 integrator1
-
-* tester pins
-catp  atp 0 10p
-catn  atn 0 10p
-ratp  atp vcm 1meg
-ratn  atn vcm 1meg
-"""
+RAIL_REFERENCE = 3.3
+RAIL_ENDS = (3.0, 3.6)
 
 
 def steps(step):
@@ -73,10 +39,6 @@ def steps(step):
 def main():
     header, netlist, folder = spice.environment()
     supply = float(os.environ["SIGNOFF_VDD"])
-    positive, negative = steps(trim.STEP_INPUT)
-    body = CIRCUIT.format(integrator=spice.ROOT / "cells" / "integrator1.sp", ramp=RAMP,
-                          step_p=positive, step_n=negative, frequency=trim.UGF_TARGET)
-    (folder / "trim.sp").write_text(body)
     session = Session()
 
     def run(code, stop):
@@ -93,8 +55,23 @@ def main():
         print(f"code {code:2d}: tau = {tau * 1e6:.4f} us", file=sys.stderr)
         return tau
 
+    def rail(volts):
+        session.command(f"alter @vvddh[pwl] = [ 0 0 {RAMP} {volts} ]")
+
+    def tone_ugf(code, tau):
+        # The ramp climbs from the park level, which lies near -0.53 V at typical,
+        # so the window allows 1 V of travel before the fit's end at +0.25 V.
+        stop = STEP_TIME + 1.0 * tau / TONE_STEP + 2e-6
+        times, values = run(code, stop)
+        start = trim.rising_crossing(times, values, -0.25, STEP_TIME)
+        end = trim.rising_crossing(times, values, 0.25, start)
+        return trim.tone_unity_gain(times, values, start, end, trim.UGF_TARGET, TONE_AMPLITUDE)
+
     try:
-        session.load(f"trim search\n.include {header}\n.include {netlist}\n{body}")
+        session.load(f"trim search\n.include {header}\n.include {netlist}\n.include {DECK}")
+        positive, negative = steps(trim.STEP_INPUT)
+        session.command(f"alter @vinp[pwl] = [ {positive} ]")
+        session.command(f"alter @vinn[pwl] = [ {negative} ]")
         code, tau, visited = trim.search(ramp_tau)
         print(f"code = {code}")
         print(f"tau_us = {tau * 1e6:.5g}")
@@ -106,20 +83,26 @@ def main():
         session.command(f"alter @vinn[pwl] = [ {negative} ]")
         session.command(f"alter @vtp[sin] = [ 0 {TONE_AMPLITUDE / 2} {trim.UGF_TARGET} {STEP_TIME} 0 ]")
         session.command(f"alter @vtn[sin] = [ 0 {-TONE_AMPLITUDE / 2} {trim.UGF_TARGET} {STEP_TIME} 0 ]")
-        stop = STEP_TIME + 0.8 * tau / TONE_STEP + 2e-6
-        times, values = run(code, stop)
-        start = trim.rising_crossing(times, values, -0.25, STEP_TIME)
-        end = trim.rising_crossing(times, values, 0.25, start)
-        ugf = trim.tone_unity_gain(times, values, start, end, trim.UGF_TARGET, TONE_AMPLITUDE)
+        ugf = tone_ugf(code, tau)
+        vg = float(numpy.mean(session.vector("vg")[-10:]))
+
+        # the same code across the gate rail
+        rail_ugf = {}
+        for volts in (RAIL_REFERENCE,) + RAIL_ENDS:
+            rail(volts)
+            rail_ugf[volts] = tone_ugf(code, tau)
+        shift = trim.worst_shift_pct(rail_ugf[RAIL_REFERENCE], *(rail_ugf[volts] for volts in RAIL_ENDS))
     except (trim.TrimError, spice.SimulationError) as error:
         (folder / "trim.log").write_text("".join(session.log))
         sys.exit(f"trim: {error}")
     (folder / "trim.log").write_text("".join(session.log))
-    vg = float(numpy.mean(session.vector("vg")[-10:]))
     print(f"vg_v = {vg:.4g}")
     print(f"ugf_khz = {ugf / 1e3:.5g}")
     print(f"ugf_error_pct = {trim.ugf_error_pct(ugf):.4g}")
     print(f"searched_codes = {len(visited)}")
+    for volts in RAIL_ENDS:
+        print(f"ugf_khz_vddh_{round(10 * volts)} = {rail_ugf[volts] / 1e3:.5g}")
+    print(f"vddh_shift_pct = {shift:.4g}")
 
 
 if __name__ == "__main__":

@@ -119,3 +119,22 @@ def test_tone_window_too_short_fails():
     values[100] = math.nan
     with pytest.raises(trim.TrimError):
         trim.tone_unity_gain(times, values, 1e-6, 19e-6, trim.UGF_TARGET, 0.04)
+
+
+# f_u shift over VDDH
+
+def test_worst_shift_keeps_its_sign():
+    assert trim.worst_shift_pct(100e3, 99e3, 102e3) == pytest.approx(2.0)
+    assert trim.worst_shift_pct(100e3, 102e3, 99e3) == pytest.approx(2.0)
+    assert trim.worst_shift_pct(100e3, 97e3, 101e3) == pytest.approx(-3.0)
+    assert trim.worst_shift_pct(100e3, 101e3, 97e3) == pytest.approx(-3.0)
+
+
+def test_worst_shift_is_relative_to_the_reference():
+    assert trim.worst_shift_pct(50e3, 51e3) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values", [(100e3,), (0.0, 99e3), (100e3, float("nan")), (100e3, -1.0)])
+def test_worst_shift_refuses_missing_or_bad_values(values):
+    with pytest.raises(trim.TrimError):
+        trim.worst_shift_pct(*values)

@@ -1,14 +1,14 @@
+* modulator: whole modulator from a supply ramp at a DC input
 * ============================================================================
-* modulator_bench.inc      whole modulator from a supply ramp, DC input
+* modulator.sp             whole modulator from a supply ramp
 * ============================================================================
-* Needs .param dc_fs, the DC input in full scale. The code is the one that
-* trims the typical corner at 27 C.
+* Needs .param code, the trim code, and .param dc_fs, the DC input in full
+* scale, ahead of its inclusion (subrail/modulator_bench.py sets both).
 
-.include cells/integrator1.sp
-.include cells/integrator2.sp
-.include cells/modulator.sp
+.include ../cells/integrator1.sp
+.include ../cells/integrator2.sp
+.include ../cells/modulator.sp
 
-.param code = 19
 .param ramp = 2u
 
 * supplies and references
@@ -27,7 +27,18 @@ rinn  inn_source inn 100
 vfs   dc_fs 0 {dc_fs}
 
 * 5.12 MHz clock with 1 ns edges through 50 ohm
-vclk  clk_source 0 pulse(0 {vdd} 97.66n 1n 1n 96.66n 195.31n)
+* A repeating PWL, not a pulse: its points every 0.1 ns along each edge and
+* over the next 3 ns keep the time step short where the clock buffers, the
+* StrongArm and the DAC drivers switch together. A pulse let the step grow
+* across the edge, and runs stalled there with timestep too small.
+vclk  clk_source 0 pwl(
++ 0n 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd}
++ 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1n {vdd} 1.5n {vdd}
++ 2n {vdd} 3n {vdd} 4n {vdd} 97.66n {vdd} 97.76n {0.9*vdd} 97.86n {0.8*vdd}
++ 97.96n {0.7*vdd} 98.06n {0.6*vdd} 98.16n {0.5*vdd} 98.26n {0.4*vdd} 98.36n {0.3*vdd} 98.46n {0.2*vdd}
++ 98.56n {0.1*vdd} 98.66n 0 99.16n 0 99.66n 0 100.66n 0 101.66n 0
++ 195.3125n 0
++ r=0 td=97.65625n)
 rclk  clk_source clk 50
 
 * trim code and HOLD, static
@@ -46,6 +57,7 @@ cbs   bs  0 200f
 xdut vdd 0 vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0 hold atp atn bs modulator
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)

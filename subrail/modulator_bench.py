@@ -1,0 +1,55 @@
+# ============================================================================
+# modulator_bench.py       whole modulator on its corner's trimmed part
+# ============================================================================
+"""Finds the corner's trim code at 27 C, then runs benches/modulator.sp at the corner.
+
+`python3 -m subrail.modulator_bench 0.5` runs at +0.5 full scale; with no
+argument the DC input comes from the row's dc_fs point (SIGNOFF_DC_FS).
+"""
+
+import os
+import sys
+
+from . import code_search, density, spice
+
+DECK = spice.ROOT / "benches" / "modulator.sp"
+
+
+def dc_input(arguments):
+    text = arguments[0] if arguments else os.environ.get("SIGNOFF_DC_FS")
+    if text is None:
+        raise spice.SimulationError("no DC input: give it as an argument or set the row's dc_fs")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise spice.SimulationError(f"DC input {text!r} is not a number") from error
+    if not -1 <= value <= 1:
+        raise spice.SimulationError(f"DC input {value} lies outside full scale")
+    return value
+
+
+def main():
+    _, _, folder = spice.environment()
+    dc_fs = dc_input(sys.argv[1:])
+    supply = float(os.environ["SIGNOFF_VDD"])
+
+    session = code_search.open_session("code search for the modulator run")
+    try:
+        trimmed = code_search.find(session, supply)
+    finally:
+        (folder / "code_search.log").write_text("".join(session.log))
+    code_search.report(trimmed)
+
+    (folder / density.DATA_FILE).unlink(missing_ok=True)
+    body = f".param code = {trimmed.code}\n.param dc_fs = {dc_fs}\n.include {DECK}"
+    spice.run("modulator run on the trimmed part", body, folder, "modulator", minutes=40)
+    try:
+        result = density.figures(density.read_table(folder / density.DATA_FILE))
+    except density.MeasureError as error:
+        raise spice.SimulationError(str(error)) from error
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    spice.command(main, "modulator")
