@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: run test unit signoff bench
+.PHONY: run test unit signoff bench k3-sweep crossings mismatch
 
 # whole modulator at one corner
 run:
@@ -26,3 +26,19 @@ signoff:
 	    signoff run $$config || status=1; \
 	done; \
 	cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Records outside CI, committed under doc/records
+# ----------------------------------------------------------------------------
+
+# k3 of the input pair over VG, MOS corner and temperature
+k3-sweep:
+	$(PYTHON) tools/k3_sweep.py
+
+# each block's shortest bench at the crossings of the ranges
+crossings:
+	$(PYTHON) tools/crossings.py crossings
+
+# half_scale at typical with five mismatch samples
+mismatch:
+	$(PYTHON) tools/crossings.py mismatch

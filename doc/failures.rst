@@ -56,11 +56,17 @@ The failures met in the circuits are listed in the table below.
        with f_u 2.8 % low.
      - The string spans 0.56 to 0.95 of VDDH with 2.7 % steps.
    * - int1_resistors
-     - HD3 of the pair is -68 dBc at 250 mV. Its k3 stays near -0.025 /V2
-       for VG from 2.35 to 3.3 V, for L from 10 to 110 um and for a bulk
-       bias from -1 to 0.3 V, so neither the overdrive nor the length moves
-       it (device sweeps at tt, 27 C).
-     - None yet. The row stays in the pending list.
+     - HD3 of the pair was -68 dBc at 250 mV. Each resistor was one device
+       of 14 to 102 um, beyond the 10 um that the kit's sg13_hv_nmos model
+       is valid for, and its k3 stayed near -0.025 /V2 whatever the VG, L
+       or bulk bias. The same channel cut into shorter devices in series
+       gave a k3 near -0.01 /V2, so the figure followed the netlisting.
+     - Every triode resistor of both integrators is a chain of one unit
+       device, 1.35u/3.6u. Sweeps of 2u/10u, 2u/5.4u, 2u/2.7u, 1u/2.7u and
+       1.35u/3.6u chains (``make k3-sweep``) chose the unit whose pair keeps
+       |k3| within 0.008 /V2 at tt and 27 C and within 0.016 /V2 over the
+       trimmed VG of every corner and crossing. The pair now gives -78 dBc
+       at typical.
 
 2. Benches and tools
 ====================
@@ -76,11 +82,28 @@ below.
      - Failure and cause
      - Fix
    * - half_scale, transfer
-     - Whole-modulator runs stop now and then with "timestep too small" at a
-       clock edge (ngspice names VREFP, which is quiet there). Reference
-       decoupling, a 1 ns step, node shunts and a smooth clock each moved
-       the stall to another run, so the decks are kept as they first passed.
-     - Open. The cause is not found yet.
+     - Whole-modulator runs stopped now and then with "timestep too small"
+       at a clock edge, and which run stalled moved with small unrelated
+       changes. ngspice breaks only at a pulse's corners and doubles the
+       step along a straight ramp, so a step of 100 to 350 ps had to solve
+       the clock buffers, the StrongArm's regeneration and the flop and DAC
+       drivers at once, and Newton sometimes never recovered. VREFP, which
+       ngspice named, was only the first unconverged node in its numbering.
+       Reference decoupling, node shunts, a 1 ns maximum step and a smooth
+       clock did not cure it.
+     - The clock is a repeating PWL with a point every 0.1 ns along each
+       1 ns edge and a few over the next 3 ns, which keeps the step short
+       through every edge.
+   * - half_scale, transfer
+     - Every corner ran code 19, the typical part's code, so the slow and
+       fast runs did not simulate the part that the trim makes.
+     - The modulator runs are command benches that first search, at 27 C,
+       the code that sets R1 to 75 kohm scaled by the corner's own C1, and
+       print the code and the target.
+   * - trim
+     - The tone window ended before the ramp reached +0.25 V, because with
+       the chained pair OTA1 parks near -0.53 V rather than -0.4 V.
+     - The window allows 1 V of travel.
    * - trim
      - A plain operating point of the trim circuit landed on wrong states of
        the level shifters and the bias reference (VG of 1.14 V at code 1),
