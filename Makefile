@@ -5,8 +5,10 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := int1_resistors int1_capacitors
 
-.PHONY: run test unit signoff bench
+.PHONY: run test unit signoff bench layout layout-png
 
 # whole modulator at one corner
 run:
@@ -21,7 +23,22 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn cells of the first integrator into build/gds
+layout:
+	rm -rf build/gds && mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@for cell in $(DRAWN); do \
+	    test -s build/gds/$$cell.gds || { cat build/gds/magic.log; echo "no $$cell.gds"; exit 1; }; \
+	done
+
+# datasheet pictures of the drawn cells, doc/CELL.png
+layout-png: layout
+	for cell in $(DRAWN); do \
+	    GDS=build/gds/$$cell.gds PNG=doc/$$cell.png klayout -zz -r tools/layout_png.py || exit 1; \
+	done
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
