@@ -24,10 +24,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # drawn cells of the first integrator into build/gds
+# Magic exits 0 after a script error, so its log and every GDS are checked.
 layout:
 	rm -rf build/gds && mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl \
-	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	    < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/gds/magic.log; then cat build/gds/magic.log; exit 1; fi
 	@for cell in $(DRAWN); do \
 	    test -s build/gds/$$cell.gds || { cat build/gds/magic.log; echo "no $$cell.gds"; exit 1; }; \
 	done

@@ -3,7 +3,8 @@
 # ============================================================================
 # Run by Magic from build/gds (make layout). Every cell is drawn from the
 # kit's device generators and written as CELL.gds with its ports labelled on
-# metal in the top cell. Coordinates are in um.
+# metal in the top cell. Each cell is a procedure of its own name, and
+# `cells` lists those written. Coordinates are in um.
 
 set cells {int1_resistors int1_capacitors}
 
@@ -104,15 +105,18 @@ proc int1_resistors {} {
     set dummy   [list w $unit_width l $unit_length nf 1 guard 0 topc 1 botc 0 doports 0 \
                      viasrc 0 viadrn 0 viagate 0]
 
-    # The bounding box reaches 0.37 um above the channel for the gate contact
-    # and 0.18 um below it, so each device is placed 0.095 um up to put its
-    # channel on y = 0.
-    set lift 0.095
+    # The bounding box reaches 0.37 um above the channel's top edge for the
+    # gate contact and 0.18 um below its bottom edge, so each device is placed
+    # 0.095 um up to put its channel centre on y = 0.
+    set lift    0.095
     set pitch   [expr {$half_width + $device_gap}]
     set halves  [expr {[llength $row] / 4}]
     set start   [expr {-($halves - 1) * $pitch / 2.0}]
-    set gate_y1 0.75
-    set gate_y2 1.04
+
+    # Gate pads rise to the strip only over their own finger, because Metal2
+    # across the pad row would sit 0.105 um above the source and drain vias.
+    set gate_bottom 0.75
+    set gate_top    1.5
 
     # track positions
     set index 0
@@ -139,7 +143,7 @@ proc int1_resistors {} {
         foreach finger {-1 1} {
             set gate_x [expr {$x + $finger * $contact_pitch / 2.0}]
             set reach  [expr {$unit_length / 2.0 - 0.11}]
-            rectangle m2 [expr {$gate_x - $reach}] $gate_y1 [expr {$gate_x + $reach}] 1.5
+            rectangle m2 [expr {$gate_x - $reach}] $gate_bottom [expr {$gate_x + $reach}] $gate_top
         }
         set x [expr {$x + $pitch}]
     }
@@ -149,12 +153,12 @@ proc int1_resistors {} {
     set row_right [expr {$x - $pitch + $half_width / 2.0}]
     pin vg m2 $row_left 1.4 $row_right 1.9
 
-    # Metal3 tracks, each labelled with its net
+    # Metal3 tracks, inner nodes unlabelled
     foreach net $tracks {
         set y $track_y($net)
         set y1 [expr {$y - $track_width / 2}]
         set y2 [expr {$y + $track_width / 2}]
-        if {[regexp {_2$} $net]} {
+        if {[string match *_2 $net]} {
             rectangle m3 $track_x1($net) $y1 $track_x2($net) $y2
         } else {
             pin $net m3 $track_x1($net) $y1 $track_x2($net) $y2
@@ -198,8 +202,8 @@ proc int1_capacitors {} {
     global cap_size cap_columns
     new_cell int1_capacitors
 
-    # Magic's dialog stops at 30 um a side, but the kit's rule allows 75 um,
-    # and the drawing routine takes the size as given.
+    # Magic's device check clamps a cap_cmim at 30 um a side while the kit's
+    # rule allows 75 um, so the units are made without that check.
     set unit [list w $cap_size l $cap_size nx 1 ny 4 doports 0]
     set offset [expr {($cap_size + $cap_columns) / 2.0}]
     device cap_cmim c1p [expr {-$offset}] 0 $unit
