@@ -11,11 +11,11 @@ DRAWN   := int1_resistors int1_capacitors
 .PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch
 
 # whole modulator at one corner
-run:
+run: layout
 	signoff sim signoff/modulator.toml half_scale --corner $(CORNER) | grep -E "density|power_mw|peak|Not a sign-off"
 
 # one bench at one corner, e.g. make bench BENCH=ota1_loop CORNER=slow_cold
-bench:
+bench: layout
 	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
 
 test: unit signoff
@@ -55,9 +55,9 @@ k3-sweep:
 	$(PYTHON) tools/k3_sweep.py
 
 # each block's shortest bench at the crossings of the ranges
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py crossings
 
 # half_scale at typical with five mismatch samples
-mismatch:
+mismatch: layout
 	$(PYTHON) tools/crossings.py mismatch
