@@ -27,3 +27,97 @@ def integrated_rms(frequency, density, band=BAND):
     grid = numpy.logspace(numpy.log10(low), numpy.log10(high), 2001)
     power = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(density ** 2 + 1e-300)))
     return float(numpy.sqrt(numpy.trapezoid(power, grid)))
+
+
+# ----------------------------------------------------------------------------
+# Contributors
+# ----------------------------------------------------------------------------
+
+OUTPUT_PREFIX = "onoise_"
+OUTPUT_TOTAL = "onoise_spectrum"
+INPUT_TOTAL = "inoise_spectrum"
+# a device's own total agrees with the analysis total to this fraction
+RSS_TOLERANCE = 0.01
+
+
+def read_raw(path):
+    """Vector names and a points-by-vectors array from an ASCII raw file."""
+    lines = open(path).read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        stop = lines.index("Values:")
+    except (StopIteration, ValueError) as error:
+        raise NoiseError(f"{path}: not an ASCII raw file") from error
+    names = [line.split("\t")[2] if line.count("\t") >= 2 else "" for line in lines[start:stop]]
+    if len(names) != count or "" in names:
+        raise NoiseError(f"{path}: {len(names)} vector names for {count} vectors")
+    try:
+        values = numpy.array([float(token) for line in lines[stop + 1:] for token in line.split()])
+    except ValueError as error:
+        raise NoiseError(f"{path}: {error}") from error
+    if values.size != points * (count + 1):
+        raise NoiseError(f"{path}: {values.size} numbers for {points} points of {count} vectors")
+    values = values.reshape(points, count + 1)
+    if not numpy.array_equal(values[:, 0], numpy.arange(points)):
+        raise NoiseError(f"{path}: points are not numbered in order")
+    return names, values[:, 1:]
+
+
+def device_names(names):
+    """Output vectors that total one device, i.e. those that have per-source children."""
+    devices = [name for name in names if name.startswith(OUTPUT_PREFIX) and name != OUTPUT_TOTAL]
+    return [name for name in dict.fromkeys(devices) if any(other.startswith(name + "_") for other in devices)]
+
+
+def readable(name):
+    """The instance path of a device vector, without the model's own element."""
+    path = name[len(OUTPUT_PREFIX):] if name.startswith(OUTPUT_PREFIX) else name
+    parts = path.split(".")
+    if len(parts) > 2 and len(parts[0]) == 1:
+        parts = parts[1:-1]
+    return ".".join(parts)
+
+
+def contributors(frequency, input_density, output_density, devices, band=BAND):
+    """Every device's input-referred share over the band, largest first.
+
+    devices maps a name to its output noise density. The input-referred
+    density of a device is its output density over the gain that the total
+    spectra imply, and the shares must add in power to the band total.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    input_density = numpy.abs(numpy.asarray(input_density, dtype=float))
+    output_density = numpy.abs(numpy.asarray(output_density, dtype=float))
+    if not devices:
+        raise NoiseError("no device densities")
+    if input_density.shape != frequency.shape or output_density.shape != frequency.shape:
+        raise NoiseError("total spectra do not match the frequencies")
+    if not numpy.all(output_density > 0):
+        raise NoiseError("the output spectrum is not positive")
+    gain = input_density / output_density
+    shares = {}
+    for name, density in devices.items():
+        density = numpy.asarray(density, dtype=float)
+        if density.shape != frequency.shape:
+            raise NoiseError(f"{name}: density does not match the frequencies")
+        shares[name] = integrated_rms(frequency, density * gain, band)
+    total = integrated_rms(frequency, input_density, band)
+    summed = numpy.sqrt(sum(share ** 2 for share in shares.values()))
+    if abs(summed / total - 1) > RSS_TOLERANCE:
+        raise NoiseError(f"device shares add to {summed:.4g} V against a total of {total:.4g} V")
+    return sorted(shares.items(), key=lambda item: item[1], reverse=True)
+
+
+def raw_contributors(path, band=BAND):
+    """Band total and device shares, largest first, from the raw file of a .noise run."""
+    names, values = read_raw(path)
+    columns = dict(zip(names, values.T))
+    missing = [name for name in ("frequency", INPUT_TOTAL, OUTPUT_TOTAL) if name not in columns]
+    if missing:
+        raise NoiseError(f"{path}: missing {', '.join(missing)}")
+    devices = {readable(name): columns[name] for name in device_names(names)}
+    frequency = columns["frequency"]
+    total = integrated_rms(frequency, columns[INPUT_TOTAL], band)
+    return total, contributors(frequency, columns[INPUT_TOTAL], columns[OUTPUT_TOTAL], devices, band)

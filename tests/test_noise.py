@@ -43,3 +43,111 @@ def test_garbled_spectrum_fails():
         noise.integrated_rms(FREQUENCY[::-1], density)
     with pytest.raises(noise.NoiseError):
         noise.integrated_rms(FREQUENCY, density[:10])
+
+
+# ----------------------------------------------------------------------------
+# Contributors
+# ----------------------------------------------------------------------------
+
+BAND_POWER = 20e3 - 20
+CUBIC = (20e3 ** 3 - 20.0 ** 3) / 3
+
+
+def two_devices(gain):
+    """Output densities of two white devices, and the total spectra, through an input-to-output gain."""
+    devices = {"xa": numpy.full_like(FREQUENCY, 30e-9), "xb": numpy.full_like(FREQUENCY, 40e-9)}
+    output = numpy.sqrt(sum(density ** 2 for density in devices.values()))
+    return devices, output / gain, output
+
+
+def test_contributors_known_answer_flat_gain():
+    devices, input_density, output = two_devices(2.0)
+    ranked = noise.contributors(FREQUENCY, input_density, output, devices)
+    assert [name for name, _ in ranked] == ["xb", "xa"]
+    assert ranked[0][1] == pytest.approx(20e-9 * math.sqrt(BAND_POWER), rel=1e-3)
+    assert ranked[1][1] == pytest.approx(15e-9 * math.sqrt(BAND_POWER), rel=1e-3)
+
+
+def test_contributors_divide_by_a_falling_gain():
+    # gain 1000/f: the input-referred density rises with f
+    devices, input_density, output = two_devices(1e3 / FREQUENCY)
+    ranked = dict(noise.contributors(FREQUENCY, input_density, output, devices))
+    assert ranked["xa"] == pytest.approx(30e-9 / 1e3 * math.sqrt(CUBIC), rel=1e-3)
+    assert ranked["xb"] == pytest.approx(40e-9 / 1e3 * math.sqrt(CUBIC), rel=1e-3)
+
+
+def test_contributors_rank_in_both_orders():
+    devices, input_density, output = two_devices(2.0)
+    reversed_devices = dict(reversed(list(devices.items())))
+    for order in (devices, reversed_devices):
+        ranked = noise.contributors(FREQUENCY, input_density, output, order)
+        assert [name for name, _ in ranked] == ["xb", "xa"]
+
+
+def test_contributors_garbled_input_fails():
+    devices, input_density, output = two_devices(2.0)
+    with pytest.raises(noise.NoiseError):
+        noise.contributors(FREQUENCY, input_density, output, {"xa": devices["xa"]})
+    with pytest.raises(noise.NoiseError):
+        noise.contributors(FREQUENCY, input_density, output, {})
+    broken = dict(devices, xa=devices["xa"][:10])
+    with pytest.raises(noise.NoiseError):
+        noise.contributors(FREQUENCY, input_density, output, broken)
+    broken = dict(devices, xa=numpy.where(FREQUENCY > 1e3, math.nan, devices["xa"]))
+    with pytest.raises(noise.NoiseError):
+        noise.contributors(FREQUENCY, input_density, output, broken)
+    with pytest.raises(noise.NoiseError):
+        noise.contributors(FREQUENCY, input_density, numpy.zeros_like(output), devices)
+
+
+def test_device_names_and_readable_paths():
+    names = ["frequency", "inoise_spectrum", "onoise_n.xint1.xota.xpip.nsg13_lv_pmos",
+             "onoise_n.xint1.xota.xpip.nsg13_lv_pmos_flicker", "onoise_rinp", "onoise_rinp_thermal",
+             "onoise_n.xvcm.xrtopa.nr1", "onoise_n.xvcm.xrtopa.nr1_body thermal noise", "onoise_spectrum"]
+    devices = noise.device_names(names)
+    assert devices == ["onoise_n.xint1.xota.xpip.nsg13_lv_pmos", "onoise_rinp", "onoise_n.xvcm.xrtopa.nr1"]
+    assert [noise.readable(name) for name in devices] == ["xint1.xota.xpip", "rinp", "xvcm.xrtopa"]
+
+
+def raw_text(names, rows):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    values = []
+    for point, row in enumerate(rows):
+        values.append(f" {point}\t{row[0]:.15e}")
+        values += [f"\t{value:.15e}" for value in row[1:]]
+        values.append("")
+    return "\n".join(header + ["Values:"] + values) + "\n"
+
+
+def test_raw_contributors_known_answer(tmp_path):
+    names = ["frequency", "inoise_spectrum", "onoise_ra", "onoise_ra_thermal", "onoise_n.xb.nr1",
+             "onoise_n.xb.nr1_body thermal noise", "onoise_spectrum"]
+    rows = [[f, 25e-9, 30e-9, 30e-9, 40e-9, 40e-9, 50e-9] for f in FREQUENCY]
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(names, rows))
+    total, ranked = noise.raw_contributors(path)
+    assert total == pytest.approx(25e-9 * math.sqrt(BAND_POWER), rel=1e-3)
+    assert [name for name, _ in ranked] == ["xb", "ra"]
+    assert ranked[0][1] == pytest.approx(20e-9 * math.sqrt(BAND_POWER), rel=1e-3)
+
+
+def test_raw_garbled_fails(tmp_path):
+    names = ["frequency", "inoise_spectrum", "onoise_ra", "onoise_ra_thermal", "onoise_spectrum"]
+    rows = [[f, 25e-9, 50e-9, 50e-9, 50e-9] for f in FREQUENCY]
+    text = raw_text(names, rows)
+    path = tmp_path / "short.raw"
+    path.write_text(text.rsplit("\n", 8)[0] + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(path)
+    path = tmp_path / "count.raw"
+    path.write_text(text.replace("No. Variables: 5", "No. Variables: 6"))
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(path)
+    path = tmp_path / "total.raw"
+    path.write_text(raw_text(names[:-1], [row[:-1] for row in rows]))
+    with pytest.raises(noise.NoiseError):
+        noise.raw_contributors(path)
+    with pytest.raises(OSError):
+        noise.read_raw(tmp_path / "missing.raw")
