@@ -18,10 +18,12 @@ xpb   ibias ibias vdd   vdd   sg13_lv_pmos w=10u l=1u ng=1
 * input stage, 40 uA tail
 xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=80u l=1u ng=8
 + as=17p ad=13.6p ps=103.4u pd=82.72u
-* 400u/8u: 3200 um2 a side for flicker noise, weak inversion for gm
-xpip  xp    inp   tail  tail  sg13_lv_pmos w=400u l=8u ng=40
+* 400u/4u: 1600 um2 a side for flicker noise, in weak inversion for gm.
+* Its 8.6 pF gate sits against the 15.3 pF of C1 and lowers the loop's
+* bandwidth, which the tone after the trim sees, so it is no larger.
+xpip  xp    inp   tail  tail  sg13_lv_pmos w=400u l=4u ng=40
 + as=71.4p ad=68p ps=434.3u pd=413.6u
-xpin  xn    inn   tail  tail  sg13_lv_pmos w=400u l=8u ng=40
+xpin  xn    inn   tail  tail  sg13_lv_pmos w=400u l=4u ng=40
 + as=71.4p ad=68p ps=434.3u pd=413.6u
 
 * Steering devices on VCM carry 0.5 uA in normal operation. When the input
@@ -78,12 +80,12 @@ xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
 xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
 + as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
-* Miller compensation, 11.6 pF with a 12 kohm zero resistor
+* Miller compensation, 11.6 pF with an 11 kohm zero resistor
 * Rz is above 1/gm of the output stage, so the zero is left-half-plane and
 * keeps the margin with the 10 pF tester load in hold mode. A larger Rz
 * lets the loop gain hover near 0 dB at slow_cold through the feedforward.
-xrzp  xp    zp    vss   rppd w=1u l=46u b=0
-xrzn  xn    zn    vss   rppd w=1u l=46u b=0
+xrzp  xp    zp    vss   rppd w=1u l=42u b=0
+xrzn  xn    zn    vss   rppd w=1u l=42u b=0
 xccp  zp    outp  cap_cmim w=88u l=88u
 xccn  zn    outn  cap_cmim w=88u l=88u
 

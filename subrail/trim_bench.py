@@ -19,6 +19,9 @@ SETTLE = 25e-6
 STEP_TIME = SETTLE + trim.PARK_TIME
 TONE_STEP = 0.05
 TONE_AMPLITUDE = 0.04
+# The tone run starts from OTA1's lower limit, which lies near -0.7 V
+# differential, and must pass +0.25 V, so it spans up to 1.2 V of ramp.
+TONE_SPAN = 1.2
 
 CIRCUIT = """\
 .include {integrator}
@@ -106,7 +109,7 @@ def main():
         session.command(f"alter @vinn[pwl] = [ {negative} ]")
         session.command(f"alter @vtp[sin] = [ 0 {TONE_AMPLITUDE / 2} {trim.UGF_TARGET} {STEP_TIME} 0 ]")
         session.command(f"alter @vtn[sin] = [ 0 {-TONE_AMPLITUDE / 2} {trim.UGF_TARGET} {STEP_TIME} 0 ]")
-        stop = STEP_TIME + 0.8 * tau / TONE_STEP + 2e-6
+        stop = STEP_TIME + TONE_SPAN * tau / TONE_STEP + 2e-6
         times, values = run(code, stop)
         start = trim.rising_crossing(times, values, -0.25, STEP_TIME)
         end = trim.rising_crossing(times, values, 0.25, start)
