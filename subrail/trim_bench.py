@@ -25,6 +25,9 @@ SETTLE = 25e-6
 STEP_TIME = SETTLE + trim.PARK_TIME
 TONE_STEP = 0.05
 TONE_AMPLITUDE = 0.04
+# The tone run starts from OTA1's lower limit, which lies near -0.7 V
+# differential, and must pass +0.25 V, so it spans up to 1.2 V of ramp.
+TONE_SPAN = 1.2
 RAIL_REFERENCE = 3.3
 RAIL_ENDS = (3.0, 3.6)
 
@@ -59,9 +62,7 @@ def main():
         session.command(f"alter @vvddh[pwl] = [ 0 0 {RAMP} {volts} ]")
 
     def tone_ugf(code, tau):
-        # The ramp climbs from the park level, which lies near -0.53 V at typical,
-        # so the window allows 1 V of travel before the fit's end at +0.25 V.
-        stop = STEP_TIME + 1.0 * tau / TONE_STEP + 2e-6
+        stop = STEP_TIME + TONE_SPAN * tau / TONE_STEP + 2e-6
         times, values = run(code, stop)
         start = trim.rising_crossing(times, values, -0.25, STEP_TIME)
         end = trim.rising_crossing(times, values, 0.25, start)
