@@ -6,8 +6,8 @@
 * deck. The trim code is the parameter code, which the noise bench sets with
 * alterparam and reset. Read alone, the deck runs .noise at code 18.
 
-.include cells/integrator1.sp
-.include cells/integrator2.sp
+.include ../cells/integrator1.sp
+.include ../cells/integrator2.sp
 
 .param code = 18
 

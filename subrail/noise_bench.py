@@ -10,8 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from . import noise, spice
-from .linearity_bench import CIRCUIT as SEARCH_CIRCUIT, dc_search, check_code
+from . import code_search, noise, spice
 
 DECK = spice.ROOT / "benches" / "noise.sp"
 SPECTRUM = "noise_spectrum.txt"
@@ -22,13 +21,6 @@ CONTRIBUTORS = 5
 # the operating point, so a run that took it counts as a failed solver path
 TRANSIENT_FALLBACK = re.compile(r"(?i)transient op")
 
-SEARCH = """\
-.control
-set num_threads=1
-{search}
-.endc
-"""
-
 NOISE = """\
 .include {deck}
 .control
@@ -38,10 +30,10 @@ reset
 {options}
 option temp={temperature}
 op
-let fraction = v(vg) / v(vddh)
 let common1 = (v(o1p) + v(o1n)) / 2
 let common2 = (v(o2p) + v(o2n)) / 2
-echo "vg_fraction = $&fraction"
+let gate = v(vg)
+echo "noise_vg_v = $&gate"
 echo "output_cm1_v = $&common1"
 echo "output_cm2_v = $&common2"
 run
@@ -67,11 +59,12 @@ def main():
     devices = Path(folder) / DEVICES
 
     # trim code from the DC search at 27 C, on the pair alone
-    figures, _ = spice.run("noise_search.sp DC trim search", SEARCH_CIRCUIT + SEARCH.format(search=dc_search()),
-                           folder, "noise_search", minutes=8)
-    code, fraction = spice.need(figures, "code", "vg_fraction")
-    check_code(code, fraction)
-    code = int(code)
+    session = code_search.open_session("code search for the noise run")
+    try:
+        trimmed = code_search.find(session, float(os.environ["SIGNOFF_VDD"]))
+    finally:
+        (folder / "code_search.log").write_text("".join(session.log))
+    code = trimmed.code
 
     failures = []
     for attempt, options in enumerate(SOLVER_PATHS):
@@ -84,14 +77,12 @@ def main():
                                      f"noise_{attempt}", minutes=10)
             if TRANSIENT_FALLBACK.search(log):
                 raise spice.SimulationError(f"noise_{attempt}: operating point only through a transient")
-            fraction, common1, common2, _ = spice.need(figures, "vg_fraction", "output_cm1_v", "output_cm2_v",
-                                                       "noise_done")
+            common1, common2, _ = spice.need(figures, "output_cm1_v", "output_cm2_v", "noise_done")
             break
         except spice.SimulationError as error:
             failures.append(str(error))
     else:
         raise spice.SimulationError("no operating point: " + "; ".join(failures))
-    check_code(code, fraction)
     for stage, common in (("OTA1", common1), ("OTA2", common2)):
         if not COMMON_MODE[0] <= common <= COMMON_MODE[1]:
             raise spice.SimulationError(f"{stage} output common mode {common:.3f} V lies outside "
@@ -110,7 +101,7 @@ def main():
     print(f"density_1khz_nv = {density * 1e9:.4g}")
     for rank, (_, share) in enumerate(shares[:CONTRIBUTORS], 1):
         print(f"contributor_{rank}_uv = {share * 1e6:.4g}")
-    print(f"code = {code}")
+    code_search.report(trimmed)
     print(f"solver_path = {attempt}")
     listing = ", ".join(f"{name} {share * 1e6:.2f}" for name, share in shares[:CONTRIBUTORS])
     print(f"noise: largest contributors in uV over the band: {listing}", file=sys.stderr)
