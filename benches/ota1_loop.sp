@@ -15,7 +15,8 @@ vhold  hold  0  dc 0
 vref   ref   0  dc 0.3
 vsigp  sigp  0  dc 0.3 ac 0
 vsign  sign  0  dc 0.3 ac 0
-vgate  gsrc  0  dc 2.45
+* VG of the typical part after trim, so the triode loads are 75 kohm units
+vgate  gsrc  0  dc 2.05
 rgate  gsrc  vg    1k
 rcm    ref   vcm   1k
 rinp   sigp  inp   100
