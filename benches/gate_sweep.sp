@@ -2,8 +2,8 @@ gate_sweep.sp testbench: gate generator over the 32 trim codes
 * ============================================================================
 * gate_sweep.sp            gate voltage over the 32 trim codes
 * ============================================================================
-* The trim inputs count up one code every 61 us. A triode device on vg is
-* read at 0.3 V to 0.31 V near the end of each code, so the steps are real
+* The trim inputs count up one code every 61 us. A four-unit chain like R1
+* is read at 0.3 V to 0.31 V near the end of each code, so the steps are real
 * resistance steps at the corner and not a threshold estimate.
 
 * ----------------------------------------------------------------------------
@@ -38,33 +38,202 @@ rtrim4  drive4  trim4  1k
 * ----------------------------------------------------------------------------
 xgate trim4 trim3 trim2 trim1 trim0 vg vddh vdd 0 gate_generator
 
-* eleven 2u/27.5u triode gates, 2.6 pF, with the meter about 3 pF
-xload1  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload2  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload3  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload4  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload5  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload6  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload7  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload8  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload9  bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload10 bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload11 bias vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gates of the other 92 triode units and 100 fF of wire
+xload1   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload2   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload3   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload4   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload5   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload6   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload7   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload8   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload9   bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload10  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload11  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload12  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload13  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload14  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload15  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload16  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload17  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload18  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload19  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload20  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload21  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload22  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload23  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload24  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload25  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload26  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload27  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload28  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload29  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload30  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload31  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload32  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload33  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload34  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload35  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload36  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload37  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload38  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload39  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload40  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload41  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload42  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload43  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload44  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload45  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload46  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload47  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload48  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload49  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload50  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload51  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload52  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload53  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload54  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload55  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload56  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload57  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload58  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload59  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload60  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload61  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload62  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload63  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload64  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload65  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload66  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload67  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload68  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload69  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload70  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload71  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload72  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload73  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload74  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload75  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload76  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload77  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload78  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload79  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload80  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload81  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload82  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload83  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload84  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload85  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload86  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload87  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload88  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload89  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload90  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload91  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xload92  bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+cwire   vg   0  100f
 
-* resistance meter, the R1 device
-xmeter probe vg bias 0 sg13_hv_nmos w=2u l=27.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* resistance meter, four units in series as R1
+xmeter1 probe  vg meter1 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xmeter2 meter1 vg meter2 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xmeter3 meter2 vg meter3 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xmeter4 meter3 vg bias   0 sg13_hv_nmos w=1.35u l=3.6u ng=1
++ as=0.459p ad=0.459p ps=3.38u pd=3.38u
 
 * ----------------------------------------------------------------------------
 * Sweep and figures
@@ -89,13 +258,9 @@ end
 
 let ratio = resistance[1,31] / resistance[0,30]
 let worst_step_pct = 100 * vecmax(abs(ratio - 1))
-let vg_low_ratio = level[0] / v(vddh)[128]
-let vg_high_ratio = level[31] / v(vddh)[128]
 let monotonic = vecmin(level[1,31] - level[0,30]) gt 0
 let vddh_ua = 1e6 * vecmax(supply)
 echo "worst_step_pct = $&worst_step_pct"
-echo "vg_low_ratio = $&vg_low_ratio"
-echo "vg_high_ratio = $&vg_high_ratio"
 echo "monotonic = $&monotonic"
 echo "vddh_ua = $&vddh_ua"
 

@@ -1,68 +1,169 @@
 * ============================================================================
-* gate_generator.sp        rppd string and 5-bit gate-voltage tree
+* gate_generator.sp        gate reference, rppd string and 5-bit tree
 * ============================================================================
-* Taps run from 0.56 to 0.95 of VDDH so that each code moves the triode
-* resistance by an equal 2.7 % at tt and 27 C. That span is what the trim
-* needs at 27 C across process, capacitor corners and VDDH. A 2 % step
-* would leave slow_cold and fast_hot outside the range. Tap lengths come
-* from tools/gate_taper.py.
+* A Brokaw bandgap drives the top of the string, so VG does not follow VDDH
+* and stays within about 1 % from -40 to 125 C. Tap lengths come from
+* tools/gate_taper.py, which makes the steps equal at ss and -40 C.
 
 .subckt gate_generator trim4 trim3 trim2 trim1 trim0 vg vddh vdd vss
 
 * ----------------------------------------------------------------------------
-* Resistor string, 300 kohm
+* Gate reference
 * ----------------------------------------------------------------------------
-* 300 kohm holds the string near 13 uA at 3.6 V on the low rppd corner, which
-* leaves room for leakage under the 15 uA budget. Every piece is 1 um wide and
-* its length includes its own 70 ohm of heads, so the piece count must be kept
-* when the string is redrawn.
+* The NPN pair is the input stage of the loop amplifier, and the string's
+* lower part is the divider that lifts the bandgap to the taps, so only
+* rppd ratios set VG. The loop holds the sense node near 1.04 V and the
+* string top (tap31) near 2.35 V.
 
-* bottom, 0.56 VDDH in eight equal pieces
-xrb1  vss      bottom1  vss rppd w=1u l=80.98u b=0
-xrb2  bottom1  bottom2  vss rppd w=1u l=80.98u b=0
-xrb3  bottom2  bottom3  vss rppd w=1u l=80.98u b=0
-xrb4  bottom3  bottom4  vss rppd w=1u l=80.98u b=0
-xrb5  bottom4  bottom5  vss rppd w=1u l=80.98u b=0
-xrb6  bottom5  bottom6  vss rppd w=1u l=80.98u b=0
-xrb7  bottom6  bottom7  vss rppd w=1u l=80.98u b=0
-xrb8  bottom7  tap0     vss rppd w=1u l=80.98u b=0
+* core, 1:8 at 1 uA a side. Self-heating is switched off because it is well
+* under 1 mK at this current and its thermal node stalls ngspice near zero
+* current.
+xq2      c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq1_1    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_2    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_3    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_4    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_5    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_6    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_7    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_8    c1        base      e1      vss  npn13G2 Nx=1 selft=0
 
-* tap segments, each sized for a 2.7 % triode step
-xrs0  tap0     tap1     vss rppd w=1u l=7.14u b=0
-xrs1  tap1     tap2     vss rppd w=1u l=7.38u b=0
-xrs2  tap2     tap3     vss rppd w=1u l=7.64u b=0
-xrs3  tap3     tap4     vss rppd w=1u l=7.91u b=0
-xrs4  tap4     tap5     vss rppd w=1u l=8.20u b=0
-xrs5  tap5     tap6     vss rppd w=1u l=8.49u b=0
-xrs6  tap6     tap7     vss rppd w=1u l=8.80u b=0
-xrs7  tap7     tap8     vss rppd w=1u l=9.13u b=0
-xrs8  tap8     tap9     vss rppd w=1u l=9.47u b=0
-xrs9  tap9     tap10    vss rppd w=1u l=9.83u b=0
-xrs10 tap10    tap11    vss rppd w=1u l=10.21u b=0
-xrs11 tap11    tap12    vss rppd w=1u l=10.60u b=0
-xrs12 tap12    tap13    vss rppd w=1u l=11.03u b=0
-xrs13 tap13    tap14    vss rppd w=1u l=11.48u b=0
-xrs14 tap14    tap15    vss rppd w=1u l=11.95u b=0
-xrs15 tap15    tap16    vss rppd w=1u l=12.46u b=0
-xrs16 tap16    tap17    vss rppd w=1u l=13.00u b=0
-xrs17 tap17    tap18    vss rppd w=1u l=13.58u b=0
-xrs18 tap18    tap19    vss rppd w=1u l=14.21u b=0
-xrs19 tap19    tap20    vss rppd w=1u l=14.88u b=0
-xrs20 tap20    tap21    vss rppd w=1u l=15.62u b=0
-xrs21 tap21    tap22    vss rppd w=1u l=16.42u b=0
-xrs22 tap22    tap23    vss rppd w=1u l=17.30u b=0
-xrs23 tap23    tap24    vss rppd w=1u l=18.27u b=0
-xrs24 tap24    tap25    vss rppd w=1u l=19.35u b=0
-xrs25 tap25    tap26    vss rppd w=1u l=20.57u b=0
-xrs26 tap26    tap27    vss rppd w=1u l=21.96u b=0
-xrs27 tap27    tap28    vss rppd w=1u l=23.57u b=0
-xrs28 tap28    tap29    vss rppd w=1u l=25.47u b=0
-xrs29 tap29    tap30    vss rppd w=1u l=27.76u b=0
-xrs30 tap30    tap31    vss rppd w=1u l=30.62u b=0
+* delta-VBE resistor, 52 kohm
+xre1     e1        e_mid     vss     rppd w=1u l=100u b=0
+xre2     e_mid     emitter   vss     rppd w=1u l=100u b=0
 
-* top, 0.05 VDDH in two pieces
-xrt1  tap31    top1     vss rppd w=1u l=28.75u b=0
-xrt2  top1     vddh     vss rppd w=1u l=28.75u b=0
+* PTAT resistor, ratio to the delta-VBE resistor sets the zero temperature
+* coefficient
+xrp1     emitter   p1        vss     rppd w=1u l=97.43u b=0
+xrp2     p1        p2        vss     rppd w=1u l=97.43u b=0
+xrp3     p2        p3        vss     rppd w=1u l=97.43u b=0
+xrp4     p3        p4        vss     rppd w=1u l=97.43u b=0
+xrp5     p4        p5        vss     rppd w=1u l=97.43u b=0
+xrp6     p5        p6        vss     rppd w=1u l=97.43u b=0
+xrp7     p6        vss       vss     rppd w=1u l=97.43u b=0
+
+* Cascodes hold VCE at 0.5 to 0.9 V, below the 1.6 V that the npn13G2
+* allows, at every VDDH. Their gates must not hang on the loop: with the
+* gates on the string top, the operating point failed at most temperatures.
+xnc2     d2        cascode   c2      vss  sg13_hv_nmos w=2u l=1u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnc1     d1        cascode   c1      vss  sg13_hv_nmos w=2u l=1u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cascode bias, about 0.3 uA from a weak chain into two long diodes
+xpb1     bias1     vss       vddh    vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpb2     bias2     vss       bias1   vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpb3     bias3     vss       bias2   vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpb4     cascode   vss       bias3   vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnd1     cascode   cascode   stack   vss  sg13_hv_nmos w=0.5u l=4u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnd2     stack     stack     vss     vss  sg13_hv_nmos w=0.5u l=4u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* mirror, long for matching
+xpm2     d2        d2        vddh    vddh sg13_hv_pmos w=2u l=2u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpm1     d1        d2        vddh    vddh sg13_hv_pmos w=2u l=2u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output stage, 4 uA into the string with 0.6 V across it at VDDH 3.0 V
+xpo      tap31     d1        vddh    vddh sg13_hv_pmos w=4u l=1u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Miller compensation, 1 pF
+xcc      tap31     d1        cap_cmim w=25.8u l=25.8u
+
+* The NPN bases take the sense node through 5 kohm, which carries only base
+* current. The loop bench injects across it.
+xrprobe  sense     base      vss     rppd w=1u l=20u b=0
+
+* ----------------------------------------------------------------------------
+* Reference start-up
+* ----------------------------------------------------------------------------
+* With no current the string and the core sit at zero. The weak chain then
+* holds kick high and pulls d1 down, which turns the output stage on. Once
+* the base rises the release device pulls kick low.
+
+* weak pull-up, four 0.3u/10u in series for about 0.3 uA
+xps1     kick1     vss       vddh    vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xps2     kick2     vss       kick1   vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xps3     kick3     vss       kick2   vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xps4     kick      vss       kick3   vddh sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnrelease kick     base      vss     vss  sg13_hv_nmos w=1u l=1u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnkick   d1        kick      vss     vss  sg13_hv_nmos w=0.5u l=1u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ----------------------------------------------------------------------------
+* Resistor string, 587 kohm
+* ----------------------------------------------------------------------------
+* Every piece is 1 um wide and its length includes its own 70 ohm of heads,
+* so the piece count must be kept when the string is redrawn. The taps span
+* 1.78 to 2.35 V at tt and 27 C, which covers the trim of every process and
+* capacitor corner plus the reference's own spread of +1.1 to -0.9 %.
+
+* divider below the sense node, 260 kohm
+xrb1  vss      bottom1  vss rppd w=1u l=100.48u b=0
+xrb2  bottom1  bottom2  vss rppd w=1u l=100.48u b=0
+xrb3  bottom2  bottom3  vss rppd w=1u l=100.48u b=0
+xrb4  bottom3  bottom4  vss rppd w=1u l=100.48u b=0
+xrb5  bottom4  bottom5  vss rppd w=1u l=100.48u b=0
+xrb6  bottom5  bottom6  vss rppd w=1u l=100.48u b=0
+xrb7  bottom6  bottom7  vss rppd w=1u l=100.48u b=0
+xrb8  bottom7  bottom8  vss rppd w=1u l=100.48u b=0
+xrb9  bottom8  bottom9  vss rppd w=1u l=100.48u b=0
+xrb10 bottom9  sense    vss rppd w=1u l=100.48u b=0
+
+* sense node to the lowest tap
+xrl1  sense    lower1   vss rppd w=1u l=88.83u b=0
+xrl2  lower1   lower2   vss rppd w=1u l=88.83u b=0
+xrl3  lower2   lower3   vss rppd w=1u l=88.83u b=0
+xrl4  lower3   lower4   vss rppd w=1u l=88.83u b=0
+xrl5  lower4   lower5   vss rppd w=1u l=88.83u b=0
+xrl6  lower5   lower6   vss rppd w=1u l=88.83u b=0
+xrl7  lower6   lower7   vss rppd w=1u l=88.83u b=0
+xrl8  lower7   tap0     vss rppd w=1u l=88.83u b=0
+
+* tap segments, equal steps in R at ss and -40 C
+xrs0  tap0     tap1     vss rppd w=1u l=11.73u b=0
+xrs1  tap1     tap2     vss rppd w=1u l=11.98u b=0
+xrs2  tap2     tap3     vss rppd w=1u l=12.24u b=0
+xrs3  tap3     tap4     vss rppd w=1u l=12.52u b=0
+xrs4  tap4     tap5     vss rppd w=1u l=12.80u b=0
+xrs5  tap5     tap6     vss rppd w=1u l=13.09u b=0
+xrs6  tap6     tap7     vss rppd w=1u l=13.40u b=0
+xrs7  tap7     tap8     vss rppd w=1u l=13.71u b=0
+xrs8  tap8     tap9     vss rppd w=1u l=14.04u b=0
+xrs9  tap9     tap10    vss rppd w=1u l=14.38u b=0
+xrs10 tap10    tap11    vss rppd w=1u l=14.74u b=0
+xrs11 tap11    tap12    vss rppd w=1u l=15.10u b=0
+xrs12 tap12    tap13    vss rppd w=1u l=15.49u b=0
+xrs13 tap13    tap14    vss rppd w=1u l=15.89u b=0
+xrs14 tap14    tap15    vss rppd w=1u l=16.30u b=0
+xrs15 tap15    tap16    vss rppd w=1u l=16.73u b=0
+xrs16 tap16    tap17    vss rppd w=1u l=17.18u b=0
+xrs17 tap17    tap18    vss rppd w=1u l=17.64u b=0
+xrs18 tap18    tap19    vss rppd w=1u l=18.13u b=0
+xrs19 tap19    tap20    vss rppd w=1u l=18.64u b=0
+xrs20 tap20    tap21    vss rppd w=1u l=19.17u b=0
+xrs21 tap21    tap22    vss rppd w=1u l=19.72u b=0
+xrs22 tap22    tap23    vss rppd w=1u l=20.30u b=0
+xrs23 tap23    tap24    vss rppd w=1u l=20.91u b=0
+xrs24 tap24    tap25    vss rppd w=1u l=21.55u b=0
+xrs25 tap25    tap26    vss rppd w=1u l=22.23u b=0
+xrs26 tap26    tap27    vss rppd w=1u l=22.94u b=0
+xrs27 tap27    tap28    vss rppd w=1u l=23.71u b=0
+xrs28 tap28    tap29    vss rppd w=1u l=24.53u b=0
+xrs29 tap29    tap30    vss rppd w=1u l=25.42u b=0
+xrs30 tap30    tap31    vss rppd w=1u l=26.39u b=0
 
 * ----------------------------------------------------------------------------
 * Level shifters
