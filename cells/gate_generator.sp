@@ -2,7 +2,7 @@
 * gate_generator.sp        gate reference, rppd string and 5-bit tree
 * ============================================================================
 * A Brokaw bandgap drives the top of the string, so VG does not follow VDDH
-* and stays within about 1 % from -40 to 125 C. Tap lengths come from
+* and stays within 0.3 % from -40 to 125 C. Tap lengths come from
 * tools/gate_taper.py, which makes the steps equal at ss and -40 C.
 
 .subckt gate_generator trim4 trim3 trim2 trim1 trim0 vg vddh vdd vss
@@ -15,9 +15,8 @@
 * rppd ratios set VG. The loop holds the sense node near 1.04 V and the
 * string top (tap31) near 2.35 V.
 
-* core, 1:8 at 1 uA a side. Self-heating is switched off because it is well
-* under 1 mK at this current and its thermal node stalls ngspice near zero
-* current.
+* core, 1:8 at 1 uA a side. Self-heating is off, because it is well under
+* 1 mK at this current and it can stall ngspice at zero current.
 xq2      c2        base      emitter vss  npn13G2 Nx=1 selft=0
 xq1_1    c1        base      e1      vss  npn13G2 Nx=1 selft=0
 xq1_2    c1        base      e1      vss  npn13G2 Nx=1 selft=0
@@ -42,7 +41,7 @@ xrp5     p4        p5        vss     rppd w=1u l=97.43u b=0
 xrp6     p5        p6        vss     rppd w=1u l=97.43u b=0
 xrp7     p6        vss       vss     rppd w=1u l=97.43u b=0
 
-* Cascodes hold VCE at 0.5 to 0.9 V, below the 1.6 V that the npn13G2
+* Cascodes hold VCE at 0.4 to 1.0 V, below the 1.6 V that the npn13G2
 * allows, at every VDDH. Their gates must not hang on the loop: with the
 * gates on the string top, the operating point failed at most temperatures.
 xnc2     d2        cascode   c2      vss  sg13_hv_nmos w=2u l=1u ng=1
@@ -85,7 +84,8 @@ xrprobe  sense     base      vss     rppd w=1u l=20u b=0
 * Reference start-up
 * ----------------------------------------------------------------------------
 * With no current the string and the core sit at zero. The weak chain then
-* holds kick high and pulls d1 down, which turns the output stage on. Once
+* holds kick high, and the kick device pulls d1 down, which turns the output
+* stage on. Once
 * the base rises the release device pulls kick low.
 
 * weak pull-up, four 0.3u/10u in series for about 0.3 uA
@@ -97,7 +97,7 @@ xps3     kick3     vss       kick2   vddh sg13_hv_pmos w=0.3u l=10u ng=1
 + as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xps4     kick      vss       kick3   vddh sg13_hv_pmos w=0.3u l=10u ng=1
 + as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnrelease kick     base      vss     vss  sg13_hv_nmos w=1u l=1u ng=1
+xnrel    kick      base      vss     vss  sg13_hv_nmos w=1u l=1u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnkick   d1        kick      vss     vss  sg13_hv_nmos w=0.5u l=1u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -247,8 +247,8 @@ xpun0    shift0    shift0_n  vddh  vddh  sg13_hv_pmos w=0.5u l=2u ng=1
 * ----------------------------------------------------------------------------
 * Selection tree
 * ----------------------------------------------------------------------------
-* PMOS only, wells on VDDH. The lowest tap (1.68 V at slow_cold) must still
-* turn its switches on against the body-raised threshold. At 1u/0.6u a switch
+* PMOS only, wells on VDDH. The lowest tap (1.77 V at fast_hot with VDDH at
+* 3.6 V) must still turn its switches on against the body-raised threshold. At 1u/0.6u a switch
 * is 12 to 27 kohm, which only sets the settling time because vg draws no
 * current. The upper branch of every pair opens on shiftK_n, the lower on
 * shiftK.
@@ -390,9 +390,9 @@ xs4_1    vg        shift4_n  mux4_1 vddh  sg13_hv_pmos w=1u l=0.6u ng=1
 * ----------------------------------------------------------------------------
 * Decoupling, 15.3 pF
 * ----------------------------------------------------------------------------
-* Five times the 3 pF of triode gates, so charge kicked back from the
-* integrators moves vg by a fifth as much, and with the tap's 90 kohm the
-* tree's glitches and the string's noise are filtered above 100 kHz.
+* Seven times the 2.1 pF of the 96 triode gates, so charge kicked back from
+* the integrators moves vg by a seventh as much, and with at most 110 kohm at
+* a tap the tree's glitches and the string's noise are filtered above 100 kHz.
 
 xcd1 vg vss cap_cmim w=50.5u l=50.5u
 xcd2 vg vss cap_cmim w=50.5u l=50.5u
