@@ -20,14 +20,17 @@ xhin holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xhip holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* test switches, 2 kohm or less over 0.1 to 0.5 V against the tester's load
-xtpn outp hold  atp vss sg13_lv_nmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtpp outp holdb atp vdd sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtnn outn hold  atn vss sg13_lv_nmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtnp outn holdb atn vdd sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* test switches, 1u/0.13u
+* Small on purpose: at OTA1's crossover the tester's 10 pF then hangs behind
+* the switch resistance, so the Miller capacitor can stay small. Against a
+* 1 Mohm tester input their resistance costs a small share of the ramp slope.
+xtpn outp hold  atp vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtpp outp holdb atp vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtnn outn hold  atn vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtnp outn holdb atn vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends integrator1

@@ -80,14 +80,16 @@ xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
 xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
 + as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
-* Miller compensation, 11.6 pF with an 11 kohm zero resistor
+* Miller compensation, 10.3 pF with an 11 kohm zero resistor
 * Rz is above 1/gm of the output stage, so the zero is left-half-plane and
 * keeps the margin with the 10 pF tester load in hold mode. A larger Rz
 * lets the loop gain hover near 0 dB at slow_cold through the feedforward.
+* 10.3 pF rather than more: the loop's crossover sets how far the tone after
+* the trim reads below the ramp's R1 C1 (-2.2 % at typical with 11.6 pF).
 xrzp  xp    zp    vss   rppd w=1u l=42u b=0
 xrzn  xn    zn    vss   rppd w=1u l=42u b=0
-xccp  zp    outp  cap_cmim w=88u l=88u
-xccn  zn    outn  cap_cmim w=88u l=88u
+xccp  zp    outp  cap_cmim w=83u l=83u
+xccn  zn    outn  cap_cmim w=83u l=83u
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
