@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := int1_resistors int1_capacitors
+DRAWN   := int1_resistors int1_capacitors ota1
 
 .PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch
 
@@ -33,6 +33,7 @@ layout:
 	@for cell in $(DRAWN); do \
 	    test -s build/gds/$$cell.gds || { cat build/gds/magic.log; echo "no $$cell.gds"; exit 1; }; \
 	done
+	$(PYTHON) tools/extblock.py $(DRAWN:%=build/gds/%.gds)
 
 # datasheet pictures of the drawn cells, doc/CELL.png
 layout-png: layout

@@ -6,7 +6,7 @@
 # metal in the top cell. Each cell is a procedure of its own name, and
 # `cells` lists those written. Coordinates are in um.
 
-set cells {int1_resistors int1_capacitors}
+set cells {int1_resistors int1_capacitors ota1}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -222,6 +222,379 @@ proc int1_capacitors {} {
         pin $bottom m5 [expr {$x - 0.5}] [expr {-$column_top - 2.0}] \
             [expr {$x + 0.5}] [expr {-$column_top + 0.2}]
     }
+    select top cell
+}
+
+# ----------------------------------------------------------------------------
+# ota1
+# ----------------------------------------------------------------------------
+# Devices stand in rows from the bottom up: NMOS first, then one row or more
+# for each PMOS well, the rppd row and the cap_cmim row. Every source, drain
+# and resistor end drops on Metal2 to a Metal3 track of its net in the
+# channel below its row, and every gate rises to a track in the channel
+# above. Each net has one Metal4 trunk left of the rows, which joins its
+# tracks, its tap and its port label. The input pair and the first-stage
+# loads are split into halves and set as cross-coupled quads (P, N over
+# N, P), so that both sides of each quad share its centre as centroid.
+
+# rows from the bottom: kind, bulk, then each device with its values
+#   nmos, pmos   fingers, finger width, length, gate, source, drain
+#   res          width, segment length, segments, first end, last end
+#   cap          side, top plate, bottom plate
+# The kit allows at most 5625 um2 of MIM in one device, so each 83u x 83u
+# Miller capacitor is drawn as two 58.7u units in parallel (0.03 % more area).
+set ota_rows {
+    {nmos vss {
+        xnlp_a  {8 10 10 bg vss sp}
+        xnln_a  {8 10 10 bg vss sn}
+    }}
+    {nmos vss {
+        xnln_b  {8 10 10 bg vss sn}
+        xnlp_b  {8 10 10 bg vss sp}
+    }}
+    {nmos vss {
+        xnkp    {4 10 10 cmc vss sp}
+        xnkn    {4 10 10 cmc vss sn}
+        xnbl    {5 10 10 bc vss bc}
+        xnbc    {1 10 2 vcas bc vcas}
+    }}
+    {nmos vss {
+        xnks    {3 8.835 10 cmc vss cmc}
+        xnkr    {3 8.835 10 cr vss cr}
+        xncp    {8 10 2 vcas sp xp}
+        xncn    {8 10 2 vcas sn xn}
+        xnop    {2 6 4 xp vss outp}
+        xnon    {2 6 4 xn vss outn}
+    }}
+    {pmos vdd {
+        xpb     {1 10 1 ibias vdd ibias}
+        xpt     {8 10 1 ibias vdd tail}
+        xpbn    {1 10 1 ibias vdd vcas}
+        xpop    {4 10 1 ibias vdd outp}
+        xpon    {4 10 1 ibias vdd outn}
+        xpct    {1 10 1 ibias vdd ctail}
+    }}
+    {pmos ctail {
+        xpcs    {1 2 2 cms ctail cmc}
+        xpcr    {1 2 2 vcm ctail cr}
+    }}
+    {pmos tail {
+        xpip_a  {20 10 4 inp tail xp}
+        xpin_a  {20 10 4 inn tail xn}
+    }}
+    {pmos tail {
+        xpin_b  {20 10 4 inn tail xn}
+        xpip_b  {20 10 4 inp tail xp}
+    }}
+    {pmos tail {
+        xpap    {1 10 10 vcm tail xp}
+        xpan    {1 10 10 vcm tail xn}
+    }}
+    {res vss {
+        xrbg    {0.5 160 12 cmc bg}
+        xrsp    {0.5 160 6 outp cms}
+        xrsn    {0.5 160 6 outn cms}
+        xrzp    {1 42 1 xp zp}
+        xrzn    {1 42 1 xn zn}
+    }}
+    {cap {} {
+        xccp_a  {58.7 zp outp}
+        xccn_a  {58.7 zn outn}
+        xccn_b  {58.7 zn outn}
+        xccp_b  {58.7 zp outp}
+        xcsp    {11.5 outp cms}
+        xcsn    {11.5 outn cms}
+    }}
+}
+
+set ota_ports     {inp inn outp outn vcm ibias vdd vss}
+set track_step    0.8
+set trunk_step    1.0
+set device_space  2.0
+set resistor_step 2.0
+set channel_edge  2.0
+
+proc via_at {level x y} {
+    place_box [expr {$x - 0.105}] [expr {$y - 0.105}] [expr {$x + 0.105}] [expr {$y + 0.105}]
+    units internal
+    sg13g2::via${level}_draw
+    units microns
+}
+
+# Metal1 up to Metal4, with pads of minimum area between the vias
+proc via_stack {x y} {
+    foreach level {1 2 3} {
+        via_at $level $x $y
+    }
+    foreach layer {m2 m3} {
+        rectangle $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# Returns the width and height of one device and its pins, each as
+# {x y net side layer} about the device's centre. Side is down or up.
+proc ota_footprint {kind values} {
+    global resistor_step
+    set pins {}
+    switch $kind {
+        mos {
+            lassign $values fingers w l gate source drain
+            set pitch [expr {$l + 0.38}]
+            for {set i 0} {$i <= $fingers} {incr i} {
+                set x [expr {($i - $fingers / 2.0) * $pitch}]
+                set net [expr {$i % 2 ? $drain : $source}]
+                lappend pins [list $x [expr {-$w / 2.0 + 0.2}] $net down m2]
+            }
+            # the gate's via sits over a finger, clear of the drain columns
+            set gate_x [expr {$fingers % 2 ? 0 : $pitch / 2.0}]
+            lappend pins [list $gate_x [expr {$w / 2.0 + 0.22}] $gate up m1]
+            set width  [expr {$fingers * $pitch + 0.3}]
+            set height [expr {$w + 0.45}]
+        }
+        res {
+            lassign $values w l segments first last
+            set end [expr {$l / 2.0 + 0.24}]
+            set left [expr {-($segments - 1) * $resistor_step / 2.0}]
+            lappend pins [list $left [expr {-$end}] $first down m2]
+            set x [expr {$left + ($segments - 1) * $resistor_step}]
+            if {$segments % 2} {
+                lappend pins [list $x $end $last up m2]
+            } else {
+                lappend pins [list $x [expr {-$end}] $last down m2]
+            }
+            set width  [expr {$segments * $resistor_step}]
+            set height [expr {$l + 1.0}]
+        }
+        cap {
+            lassign $values side top bottom
+            set plate [expr {$side / 2.0 + 0.6}]
+            lappend pins [list [expr {-$side / 2.0 + 0.75}] [expr {2.5 - $plate - 3.0}] $bottom down m4]
+            lappend pins [list [expr {$side / 2.0 - 2.0}] [expr {2.5 - $plate - 4.4}] $top down m4]
+            set width  [expr {2 * $plate + 2.0}]
+            set height [expr {2 * $plate + 10.0}]
+        }
+    }
+    return [list $width $height $pins]
+}
+
+# Draws one device about its centre, with the wiring inside it
+proc ota_device {kind name x y values} {
+    global resistor_step
+    switch $kind {
+        mos {
+            lassign $values fingers w l
+            set type [expr {[string match xp* $name] ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+            device $type $name $x [expr {$y + 0.095}] \
+                [list w $w l $l nf $fingers guard 0 topc 1 botc 0 conn_gates 1 viagate 0 doports 0]
+        }
+        res {
+            lassign $values w l segments
+            set end [expr {$l / 2.0 + 0.24}]
+            set left [expr {$x - ($segments - 1) * $resistor_step / 2.0}]
+
+            # Segments join alternately at the top and the bottom, so the
+            # chain is one series resistor of the schematic's length.
+            for {set i 0} {$i < $segments} {incr i} {
+                set segment_x [expr {$left + $i * $resistor_step}]
+                device rppd ${name}_$i $segment_x $y [list w $w l $l guard 0 bar 0 doports 0]
+                if {$i + 1 < $segments} {
+                    set pad_y [expr {$i % 2 ? $y - $end : $y + $end}]
+                    rectangle m2 [expr {$segment_x - 0.15}] [expr {$pad_y - 0.15}] \
+                        [expr {$segment_x + $resistor_step + 0.15}] [expr {$pad_y + 0.15}]
+                }
+            }
+        }
+        cap {
+            lassign $values side
+            set y [expr {$y + 2.5}]
+            device cap_cmim $name $x $y [list w $side l $side nx 1 ny 1 doports 0]
+            set plate [expr {$side / 2.0 + 0.6}]
+
+            # bottom plate tab
+            set tab_x [expr {$x - $side / 2.0 + 0.75}]
+            rectangle m5 [expr {$tab_x - 0.75}] [expr {$y - $plate - 3.5}] \
+                [expr {$tab_x + 0.75}] [expr {$y - $plate + 0.1}]
+            via_at 4 $tab_x [expr {$y - $plate - 3.0}]
+
+            # The top plate leaves on TopMetal1 past the bottom plate and
+            # comes down through TopVia1 onto a Metal5 pad of its own.
+            set tab_x [expr {$x + $side / 2.0 - 2.0}]
+            set via_y [expr {$y - $plate - 3.0}]
+            rectangle m6 [expr {$tab_x - 1.0}] [expr {$via_y - 0.8}] \
+                [expr {$tab_x + 1.0}] [expr {$y - $side / 2.0 + 1.5}]
+            rectangle m5 [expr {$tab_x - 0.7}] [expr {$via_y - 1.8}] \
+                [expr {$tab_x + 0.7}] [expr {$via_y + 0.7}]
+            place_box [expr {$tab_x - 0.31}] [expr {$via_y - 0.31}] \
+                [expr {$tab_x + 0.31}] [expr {$via_y + 0.31}]
+            units internal
+            sg13g2::via5_draw
+            units microns
+            via_at 4 $tab_x [expr {$via_y - 1.4}]
+        }
+    }
+}
+
+proc ota1 {} {
+    global ota_rows ota_ports track_step trunk_step device_space channel_edge
+    new_cell ota1
+
+    # footprints and pins of every row
+    set row_count [llength $ota_rows]
+    set nets {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lindex $ota_rows $r] kind bulk devices
+        set device_kind [expr {$kind in {nmos pmos} ? "mos" : $kind}]
+        set x 0
+        set height 0
+        set row_pins($r) {}
+        set row_devices($r) {}
+        foreach {name values} $devices {
+            lassign [ota_footprint $device_kind $values] width device_height pins
+            set centre [expr {$x + $width / 2.0}]
+            lappend row_devices($r) [list $device_kind $name $centre $device_height $values]
+            foreach pin $pins {
+                lassign $pin pin_x pin_y net side layer
+                lappend row_pins($r) [list [expr {$centre + $pin_x}] $pin_y $net $side $layer $device_height]
+                if {$net ni $nets} {lappend nets $net}
+            }
+            set height [expr {max($height, $device_height)}]
+            set x [expr {$x + $width + $device_space}]
+        }
+        set row_width($r) [expr {$x - $device_space}]
+        set row_height($r) $height
+        if {$bulk ne "" && $bulk ni $nets} {lappend nets $bulk}
+    }
+
+    # trunks, ports first
+    set trunk_nets $ota_ports
+    foreach net $nets {
+        if {$net ni $trunk_nets} {lappend trunk_nets $net}
+    }
+    set index 0
+    foreach net $trunk_nets {
+        set trunk_x($net) [expr {-3.0 - $index * $trunk_step}]
+        set trunk_y1($net) 1e9
+        set trunk_y2($net) -1e9
+        incr index
+    }
+
+    # Channel r lies below row r. From the bottom up it holds the rising
+    # tracks of row r - 1, the falling tracks of row r and the tap of row r.
+    set y 0
+    for {set r 0} {$r <= $row_count} {incr r} {
+        set y [expr {$y + $channel_edge}]
+        if {$r > 0} {
+            foreach pin $row_pins([expr {$r - 1}]) {
+                lassign $pin pin_x pin_y net side
+                if {$side eq "up" && ![info exists track($r,up,$net)]} {
+                    set track($r,up,$net) $y
+                    set y [expr {$y + $track_step}]
+                }
+            }
+        }
+        set y [expr {$y + 1.0}]
+        if {$r < $row_count} {
+            foreach pin $row_pins($r) {
+                lassign $pin pin_x pin_y net side
+                if {$side eq "down" && ![info exists track($r,down,$net)]} {
+                    set track($r,down,$net) $y
+                    set y [expr {$y + $track_step}]
+                }
+            }
+            set tap_y($r) [expr {$y + 0.8}]
+            set y [expr {$y + 3.0}]
+            set row_base($r) $y
+            set y [expr {$y + $row_height($r)}]
+        }
+    }
+
+    # devices, and each pin's wire to its track
+    for {set r 0} {$r < $row_count} {incr r} {
+        foreach entry $row_devices($r) {
+            lassign $entry device_kind name centre device_height values
+            ota_device $device_kind $name $centre [expr {$row_base($r) + $device_height / 2.0}] $values
+        }
+        foreach pin $row_pins($r) {
+            lassign $pin pin_x pin_y net side layer device_height
+            set y [expr {$row_base($r) + $device_height / 2.0 + $pin_y}]
+            set key [expr {$side eq "down" ? $r : $r + 1}],$side,$net
+            set track_y $track($key)
+            if {$layer eq "m1"} {
+                via_at 1 $pin_x $y
+                set layer m2
+            }
+            if {$layer eq "m2"} {
+                set half 0.1
+                set level 2
+            } else {
+                set half 0.2
+                set level 3
+            }
+            rectangle $layer [expr {$pin_x - $half}] [expr {min($y, $track_y)}] \
+                [expr {$pin_x + $half}] [expr {max($y, $track_y)}]
+            via_at $level $pin_x $track_y
+            if {![info exists track_end($key)] || $track_end($key) < $pin_x} {
+                set track_end($key) $pin_x
+            }
+        }
+    }
+
+    # Metal3 tracks out to their trunks
+    foreach key [array names track_end] {
+        set net [lindex [split $key ,] 2]
+        set track_y $track($key)
+        rectangle m3 [expr {$trunk_x($net) - 0.15}] [expr {$track_y - 0.15}] \
+            [expr {$track_end($key) + 0.15}] [expr {$track_y + 0.15}]
+        via_at 3 $trunk_x($net) $track_y
+        set trunk_y1($net) [expr {min($trunk_y1($net), $track_y)}]
+        set trunk_y2($net) [expr {max($trunk_y2($net), $track_y)}]
+    }
+
+    # taps and wells
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lindex $ota_rows $r] kind bulk
+        if {$bulk eq ""} continue
+        set y $tap_y($r)
+        set left -0.5
+        set right [expr {$row_width($r) + 0.5}]
+        if {$kind eq "pmos"} {
+            set diffusion nsd
+            set contact nsc
+        } else {
+            set diffusion psd
+            set contact psc
+        }
+        rectangle $diffusion $left [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+        rectangle $contact [expr {$left + 0.2}] [expr {$y - 0.2}] [expr {$right - 0.2}] [expr {$y + 0.2}]
+        rectangle m1 [expr {$trunk_x($bulk) - 0.2}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        via_stack $trunk_x($bulk) $y
+        set trunk_y1($bulk) [expr {min($trunk_y1($bulk), $y)}]
+        set trunk_y2($bulk) [expr {max($trunk_y2($bulk), $y)}]
+
+        # rows of one well are joined across their channel
+        if {$kind eq "pmos"} {
+            set well_bottom [expr {$y - 1.0}]
+            set below [expr {$r - 1}]
+            if {$r > 0 && [lrange [lindex $ota_rows $below] 0 1] eq [list pmos $bulk]} {
+                set well_bottom [expr {$row_base($below) + $row_height($below)}]
+            }
+            set well_top [expr {$row_base($r) + $row_height($r) + 0.5}]
+            rectangle nwell [expr {$left - 1.0}] $well_bottom [expr {$right + 1.0}] $well_top
+        }
+    }
+
+    # Metal4 trunks, port labels at their tops
+    foreach net $trunk_nets {
+        if {$trunk_y1($net) > $trunk_y2($net)} continue
+        set x $trunk_x($net)
+        set y1 [expr {$trunk_y1($net) - 0.3}]
+        set y2 [expr {$trunk_y2($net) + 0.3}]
+        rectangle m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        if {$net in $ota_ports} {
+            pin $net m4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+        }
+    }
+
     select top cell
 }
 
