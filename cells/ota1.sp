@@ -88,8 +88,11 @@ xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
 * the trim reads below the ramp's R1 C1 (-2.2 % at typical with 11.6 pF).
 xrzp  xp    zp    vss   rppd w=1u l=42u b=0
 xrzn  xn    zn    vss   rppd w=1u l=42u b=0
-xccp  zp    outp  cap_cmim w=83u l=83u
-xccn  zn    outn  cap_cmim w=83u l=83u
+* two 58.7u units a side, because one MIM device may not exceed 5625 um2
+xccp1 zp    outp  cap_cmim w=58.7u l=58.7u
+xccp2 zp    outp  cap_cmim w=58.7u l=58.7u
+xccn1 zn    outn  cap_cmim w=58.7u l=58.7u
+xccn2 zn    outn  cap_cmim w=58.7u l=58.7u
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback

@@ -67,6 +67,65 @@ The failures met in the circuits are listed in the table below.
        |k3| within 0.008 /V2 at tt and 27 C and within 0.016 /V2 over the
        trimmed VG of every corner and crossing. The pair now gives -78 dBc
        at typical.
+   * - ota1, ota2
+     - Both OTAs lost gain at fast_hot (51.7 and 53.2 dB). The cascode bias
+       diode (1u/4u) gave 0.55 V at every corner, so the cascode ran in
+       triode there.
+     - The cascode bias comes from a copy of a load under a copy of a
+       cascode, so it tracks the threshold.
+   * - ota1
+     - Loads of 2000 um2 put about 30 pF on the common-mode node, and the
+       common-mode margin fell to between 1 and 30 degrees.
+     - One fifth of each load sits on the common-mode node, and four fifths
+       follow it through 1 Mohm.
+   * - ota1
+     - With fixed-bias loads and only a small controlled part, the bench
+       found both outputs high, because the inductor lifts the input common
+       mode and starves the tail.
+     - Every load follows the common-mode loop at DC.
+   * - ota1
+     - Wide loads leak about 1 uA at zero gate voltage at ff and 125 C,
+       more than the 0.25 uA pull-ups, so the both-outputs-high state came
+       back.
+     - Steering devices gated by VCM replace the pull-ups.
+   * - ota1, ota2
+     - The replica width sets the output common mode steeply (25 to 28 um
+       moved it from 0.318 to 0.276 V, and fast_hot gain from 64.6 to
+       57.5 dB).
+     - 26.5 um in ota1 and 14.8 um in ota2.
+   * - ota2
+     - The load copy ran at twice the loads' current density, so the
+       cascode bias sat high and the cascode entered triode.
+     - The copy runs at the loads' density (25u).
+   * - ota1
+     - An 18 kohm zero resistor let the loop gain hover near 0 dB at
+       slow_cold (8.5 degrees), because the cascode feedforward held the
+       gain above 1 up to about 30 MHz.
+     - 11 kohm.
+   * - ota1, integrator1
+     - After the resize for flicker noise, f_u after the trim read 3.0 %
+       below its target at typical and slow_cold. The loop's crossover in
+       hold mode was low, because the 10 pF tester load sat behind 2 kohm
+       switches and needed an 11.6 pF Miller capacitor. A 3200 um2 input
+       pair had given -4.8 %, and moving current into the output stage cost
+       fast_hot gain.
+     - 1600 um2 input pair, 1u test switches, and 10.3 pF.
+   * - gate_generator
+     - The bandgap sat at zero current at most temperatures.
+     - A kick and release start-up branch.
+   * - gate_generator
+     - The second weak PMOS of the start-up chain had its gate on the
+       previous node, so the chain never pulled up.
+     - Its gate is on VSS.
+   * - gate_generator
+     - With the cascode gates on the string top, operating points reported
+       a singular matrix on string nodes at most temperatures.
+     - The cascode gates sit on a separate weak chain into two long diodes.
+   * - gate_generator
+     - A string from 1.78 V stepped by 2.1 % at ss and -40 C, because the
+       span and the reference's spread need more than 31 steps of 2 % there.
+     - The string starts at 1.82 V, just below the fast, low-capacitance
+       part's trim at 1.85 V.
 
 2. Benches and tools
 ====================
@@ -137,3 +196,30 @@ below.
    * - quantizer
      - A hand-built PWL assumed that the input sign alternated.
      - Each step is built from the previous sign.
+   * - noise
+     - ngspice's summary inoise_total overstates the band noise (6 % on an
+       RC test whose answer is 4kTR, 11 % on the modulator).
+     - Each device is integrated from its own density in the raw file.
+   * - gate_startup
+     - A start-up transient stopped with "timestep too small" in an npn13G2
+       at VDDH near 1 V with a 100 ns maximum step.
+     - The gate benches hold the step at 10 ns.
+   * - gate_temperature
+     - A DC sweep of temperature landed on wrong states of the reference.
+     - Each temperature repeats a transient from a VDDH ramp.
+   * - gate_loop
+     - Trim sources set from a vector inside an AC result ran code 0 twice.
+     - The bench starts at code 31 with its sources at VDD.
+   * - layout
+     - Magic exits 0 after a script error, so a broken script left stale or
+       missing GDS unnoticed.
+     - make layout fails on an error in Magic's log or a missing GDS.
+   * - layout
+     - Magic's device check clamps cap_cmim to 30 um a side, so LVS saw
+       30u units.
+     - The units are made without that check, and the kit's MIM.g rule
+       allows 50.5 um.
+   * - layout
+     - magic::gencell places a device by its bounding box, not its origin,
+       so devices sat off the routing.
+     - gencell_makecell with getcell at the origin.
