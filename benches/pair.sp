@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Supplies and common mode
 * ----------------------------------------------------------------------------
-vvddh   vddh   0  {vddh}
+vvddh   vddh   0  dc {vddh} pwl(0 0 5u {vddh})
 vvdd    vdd    0  {vdd}
 vcm     cm     0  0.3
 vdacp   dacp   0  0.3
@@ -17,7 +17,9 @@ vdacn   dacn   0  0.3
 * ----------------------------------------------------------------------------
 * Differential input, inp = 0.3 + vd/2 and inn = 0.3 - vd/2
 * ----------------------------------------------------------------------------
-vdiff   diff   0  0
+* The linearity sweep is a slow transient ramp, because a fresh operating
+* point of the bandgap at -40 C does not always converge.
+vdiff   diff   0  dc 0 pwl(0 -0.5 30u -0.5 130u 0.5)
 einp    inp    cm  diff 0  0.5
 einn    inn    cm  diff 0 -0.5
 

@@ -15,9 +15,18 @@
 * rppd ratios set VG. The loop holds the sense node near 1.04 V and the
 * string top (tap31) near 2.35 V.
 
-* core, 1:8 at 1 uA a side. Self-heating is off, because it is well under
-* 1 mK at this current and it can stall ngspice at zero current.
-xq2      c2        base      emitter vss  npn13G2 Nx=1 selft=0
+* core, 1:8 at 1 uA a side, as banks of 8 and 64 devices. The kit's
+* mismatch varies every npn13G2's area by 10 % whatever its size, so only
+* parallel devices average it. Self-heating is off, because it is well
+* under 1 mK at this current and it can stall ngspice at zero current.
+xq2_1    c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq2_2    c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq2_3    c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq2_4    c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq2_5    c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq2_6    c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq2_7    c2        base      emitter vss  npn13G2 Nx=1 selft=0
+xq2_8    c2        base      emitter vss  npn13G2 Nx=1 selft=0
 xq1_1    c1        base      e1      vss  npn13G2 Nx=1 selft=0
 xq1_2    c1        base      e1      vss  npn13G2 Nx=1 selft=0
 xq1_3    c1        base      e1      vss  npn13G2 Nx=1 selft=0
@@ -26,6 +35,62 @@ xq1_5    c1        base      e1      vss  npn13G2 Nx=1 selft=0
 xq1_6    c1        base      e1      vss  npn13G2 Nx=1 selft=0
 xq1_7    c1        base      e1      vss  npn13G2 Nx=1 selft=0
 xq1_8    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_9    c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_10   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_11   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_12   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_13   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_14   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_15   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_16   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_17   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_18   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_19   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_20   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_21   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_22   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_23   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_24   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_25   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_26   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_27   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_28   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_29   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_30   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_31   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_32   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_33   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_34   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_35   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_36   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_37   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_38   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_39   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_40   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_41   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_42   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_43   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_44   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_45   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_46   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_47   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_48   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_49   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_50   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_51   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_52   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_53   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_54   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_55   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_56   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_57   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_58   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_59   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_60   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_61   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_62   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_63   c1        base      e1      vss  npn13G2 Nx=1 selft=0
+xq1_64   c1        base      e1      vss  npn13G2 Nx=1 selft=0
 
 * delta-VBE resistor, 52 kohm
 xre1     e1        e_mid     vss     rppd w=1u l=100u b=0
@@ -33,13 +98,13 @@ xre2     e_mid     emitter   vss     rppd w=1u l=100u b=0
 
 * PTAT resistor, ratio to the delta-VBE resistor sets the zero temperature
 * coefficient
-xrp1     emitter   p1        vss     rppd w=1u l=97.43u b=0
-xrp2     p1        p2        vss     rppd w=1u l=97.43u b=0
-xrp3     p2        p3        vss     rppd w=1u l=97.43u b=0
-xrp4     p3        p4        vss     rppd w=1u l=97.43u b=0
-xrp5     p4        p5        vss     rppd w=1u l=97.43u b=0
-xrp6     p5        p6        vss     rppd w=1u l=97.43u b=0
-xrp7     p6        vss       vss     rppd w=1u l=97.43u b=0
+xrp1     emitter   p1        vss     rppd w=1u l=111.7u b=0
+xrp2     p1        p2        vss     rppd w=1u l=111.7u b=0
+xrp3     p2        p3        vss     rppd w=1u l=111.7u b=0
+xrp4     p3        p4        vss     rppd w=1u l=111.7u b=0
+xrp5     p4        p5        vss     rppd w=1u l=111.7u b=0
+xrp6     p5        p6        vss     rppd w=1u l=111.7u b=0
+xrp7     p6        vss       vss     rppd w=1u l=111.7u b=0
 
 * Cascodes hold VCE at 0.4 to 1.0 V, below the 1.6 V that the npn13G2
 * allows, at every VDDH. Their gates must not hang on the loop: with the

@@ -1,7 +1,7 @@
 # ============================================================================
 # linearity_bench.py       trimmed first-integrator pair, swept for HD3
 # ============================================================================
-"""Trims the pair of benches/pair.sp at 27 C, then sweeps it at the corner for k2, k3 and HD3."""
+"""Trims the pair of benches/pair.sp at 27 C, then ramps it at the corner for k2, k3 and HD3."""
 
 import os
 
@@ -11,7 +11,10 @@ from . import code_search, spice
 from .linearity import SweepError, fit, hd3_dbc, ratios
 
 AMPLITUDE = 0.25
-SPAN, STEP = 0.5, 0.01
+# the deck's vdiff ramp: -0.5 V held while the supply and VG settle, then
+# +1 V over 100 us, slow enough that the pair's capacitive current is
+# a constant offset of 1e-4 of its signal current
+SETTLE, RAMP_END = 30e-6, 130e-6
 
 
 def main():
@@ -23,9 +26,11 @@ def main():
     try:
         trimmed = code_search.find(session, supply)
         session.command(f"option temp={temperature}")
-        session.command(f"dc vdiff {-SPAN} {SPAN} {STEP}")
-        voltage = session.vector("v(diff)")
-        current = session.vector("vsump#branch") - session.vector("vsumn#branch")
+        session.command(f"tran 20n {RAMP_END} 0 20n uic")
+        times = session.vector("time")
+        inside = (times > SETTLE + 1e-6) & (times <= RAMP_END)
+        voltage = session.vector("v(diff)")[inside]
+        current = (session.vector("vsump#branch") - session.vector("vsumn#branch"))[inside]
     finally:
         (folder / "linearity.log").write_text("".join(session.log))
     numpy.savetxt(folder / "linearity_sweep.txt", numpy.column_stack([voltage, current]))
