@@ -10,10 +10,11 @@ import numpy
 
 from . import code_search, spice
 from .linearity import SweepError, fit, hd3_dbc, ratios
-from .linearity_bench import AMPLITUDE, SPAN, STEP
+from .linearity_bench import AMPLITUDE
 from .session import Session
 
 DECK = spice.ROOT / "benches" / "pair_linearity.sp"
+SPAN, STEP = 0.5, 0.01
 GATE_LOW, GATE_HIGH = 1.5, 3.3
 TOLERANCE = 1e-4
 STEPS = 40
