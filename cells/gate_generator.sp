@@ -172,10 +172,10 @@ xnkick   d1        kick      vss     vss  sg13_hv_nmos w=0.5u l=1u ng=1
 * ----------------------------------------------------------------------------
 * Every piece is 1 um wide and its length includes its own 70 ohm of heads,
 * so the piece count must be kept when the string is redrawn. The taps span
-* 1.82 to 2.35 V at tt and 27 C, which covers the trim of every process and
+* 1.78 to 2.35 V at tt and 27 C, which covers the trim of every process and
 * capacitor corner (1.85 V for a fast part with low capacitance, 2.34 V for
 * a slow part with high capacitance) plus the reference's own spread of +1.1
-* to -0.9 %.
+* to -0.9 % and about two codes of mismatch.
 
 * divider below the sense node, 260 kohm
 xrb1  vss      bottom1  vss rppd w=1u l=100.48u b=0
@@ -190,47 +190,47 @@ xrb9  bottom8  bottom9  vss rppd w=1u l=100.48u b=0
 xrb10 bottom9  sense    vss rppd w=1u l=100.48u b=0
 
 * sense node to the lowest tap
-xrl1  sense    lower1   vss rppd w=1u l=93.61u b=0
-xrl2  lower1   lower2   vss rppd w=1u l=93.61u b=0
-xrl3  lower2   lower3   vss rppd w=1u l=93.61u b=0
-xrl4  lower3   lower4   vss rppd w=1u l=93.61u b=0
-xrl5  lower4   lower5   vss rppd w=1u l=93.61u b=0
-xrl6  lower5   lower6   vss rppd w=1u l=93.61u b=0
-xrl7  lower6   lower7   vss rppd w=1u l=93.61u b=0
-xrl8  lower7   tap0     vss rppd w=1u l=93.61u b=0
+xrl1  sense    lower1   vss rppd w=1u l=88.83u b=0
+xrl2  lower1   lower2   vss rppd w=1u l=88.83u b=0
+xrl3  lower2   lower3   vss rppd w=1u l=88.83u b=0
+xrl4  lower3   lower4   vss rppd w=1u l=88.83u b=0
+xrl5  lower4   lower5   vss rppd w=1u l=88.83u b=0
+xrl6  lower5   lower6   vss rppd w=1u l=88.83u b=0
+xrl7  lower6   lower7   vss rppd w=1u l=88.83u b=0
+xrl8  lower7   tap0     vss rppd w=1u l=88.83u b=0
 
 * tap segments, equal steps in R at ss and -40 C
-xrs0  tap0     tap1     vss rppd w=1u l=11.25u b=0
-xrs1  tap1     tap2     vss rppd w=1u l=11.48u b=0
-xrs2  tap2     tap3     vss rppd w=1u l=11.71u b=0
-xrs3  tap3     tap4     vss rppd w=1u l=11.96u b=0
-xrs4  tap4     tap5     vss rppd w=1u l=12.21u b=0
-xrs5  tap5     tap6     vss rppd w=1u l=12.47u b=0
-xrs6  tap6     tap7     vss rppd w=1u l=12.74u b=0
-xrs7  tap7     tap8     vss rppd w=1u l=13.02u b=0
-xrs8  tap8     tap9     vss rppd w=1u l=13.31u b=0
-xrs9  tap9     tap10    vss rppd w=1u l=13.61u b=0
-xrs10 tap10    tap11    vss rppd w=1u l=13.92u b=0
-xrs11 tap11    tap12    vss rppd w=1u l=14.25u b=0
-xrs12 tap12    tap13    vss rppd w=1u l=14.58u b=0
-xrs13 tap13    tap14    vss rppd w=1u l=14.93u b=0
-xrs14 tap14    tap15    vss rppd w=1u l=15.28u b=0
-xrs15 tap15    tap16    vss rppd w=1u l=15.66u b=0
-xrs16 tap16    tap17    vss rppd w=1u l=16.04u b=0
-xrs17 tap17    tap18    vss rppd w=1u l=16.44u b=0
-xrs18 tap18    tap19    vss rppd w=1u l=16.86u b=0
-xrs19 tap19    tap20    vss rppd w=1u l=17.29u b=0
-xrs20 tap20    tap21    vss rppd w=1u l=17.74u b=0
-xrs21 tap21    tap22    vss rppd w=1u l=18.21u b=0
-xrs22 tap22    tap23    vss rppd w=1u l=18.70u b=0
-xrs23 tap23    tap24    vss rppd w=1u l=19.21u b=0
-xrs24 tap24    tap25    vss rppd w=1u l=19.75u b=0
-xrs25 tap25    tap26    vss rppd w=1u l=20.32u b=0
-xrs26 tap26    tap27    vss rppd w=1u l=20.92u b=0
-xrs27 tap27    tap28    vss rppd w=1u l=21.55u b=0
-xrs28 tap28    tap29    vss rppd w=1u l=22.23u b=0
-xrs29 tap29    tap30    vss rppd w=1u l=22.96u b=0
-xrs30 tap30    tap31    vss rppd w=1u l=23.76u b=0
+xrs0  tap0     tap1     vss rppd w=1u l=11.73u b=0
+xrs1  tap1     tap2     vss rppd w=1u l=11.98u b=0
+xrs2  tap2     tap3     vss rppd w=1u l=12.24u b=0
+xrs3  tap3     tap4     vss rppd w=1u l=12.52u b=0
+xrs4  tap4     tap5     vss rppd w=1u l=12.80u b=0
+xrs5  tap5     tap6     vss rppd w=1u l=13.09u b=0
+xrs6  tap6     tap7     vss rppd w=1u l=13.40u b=0
+xrs7  tap7     tap8     vss rppd w=1u l=13.71u b=0
+xrs8  tap8     tap9     vss rppd w=1u l=14.04u b=0
+xrs9  tap9     tap10    vss rppd w=1u l=14.38u b=0
+xrs10 tap10    tap11    vss rppd w=1u l=14.74u b=0
+xrs11 tap11    tap12    vss rppd w=1u l=15.10u b=0
+xrs12 tap12    tap13    vss rppd w=1u l=15.49u b=0
+xrs13 tap13    tap14    vss rppd w=1u l=15.89u b=0
+xrs14 tap14    tap15    vss rppd w=1u l=16.30u b=0
+xrs15 tap15    tap16    vss rppd w=1u l=16.73u b=0
+xrs16 tap16    tap17    vss rppd w=1u l=17.18u b=0
+xrs17 tap17    tap18    vss rppd w=1u l=17.64u b=0
+xrs18 tap18    tap19    vss rppd w=1u l=18.13u b=0
+xrs19 tap19    tap20    vss rppd w=1u l=18.64u b=0
+xrs20 tap20    tap21    vss rppd w=1u l=19.17u b=0
+xrs21 tap21    tap22    vss rppd w=1u l=19.72u b=0
+xrs22 tap22    tap23    vss rppd w=1u l=20.30u b=0
+xrs23 tap23    tap24    vss rppd w=1u l=20.91u b=0
+xrs24 tap24    tap25    vss rppd w=1u l=21.55u b=0
+xrs25 tap25    tap26    vss rppd w=1u l=22.23u b=0
+xrs26 tap26    tap27    vss rppd w=1u l=22.94u b=0
+xrs27 tap27    tap28    vss rppd w=1u l=23.71u b=0
+xrs28 tap28    tap29    vss rppd w=1u l=24.53u b=0
+xrs29 tap29    tap30    vss rppd w=1u l=25.42u b=0
+xrs30 tap30    tap31    vss rppd w=1u l=26.39u b=0
 
 * ----------------------------------------------------------------------------
 * Level shifters

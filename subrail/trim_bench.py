@@ -17,9 +17,10 @@ from .session import Session
 
 DECK = spice.ROOT / "benches" / "trim.sp"
 
-# Every run starts from a supply ramp. The self-biased blocks and the level
-# shifters have more than one DC solution, and a plain operating point can
-# land on a wrong one, so no analysis here starts from .op alone.
+# Every run starts from zero (uic) and a supply ramp. The self-biased blocks
+# and the level shifters have more than one DC solution, a plain operating
+# point can land on a wrong one, and at zero supply the bandgap's NPN banks
+# do not always converge.
 RAMP = 1e-6
 SETTLE = 25e-6
 STEP_TIME = SETTLE + trim.PARK_TIME
@@ -47,7 +48,7 @@ def main():
     def run(code, stop):
         for bit in range(5):
             session.command(f"alter vt{bit} dc={supply * ((code >> bit) & 1)}")
-        session.command(f"tran 5n {stop} 0 10n")
+        session.command(f"tran 5n {stop} 0 10n uic")
         session.command("let ramp = v(atp) - v(atn)")
         return session.vector("time"), session.vector("ramp")
 

@@ -20,9 +20,10 @@ SS_COLD = [(1.70, 107.4), (1.75, 97.6), (1.80, 89.4), (1.85, 82.5), (1.90, 76.6)
            (2.30, 49.7), (2.35, 47.7), (2.40, 46.0), (2.45, 44.5)]
 
 # trim span at 27 C, widened by the reference's spread over process at 27 C
-# The fast, low-capacitance part trims at 1.854 V. A span from 1.80 V needed
-# steps of 2.1 % at ss and -40 C, so the bottom sits just below that part.
-FAST_LOW_C, SLOW_HIGH_C = 1.84, 2.33        # V
+# The fast, low-capacitance part trims at 1.854 V, and the reference's
+# mismatch moves that by about two codes either way, so the span starts at
+# 1.80 V even though its steps at ss and -40 C then reach 2.1 %.
+FAST_LOW_C, SLOW_HIGH_C = 1.80, 2.33        # V
 REFERENCE_HIGH, REFERENCE_LOW = 0.0110, 0.0088
 LOW = FAST_LOW_C / (1 + REFERENCE_HIGH)
 HIGH = SLOW_HIGH_C / (1 - REFERENCE_LOW)
