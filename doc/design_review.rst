@@ -121,7 +121,9 @@ one holds for the plan as written. They are kept here with their status.
      - Blocks model SNDR at a legal operating point
      - Feed the string from a supply-independent reference, and trim at 27 C
        and 3.3 V before running at the corner's VDDH.
-     - Open, listed in the pending list.
+     - The gate generator's bandgap (RV2); gate_vddh_shift and
+       trim_vddh_shift at every corner (covered). The first-integrator swing
+       at -40 C stays listed in the pending list for the model.
    * - SR2
      - The hot-corner budget adds to about 69.5 dB SNDR, and a gate voltage
        that tracks temperature does not fit under VDDH once VG sits near the
@@ -129,14 +131,18 @@ one holds for the plan as written. They are kept here with their status.
      - Blocks model SNDR at fast_hot
      - Temperature-tracking VG designed in, triode devices sized so that VG
        at 125 C stays below 3.0 V, 73 dB SQNR budgeted at every corner.
-     - Open, listed in the pending list (the model is not built yet).
+     - Superseded by RV9: VG is held near constant and sits near 2.05 V, well
+       under VDDH. The hot-end SNDR is open, listed in the pending list until
+       the model shows it.
    * - SR3
      - pair_hd3 can pass on the schematic with a miswired layout, because no
        configuration of kind analog checks DRC, LVS or the extracted pair.
      - Hides a broken layout at release
      - A configuration of kind analog for the first integrator, with DRC, LVS
        and pair_hd3 taken from its extracted netlist.
-     - Not built yet, listed in the pending list with the layout.
+     - signoff/integrator1.toml: DRC and LVS of int1_resistors, ota1 and
+       int1_capacitors, pair_hd3 on the extracted pair at every corner with
+       10 samples, and a planted layout fault that LVS catches (covered).
    * - SR4
      - DOUT has no defined coding. As a signed 22-bit word it wraps to the
        largest negative value at positive full scale.
@@ -144,3 +150,107 @@ one holds for the plan as written. They are kept here with their status.
      - DOUT is unsigned with zero input at 2^20 (or signed with 23 bits), and
        the logic bench adds all-ones and all-zeros bitstreams.
      - Not built yet, listed in the pending list with the logic.
+
+3. Findings on the first transistor design
+==========================================
+
+The first transistor design was read again block by block, with short DC
+sweeps of the triode pair at the kit's MOS corners, and one more reader worked
+concrete cases through the revised plan. The table below keeps those findings
+with the fix in the design and the run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run, status
+   * - RV1
+     - Each triode resistor was one device of 14 to 102 um, beyond the
+       model's 10 um, and the same channel cut into shorter devices gave a
+       k3 about 0.02 /V2 smaller, so HD3 depended on the netlisting.
+     - Blocks pair_hd3
+     - Every triode resistor is a chain of one 1.35u/3.6u unit device. VG
+       sits near 2.05 V at tt and 27 C, chosen from ``make k3-sweep``.
+     - linearity at every corner with 10 samples on the extracted pair, the two
+       crossing rows, pair_linearity in the drawn integrator's configuration,
+       and ``make k3-sweep`` (covered).
+   * - RV2
+     - VG was a fraction of VDDH, so a part trimmed at 3.3 V moved its time
+       constant by about 12 % at 3.0 or 3.6 V.
+     - Blocks model SNDR at a supply that no corner pairs with its trim
+     - The string is fed from a reference inside the gate generator that
+       does not follow VDDH.
+     - gate_vddh_shift at every corner and trim_vddh_shift, f_u at VDDH 3.0 and
+       3.6 V against 3.3 V (covered).
+   * - RV3
+     - The modulator decks ran code 19 at every corner, and the noise and
+       linearity benches trimmed R1 alone, so the corner runs hid the k
+       extremes.
+     - Hides lost margin on the density, noise, HD3 and model rows
+     - half_scale, transfer, noise and linearity search, at 27 C, the code
+       that sets R1 to 75 kohm scaled by the corner's own C1, and print the
+       code and the target.
+     - half_scale, transfer, noise and linearity print the code, the target and
+       C1 at every corner (covered).
+   * - RV4
+     - A span reaching only part of the trim range left fast, low-capacitance
+       parts on code 0.
+     - Blocks ugf_after_trim at fast_hot
+     - The string spans the VG of every corner's trim and the reference's own
+       spread, in steps of at most 2 % in R.
+     - trim fails on code 0 or 31; gate_sweep at every corner (covered).
+       gate_step misses by 0.1 % at slow_cold, listed in the pending list.
+   * - RV5
+     - Triode resistors of different widths drift apart with temperature
+       through their narrow-width excess resistance.
+     - Degrades margin on model_sndr
+     - One unit device for every triode resistor of both integrators, values
+       by counts (R1 4, R2 8, Rdac2 30, Rz 2 in series).
+     - cells int1_resistors and int2_resistors (covered). The model's ratio
+       figures come with the model (to come).
+   * - RV6
+     - Input noise was 43.6 uV at 125 C, dominated by OTA1's flicker noise.
+     - Blocks input_noise
+     - OTA1 sized for flicker noise first.
+     - noise at every corner at 125 C, printing its five largest contributors
+       (covered).
+   * - RV7
+     - At ss, 1.08 V and 125 C the noise bench found no operating point.
+     - Blocks input_noise at slow_cold
+     - OTA1's common-mode loop and headroom hold 0.3 V there.
+     - noise at slow_cold at 125 C solves its operating point directly
+       (covered).
+   * - RV8
+     - Both OTAs missed 60 dB at fast_hot, and ota2_loop's operating point
+       came from a transient fallback.
+     - Blocks ota1_gain and ota2_gain
+     - More gain at the hot corner with the margins kept, and an operating
+       point solved directly.
+     - ota1_loop and ota2_loop at every corner, and the noise bench fails a run
+       that fell back to a transient (covered).
+   * - RV9
+     - With a constant VG, k spans about 0.69 to 1.35 over temperature.
+     - Degrades margin on model_sndr at the hot end
+     - VG is held near constant over temperature. A VG rising by 2 mV/K
+       would narrow k, but it would move the fast, low-capacitance part at
+       -40 C out of the k3 window (k3 sweep, ff at -40 C).
+     - gate_temperature at every corner (covered). The model's k sweep (to
+       come).
+   * - RV10
+     - The crossings that the lock does not pair move the trimmed VG furthest
+       from the k3 window.
+     - Can block pair_hd3 in a real part
+     - The chained unit and its VG window of RV1.
+     - pair_hd3_fast_cold and pair_hd3_slow_hot, 10 samples each (covered).
+   * - RV11
+     - Whole-modulator runs stalled at a clock edge, so whether CI landed
+       depended on which run stalled.
+     - Blocks every modulator row by chance
+     - The clock is a repeating PWL with breakpoints along each edge, and
+       every run starts from zero without an operating point.
+     - half_scale at every corner and transfer at three levels complete in CI
+       (covered).
