@@ -254,3 +254,28 @@ with the fix in the design and the run that covers each one.
        every run starts from zero without an operating point.
      - half_scale at every corner and transfer at three levels complete in CI
        (covered).
+
+4. Findings of the corner runs
+==============================
+
+The waveforms of the CI runs were read against the loop equations once the
+first integrator was drawn. The finding below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run, status
+   * - CR1
+     - ota2's loop crossover in integrator2 is 2.0 MHz at typical and 1.4
+       MHz at fast_hot, so the step that Rz passes from DAC2 reaches the
+       quantizer about 80 ns late. At +0.5 FS the typical half_scale run
+       gives runs of up to 12 ones, where a loop of ideal integrators with
+       the same coefficients gives at most 4.
+     - Degrades margin on model_sndr
+     - A faster ota2, within its 60 uA, with its margins and 60 dB kept.
+     - ota2_loop prints the crossover. Open, listed in the pending list.

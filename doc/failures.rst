@@ -6,8 +6,9 @@
 Design failures
 =================
 
-Each failure met during design is kept here with its cause and its fix. All
-runs were schematic runs in ngspice through ``signoff sim``.
+Each failure met during design is kept here with its cause and its fix. The
+runs were made in ngspice through ``signoff sim``, on the schematic until the
+first integrator was drawn and on its extracted cells after that.
 
 1. Circuits
 ===========
@@ -124,8 +125,12 @@ The failures met in the circuits are listed in the table below.
    * - gate_generator
      - A string from 1.78 V stepped by 2.1 % at ss and -40 C, because the
        span and the reference's spread need more than 31 steps of 2 % there.
-     - The string starts at 1.82 V, just below the fast, low-capacitance
-       part's trim at 1.85 V.
+       Starting it at 1.82 V cut the step to 1.89 %, but 2 of 10 fast_hot
+       mismatch samples then trimmed to code 0, because each npn13G2 of the
+       reference varied its area by 10 % whatever its size.
+     - NPN banks of 8 and 64 devices cut the reference's mismatch from 2.4
+       to 1.1 codes (sigma), and the string spans 1.78 to 2.35 V again. The
+       step stays 2.10 % at slow_cold, listed in the pending list.
 
 2. Benches and tools
 ====================
@@ -153,6 +158,17 @@ below.
      - The clock is a repeating PWL with a point every 0.1 ns along each
        1 ns edge and a few over the next 3 ns, which keeps the step short
        through every edge.
+   * - half_scale, transfer
+     - With the bandgap in the gate generator, the operating point at t = 0
+       did not converge at slow_cold.
+     - Every modulator run starts from zero (``uic``), as the supplies do,
+       and the first 128 clocks (25 us) pass before the density is counted.
+   * - linearity
+     - The pair's DC sweep at the cold corners failed, because the operating
+       point of the bandgap did not converge below 0 C.
+     - The input is ramped in a transient that starts from zero at the
+       corner's temperature. The ramp gives a k3 about 3 % larger than the
+       DC sweep at typical, which is kept as the figure.
    * - half_scale, transfer
      - Every corner ran code 19, the typical part's code, so the slow and
        fast runs did not simulate the part that the trim makes.
@@ -210,6 +226,15 @@ below.
    * - gate_loop
      - Trim sources set from a vector inside an AC result ran code 0 twice.
      - The bench starts at code 31 with its sources at VDD.
+   * - faults
+     - The planted fault that crosses ota1's Miller capacitors patches
+       cells/ota1.sp, but ota1 is simulated from its drawing. The patched
+       schematic then no longer matched the layout, the extracted netlist
+       lost its inner net names, and ota1_loop stopped with ngspice exit code
+       -11 instead of failing its phase margin.
+     - The case stays in, listed as a miss in the pending list. The same
+       fault on ota2, which is still simulated from its schematic, fails
+       ota2_phase_margin (47 degrees at fast_hot).
    * - layout
      - Magic exits 0 after a script error, so a broken script left stale or
        missing GDS unnoticed.

@@ -34,7 +34,7 @@ def half_scale(folder):
     axes[1].plot(times[shown], table["v(bs)"][shown], color="black")
     axes[1].set_ylabel("BS (V)")
     axes[1].set_xlabel("time (us)")
-    figure.suptitle("half_scale, typical corner, schematic: +0.5 FS DC input", fontsize=9)
+    figure.suptitle("half_scale, typical corner, first integrator extracted: +0.5 FS DC input", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "half_scale.png", dpi=90)
 
