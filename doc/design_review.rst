@@ -259,7 +259,7 @@ with the fix in the design and the run that covers each one.
 ==============================
 
 The waveforms of the CI runs were read against the loop equations once the
-first integrator was drawn. The finding below is open.
+first integrator was drawn. The findings are kept in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +271,23 @@ first integrator was drawn. The finding below is open.
      - Fix
      - Covering run, status
    * - CR1
-     - ota2's loop crossover in integrator2 is 2.0 MHz at typical and 1.4
-       MHz at fast_hot, so the step that Rz passes from DAC2 reaches the
-       quantizer about 80 ns late. At +0.5 FS the typical half_scale run
-       gives runs of up to 12 ones, where a loop of ideal integrators with
-       the same coefficients gives at most 4.
+     - ota2 closed its loop in integrator2 at 1.4 to 3.1 MHz, because its
+       100u/4u input pair put about 2.6 pF on each summing node against the
+       37.5 kohm of Rz. The step that Rz passes from DAC2 then reached the
+       quantizer about 80 ns late, and at +0.5 FS the typical half_scale run
+       gave runs of up to 13 ones, where a loop of ideal integrators with the
+       same coefficients gives at most 4.
      - Degrades margin on model_sndr
-     - A faster ota2, within its 60 uA, with its margins and 60 dB kept.
-     - ota2_loop prints the crossover. Open, listed in the pending list.
+     - ota2 with a 16u/1.6u input pair, a 15 uA output stage and 0.68 pF
+       Miller capacitors crosses at 8 to 17 MHz with its margins kept.
+     - ota2_loop at every corner and crossing (covered).
+   * - CR2
+     - With ota2 fast, the loop still reacts late to a DAC edge. The 30-unit
+       Rdac2 chain passes half of a DAC2 step only after about 61 ns at
+       typical, and ota1, crossing at 1.8 to 4.1 MHz in hold mode, lets
+       integrator 1 step about 20 mV the wrong way at each DAC edge.
+     - Degrades margin on model_sndr
+     - A shorter Rdac2 chain (a smaller DAC2 swing from a divided
+       reference) and a faster ota1, or a model that carries the delay.
+     - chain_step prints the chain's delay at every corner. Open, listed in
+       the pending list.

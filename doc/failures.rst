@@ -111,6 +111,14 @@ The failures met in the circuits are listed in the table below.
        pair had given -4.8 %, and moving current into the output stage cost
        fast_hot gain.
      - 1600 um2 input pair, 1u test switches, and 10.3 pF.
+   * - ota2
+     - The loop crossed at 1.4 to 3.1 MHz in integrator2, far below the
+       GBW of the plan. Each 100u/4u input device put about 2.6 pF on its
+       summing node, so against Rz the feedback factor fell to about 0.3 at
+       a few MHz, and the 5.8 pF Miller capacitor set a low crossover.
+     - A 16u/1.6u input pair on a 10 uA tail, a 15 uA output stage and
+       0.68 pF Miller capacitors with a 29 kohm zero resistor. The loop now
+       crosses at 8.0 to 16.8 MHz.
    * - gate_generator
      - The bandgap sat at zero current at most temperatures.
      - A kick and release start-up branch.
@@ -200,6 +208,15 @@ below.
    * - gate_sweep
      - A transient stopped with "timestep too small" at a trim edge.
      - Code times and edges are powers of two in seconds.
+   * - linearity
+     - At the fast crossings (ff with wcs capacitors at 27 and 125 C, ff at
+       125 C and 1.08 V) the seventh-order fit over the whole +-0.5 V ramp
+       missed the sweep by 1.5e-4 of full current. At a fast part's low
+       trimmed VG the pair bends near the ends more than the fit can follow.
+       Its k3 would have given -89.9 dBc at ff, wcs and 125 C, where an FFT
+       of the recorded sweep at 250 mV peak, run by hand, gives -81.6 dBc.
+     - The fit keeps to +-0.45 V, where it follows the sweep and gives
+       -81.5 dBc there.
    * - linearity
      - At 3.6 V every operating point printed "singular matrix" on its first
        solve before gmin stepping rescued it.

@@ -15,6 +15,10 @@ AMPLITUDE = 0.25
 # +1 V over 100 us, slow enough that the pair's capacitive current is
 # a constant offset of 1e-4 of its signal current
 SETTLE, RAMP_END = 30e-6, 130e-6
+# A fast part at its low trimmed VG bends near +-0.5 V more than a
+# seventh-order fit can follow, so the fit keeps to +-0.45 V, which still
+# holds the 250 mV amplitude with room.
+FIT_SPAN = 0.45
 
 
 def main():
@@ -28,8 +32,9 @@ def main():
         session.command(f"option temp={temperature}")
         session.command(f"tran 20n {RAMP_END} 0 20n uic")
         times = session.vector("time")
-        inside = (times > SETTLE + 1e-6) & (times <= RAMP_END)
-        voltage = session.vector("v(diff)")[inside]
+        ramp = session.vector("v(diff)")
+        inside = (times > SETTLE) & (times <= RAMP_END) & (numpy.abs(ramp) <= FIT_SPAN)
+        voltage = ramp[inside]
         current = (session.vector("vsump#branch") - session.vector("vsumn#branch"))[inside]
     finally:
         (folder / "linearity.log").write_text("".join(session.log))
