@@ -76,7 +76,7 @@ given beside the devices. The blocks are listed in the table below.
    int1_capacitors, "C1 as two matched cap_cmim arrays, drawn"
    integrator1, "the three drawn cells, the HOLD test switches and the wire loads that join the cells"
    int2_resistors, "R2, Rdac2 and Rz chains"
-   ota2, "as ota1 at half the current with a smaller input pair"
+   ota2, "two-stage Miller OTA as ota1, 16u/1.6u input pair on a 10 uA tail, 15 uA output stage, 0.68 pF Miller with 29 kohm zero"
    integrator2, "ota2, int2_resistors and C2"
    quantizer, "PMOS StrongArm, NOR SR latch, falling-edge master-slave flip-flop"
    dac, "reference transmission gates with NOR drivers, HOLD opens every switch"
@@ -229,25 +229,27 @@ of each corner is the one that its DC search chose at 27 C.
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
    "Trim code of the corner's part (DC search)", 18, 28, 5, not 0 or 31
-   "Density at +0.5 FS, clocks 128 to 383", 0.7500, 0.7461, 0.7383, 0.735 to 0.765
-   "Density error at -0.5, -0.25, +0.25 FS", "0.0039, 0.0039, 0.0039", not run, not run, at most 0.015 (typical)
-   "Power from VDD and VDDH", 0.227 mW, 0.128 mW, 0.410 mW, at most 0.7 mW (typical)
-   "Peak of integrator 1, integrator 2 at +0.5 FS (VFS)", "0.66, 0.63", "1.39, 1.93", "0.48, 0.40", clip at 0.8 (architecture)
+   "Density at +0.5 FS, clocks 128 to 383", 0.7539, 0.7422, 0.7383, 0.735 to 0.765
+   "Density error at -0.5, -0.25, +0.25 FS", "0, 0, 0.0039", not run, not run, at most 0.015 (typical)
+   "Power from VDD and VDDH", 0.228 mW, 0.128 mW, 0.411 mW, at most 0.7 mW (typical)
+   "Peak of integrator 1, integrator 2 at +0.5 FS (VFS)", "0.49, 0.39", "1.06, 1.50", "0.40, 0.35", clip at 0.8 (architecture)
    "f_u error after trim at 27 C (trim code)", -2.22 % (18), -2.31 % (29), -0.75 % (6), -3 to +3 %
    "f_u shift at VDDH 3.0 and 3.6 V after a 3.3 V trim", -0.0005 %, -0.0020 %, -0.0006 %, -1.5 to +1.5 % (project)
-   "HD3 of the R1 pair at 250 mV, worst of 10 samples", -77.7 dBc, -73.9 dBc, -86.2 dBc, at most -72 dBc
-   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.6 dBc (125 C), -74.5 dBc (-40 C), at most -72 dBc (project)
+   "HD3 of the R1 pair at 250 mV, worst of 10 samples", -78.1 dBc, -74.0 dBc, -86.1 dBc, at most -72 dBc
+   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.4 dBc (-40 C), at most -72 dBc (project)
    "HD3 of the extracted pair alone, worst of 10 samples", -78.2 dBc, -73.9 dBc, -86.4 dBc, at most -72 dBc
-   "Input noise at 125 C, 20 Hz to 20 kHz", 15.85 uV, 15.49 uV, 17.56 uV, at most 20 uV
+   "Input noise at 125 C, 20 Hz to 20 kHz", 15.94 uV, 15.59 uV, 17.66 uV, at most 20 uV
 
 The density is counted over 256 clocks, so one count is 0.0039. The fast_hot
 figure lies three counts below 0.75, within the limit by less than one count.
+The k3 of the pair at typical spans -0.0076 to -0.0080 /V2 over the 10
+samples, within the 0.008 /V2 of the architecture at 27 C.
 The HD3 rows take k3 from a transient ramp of the pair on the gate generator
 (linearity) and, in the integrator1 configuration, from a DC sweep of the
 extracted pair on a bench VG (pair_linearity). The noise figure is an
 estimate from ``.noise``, because ngspice has no periodic noise analysis and
 its devices are silent in transient. Its five largest contributors at every
-corner are units of the extracted R1 chains, at about 3.5 uV each.
+corner are units of the extracted R1 chains, at 3.3 to 3.7 uV each.
 
 7.2 Blocks
 ----------
@@ -260,9 +262,9 @@ The block rows are given in the table below.
    OTA1 DC gain, 68.8 dB, 70.3 dB, 60.8 dB, at least 60 dB
    "OTA1 phase margin, differential and common mode", "76.3, 65.7 deg", "60.3, 69.2 deg", "57.0, 60.3 deg", at least 55 deg
    OTA1 loop crossover in hold mode, 2.5 MHz, 4.1 MHz, 1.8 MHz, ""
-   OTA2 DC gain, 70.8 dB, 73.1 dB, 63.8 dB, at least 60 dB
-   "OTA2 phase margin, differential and common mode", "88.1, 67.4 deg", "95.2, 72.9 deg", "70.8, 60.0 deg", at least 55 deg
-   OTA2 loop crossover, 2.0 MHz, 3.1 MHz, 1.4 MHz, ""
+   OTA2 DC gain, 68.1 dB, 69.2 dB, 63.4 dB, at least 60 dB
+   "OTA2 phase margin, differential and common mode", "80.3, 67.4 deg", "82.6, 64.0 deg", "67.5, 65.0 deg", at least 55 deg
+   OTA2 loop crossover, 11.1 MHz, 16.8 MHz, 8.0 MHz, ""
    Bias current after a slow ramp, 5.23 uA, 3.15 uA, 8.84 uA, at least 1 uA
    Bias settling, 7.4 us, 8.0 us, 6.5 us, at most 20 us
    Quantizer decision at 1 mV, 0.79 ns, 1.56 ns, 0.55 ns, at most 20 ns (project)
@@ -287,20 +289,21 @@ The span from 1.78 to 2.35 V that the trim needs over process, capacitor
 corners and the reference's mismatch takes 31 steps of that size at ss and
 -40 C. Three attempts are recorded in the pending list.
 
-OTA2 closes its loop in integrator2 at 1.4 to 3.1 MHz, far below the 15 MHz
-GBW of the architecture, so the step that Rz passes from DAC2 reaches the
-quantizer about 80 ns late. At +0.5 FS the typical run gives runs of up to 12
-ones, where a loop of ideal integrators with these coefficients gives at
-most 4. The density rows hold, but the noise shaping is weaker than
-designed, and the model must carry the delay.
+The loop reacts to a DAC edge later than the half-clock delay that Rz is
+sized for. The 30-unit Rdac2 chain passes half of a DAC2 step after about
+61 ns at typical (chain_step), and OTA1, whose loop crosses at 1.8 to 4.1 MHz
+in hold mode, lets integrator 1 step about 20 mV the wrong way at each DAC
+edge. At +0.5 FS the bitstream then shows runs of up to 9 ones, where a loop
+of ideal integrators with these coefficients gives at most 4. The density
+rows hold, but the noise shaping is weaker than designed, and the model must
+carry the delay.
 
-At slow_cold the integrators peak at 1.39 and 1.93 VFS at +0.5 FS, above the
+At slow_cold the integrators peak at 1.06 and 1.50 VFS at +0.5 FS, above the
 0.8 VFS clip level of the architecture, because the triode resistors are
-26 % lower at -40 C after a 27 C trim. The density still holds.
+about 26 % lower at -40 C after a 27 C trim. The density still holds.
 
-The transient ramp of the linearity bench gives k3 slightly above the
-architecture's 0.008 /V2 at 27 C in 8 of 10 samples (-0.0083 at worst),
-while the DC sweep of the extracted pair stays within it.
+At the crossing of a fast part, wcs capacitors and -40 C, OTA1 keeps 54.4
+deg of phase margin against 55 (crossings record).
 
 The ota1 layout is large (0.135 mm2). It is drawn in device rows with a
 routing channel above and below each row and one Metal4 trunk for each net,
@@ -314,7 +317,8 @@ three corners, and the integrator1 configuration signs off with zero DRC
 errors, an LVS match of all three drawn cells and its planted layout fault
 caught. Each block's shortest bench was also run at eight crossings of the
 ranges, and half_scale at typical with five mismatch samples
-(``make crossings`` and ``make mismatch``, recorded in the crossings record).
+(``make crossings`` and ``make mismatch``), and both are summarised in the
+crossings and mismatch record (``crossings.rst``).
 The model, the decimator logic and its flow are not built, and their rows
 stand in ``signoff/pending`` with every other open item. Only ota1 and the
 first integrator's passives are drawn. The other blocks are simulated from

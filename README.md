@@ -37,24 +37,24 @@ open are in `signoff/pending`.
 
 | Row (bench) | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| density_half_scale (half_scale) | 0.735 to 0.765 | 0.7383 (0.7500 typical, 0.7461 slow_cold) | fast_hot | extracted first integrator | met |
-| transfer_typical (transfer) | at most 0.015 | 0.0039 at each of -0.5, -0.25, +0.25 FS | typical | extracted first integrator | met |
-| total_power (half_scale) | at most 0.7 mW | 0.227 mW | typical | extracted first integrator | met |
-| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -73.9 dBc (-77.7 typical, -86.2 fast_hot) | slow_cold | extracted pair | met |
+| density_half_scale (half_scale) | 0.735 to 0.765 | 0.7383 (0.7539 typical, 0.7422 slow_cold) | fast_hot | extracted first integrator | met |
+| transfer_typical (transfer) | at most 0.015 | 0.0039 at +0.25 FS (0 at -0.5 and -0.25 FS) | typical | extracted first integrator | met |
+| total_power (half_scale) | at most 0.7 mW | 0.228 mW | typical | extracted first integrator | met |
+| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -74.0 dBc (-78.1 typical, -86.1 fast_hot) | slow_cold | extracted pair | met |
 | ota1_gain (ota1_loop) | at least 60 dB | 60.8 dB (68.8 typical) | fast_hot | extracted ota1 | met |
 | ota1_phase_margin | at least 55 deg | 57.0 deg | fast_hot | extracted ota1 | met |
 | ota1_cm_phase_margin | at least 55 deg | 60.3 deg | fast_hot | extracted ota1 | met |
-| ota2_gain (ota2_loop) | at least 60 dB | 63.8 dB (70.8 typical) | fast_hot | schematic | met |
-| ota2_phase_margin | at least 55 deg | 70.8 deg | fast_hot | schematic | met |
-| ota2_cm_phase_margin | at least 55 deg | 60.0 deg | fast_hot | schematic | met |
+| ota2_gain (ota2_loop) | at least 60 dB | 63.4 dB (68.1 typical) | fast_hot | schematic | met |
+| ota2_phase_margin | at least 55 deg | 67.5 deg | fast_hot | schematic | met |
+| ota2_cm_phase_margin | at least 55 deg | 64.0 deg | slow_cold | schematic | met |
 | bias_startup_current | at least 1 uA | 3.15 uA | slow_cold | schematic | met |
 | bias_startup_settle | at most 20 us | 7.99 us | slow_cold | schematic | met |
 | ugf_after_trim (trim) | -3 to +3 % | -2.31 % (-2.22 typical, -0.75 fast_hot) | slow_cold | extracted first integrator | met |
-| input_noise (noise, 125 C) | at most 20 uV | 17.56 uV (15.85 typical, 15.49 slow_cold) | fast_hot | extracted first integrator | met |
+| input_noise (noise, 125 C) | at most 20 uV | 17.66 uV (15.94 typical, 15.59 slow_cold) | fast_hot | extracted first integrator | met |
 | model_sndr, model_agreement | 70 dB, 0.01 | not built | | model | open |
 | logic rows | | not built | | | open |
-| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.5 dBc | fast_hot part at -40 C | extracted pair | met |
-| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.6 dBc | slow_cold part at 125 C | extracted pair | met |
+| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.4 dBc | fast_hot part at -40 C | extracted pair | met |
+| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.4 dBc | slow_cold part at 125 C | extracted pair | met |
 | quantizer_decisions (project) | 0 | 0 | every corner | schematic | met |
 | quantizer_delay (project) | at most 20 ns | 1.56 ns | slow_cold | schematic | met |
 | dac_switch_ratio (project) | at most 1 % | 0.68 % | slow_cold | schematic | met |
@@ -79,7 +79,8 @@ no longer reaches the simulated circuit since ota1 is drawn, and it stays in
 as a listed miss. The datasheet (`doc/datasheet.rst`) gives the block figures
 at every corner, the crossings record (`doc/crossings.rst`) the runs at the
 crossings of the ranges and with mismatch, and the pending list the open
-items with their best figures, among them the slow loop of OTA2.
+items with their best figures, among them the loop's excess delay at each
+DAC edge.
 
 ## Use
 
@@ -105,7 +106,12 @@ not part of this repository. It also needs ngspice with libngspice, Magic,
 the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and the
 klayout module. `tools/plots.py` needs matplotlib.
 
-CIWALLTIME
+The CI run of 2026-12-23 on a clean clone took 2504 s on eight cores, while
+the crossing runs shared the machine. Its longest runs are the six
+whole-modulator runs (half_scale at three corners and transfer at three
+levels, 384 clocks each), which took 38 to 39 minutes each in parallel
+against their 45-minute limit. An earlier single run at typical, with
+nothing else on the machine, took about 15 minutes.
 
 ## Layout of the repository
 
