@@ -93,5 +93,5 @@ given in the table below.
    "Peak of integrator 1, integrator 2", "0.49, 0.39 VFS", "0.52 to 0.61, 0.45 to 0.63 VFS", "0.04, 0.09 VFS", clip at 0.8 (architecture)
 
 The density's sigma is close to one count of the 256-clock window (0.0039),
-so the mismatch moves it by about a count, and every sample keeps at least
-two counts of margin to the limits.
+so the mismatch moves it by about a count. The highest sample lies 1.8
+counts below the upper limit and the lowest 2.8 counts above the lower one.
