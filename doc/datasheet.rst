@@ -122,8 +122,8 @@ temperature, which the model must show.
 -----------------------------------------------
 
 The table below is the record of ``make k3-sweep`` (schematic of the
-four-unit chain pair, no mismatch). The specification's window is
-|k3| at most 0.008 /V2 at 27 C and 0.016 /V2 everywhere.
+four-unit chain pair, no mismatch). The window of the architecture
+(section 4) is |k3| at most 0.008 /V2 at 27 C and 0.016 /V2 everywhere.
 
 .. include:: records/k3_sweep.rst
 
@@ -179,11 +179,9 @@ The curve is plotted below from the same run.
 OTA1, the first integrator's triode chains and C1 are drawn by
 ``layout/integrator1.tcl`` from the kit's device generators in Magic, and
 ``make layout`` writes their GDS into ``build/gds``. The GDS is never
-committed. Each cell is listed in the table below with its outline area.
-
-The areas below are the outlines that LVS reports in the CI run of
-2026-12-23 (signoff run of the integrator1 configuration), together with the
-wiring capacitance of each extracted cell.
+committed. The cells are listed in the table below with the outline areas
+that LVS reports in the CI run of 2026-12-23 (signoff run of the integrator1
+configuration) and the wiring capacitance of each extracted cell.
 
 .. csv-table::
    :header: Cell, Outline (um), Area (um2), Wiring (fF), Devices matched by LVS
