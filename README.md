@@ -106,12 +106,10 @@ not part of this repository. It also needs ngspice with libngspice, Magic,
 the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and the
 klayout module. `tools/plots.py` needs matplotlib.
 
-The CI run of 2026-12-23 on a clean clone took 2504 s on eight cores, while
-the crossing runs shared the machine. Its longest runs are the six
-whole-modulator runs (half_scale at three corners and transfer at three
-levels, 384 clocks each), which took 38 to 39 minutes each in parallel
-against their 45-minute limit. An earlier single run at typical, with
-nothing else on the machine, took about 15 minutes.
+The last CI run of 2026-12-23 on a clean clone took 1434 s on eight cores.
+Its longest runs are the six whole-modulator runs (half_scale at three
+corners and transfer at three levels, 384 clocks each), which took 21 to 22
+minutes each in parallel against their 45-minute limit.
 
 ## Layout of the repository
 
