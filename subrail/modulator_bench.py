@@ -9,6 +9,7 @@ argument the DC input comes from the row's dc_fs point (SIGNOFF_DC_FS).
 
 import os
 import sys
+from pathlib import Path
 
 from . import code_search, density, spice
 
@@ -41,14 +42,21 @@ def main():
     code_search.report(trimmed)
 
     (folder / density.DATA_FILE).unlink(missing_ok=True)
-    body = f".param code = {trimmed.code}\n.param dc_fs = {dc_fs}\n.include {DECK}"
-    spice.run("modulator run on the trimmed part", body, folder, "modulator", minutes=40)
+    spice.run("modulator run on the trimmed part", body(trimmed.code, dc_fs), folder, "modulator", minutes=40)
+    for name, value in figures(folder).items():
+        print(f"{name} = {value:.6g}")
+
+
+def body(code, dc_fs):
+    return f".param code = {code}\n.param dc_fs = {dc_fs}\n.include {DECK}"
+
+
+def figures(folder):
+    """Density, power and swings of the run in folder, or SimulationError."""
     try:
-        result = density.figures(density.read_table(folder / density.DATA_FILE))
+        return density.figures(density.read_table(Path(folder) / density.DATA_FILE))
     except density.MeasureError as error:
         raise spice.SimulationError(str(error)) from error
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -34,21 +34,38 @@ def cells(*names):
     return "\n".join(f".include {ROOT / 'cells' / (name + '.sp')}" for name in names)
 
 
-def run(title, body, folder, name, minutes=20):
-    """Writes and runs one deck; returns its printed figures and the log."""
+def write_deck(title, body, folder, name):
     header, netlist, _ = environment()
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    return deck
+
+
+def start(title, body, folder, name):
+    """Starts one deck in the background; finish() waits for it."""
+    deck = write_deck(title, body, folder, name)
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True), deck
+
+
+def finish(started, folder, name, minutes=20):
+    """The printed figures and the log of a started deck, or SimulationError."""
+    process, deck = started
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
+        log, _ = process.communicate(timeout=60 * minutes)
     except subprocess.TimeoutExpired as error:
+        process.kill()
+        process.communicate()
         raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from error
-    log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
+    if process.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"{deck}: ngspice failed, see {name}.log")
     return parse(log), log
+
+
+def run(title, body, folder, name, minutes=20):
+    """Writes and runs one deck; returns its printed figures and the log."""
+    return finish(start(title, body, folder, name), folder, name, minutes)
 
 
 def parse(log):
