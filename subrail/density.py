@@ -8,7 +8,10 @@ from pathlib import Path
 import numpy
 
 FULL_SCALE = 0.5
-FIRST_CLOCK = 128
+# Both OTAs reach most of their load gates through 1 to 3 Mohm from the
+# common-mode loop, so at fast_hot the loop starts only about 28 us (clock
+# 145) after the supply ramp.
+FIRST_CLOCK = 192
 CLOCKS = 256
 DATA_FILE = "modulator.dat"
 COLUMNS = ("time", "v(clk)", "v(bs)", "v(vdd)", "v(vddh)", "i(vvdd)", "i(vvddh)",

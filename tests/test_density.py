@@ -11,7 +11,7 @@ PERIOD = 1 / 5.12e6
 STEP = PERIOD / 40
 
 
-def run(bits, dc_fs=0.5, clocks=400, vdd_current=-100e-6, vddh_current=-10e-6):
+def run(bits, dc_fs=0.5, clocks=470, vdd_current=-100e-6, vddh_current=-10e-6):
     """A run whose BS holds bits[k] from the falling edge before rising edge k."""
     times = numpy.arange(0, (clocks + 1) * PERIOD, STEP)
     phase = (times % PERIOD) / PERIOD
@@ -30,7 +30,7 @@ def run(bits, dc_fs=0.5, clocks=400, vdd_current=-100e-6, vddh_current=-10e-6):
 
 
 def three_quarters(index):
-    return int(128 <= index < 384 and index % 4 != 0)
+    return int(192 <= index < 448 and index % 4 != 0)
 
 
 def write(table, path):
@@ -47,15 +47,15 @@ def test_known_density_in_window(tmp_path):
     assert result["density_first_half"] == pytest.approx(0.75)
 
 
-def test_window_starts_at_clock_128():
-    result = density.figures(run(lambda index: int(index < 128 or index >= 384)))
+def test_window_starts_at_clock_192():
+    result = density.figures(run(lambda index: int(index < 192 or index >= 448)))
     assert result["density"] == 0.0
-    result = density.figures(run(lambda index: int(index == 128)))
+    result = density.figures(run(lambda index: int(index == 192)))
     assert result["density"] == pytest.approx(1 / 256)
 
 
 def test_halves_are_reported_apart():
-    result = density.figures(run(lambda index: int(index >= 256)))
+    result = density.figures(run(lambda index: int(index >= 320)))
     assert result["density_first_half"] == 0.0
     assert result["density_second_half"] == 1.0
 
