@@ -8,7 +8,7 @@ CORNER  ?= typical
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := int1_resistors int1_capacitors ota1
 
-.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch
+.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch model-bench model-records
 
 # whole modulator at one corner
 run: layout
@@ -62,3 +62,11 @@ crossings: layout
 # half_scale at typical with five mismatch samples
 mismatch: layout
 	$(PYTHON) tools/crossings.py mismatch
+
+# model bench at the three corners, into doc/records/model_bench.txt
+model-bench: layout
+	$(PYTHON) tools/model_records.py bench
+
+# model sweeps with the recorded parameters: level, k, DC transfer, overload
+model-records:
+	$(PYTHON) tools/model_records.py records
