@@ -8,7 +8,7 @@ CORNER  ?= typical
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := int1_resistors int1_capacitors ota1
 
-.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch
+.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch logic
 
 # whole modulator at one corner
 run: layout
@@ -22,6 +22,12 @@ test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# logic bench and reset test in Icarus, outside signoff
+logic:
+	rm -rf build/logic && mkdir -p build/logic
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) -m subrail.logic_bench
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) -m subrail.logic_reset
 
 # drawn cells of the first integrator into build/gds
 # Magic exits 0 after a script error, so its log and every GDS are checked.
