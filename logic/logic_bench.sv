@@ -11,6 +11,7 @@ module logic_bench;
 
     localparam int RATIO   = 128;
     localparam int TAPS    = 3 * (RATIO - 1) + 1;
+    // the word flagged at bit 384 + 128 p holds bits 128 p to 128 p + 381
     localparam int SPAN    = 3 * RATIO;
     localparam int HISTORY = 1024;
 
@@ -91,6 +92,8 @@ module logic_bench;
         for (int k = 0; k < 2 * RATIO - 1; k++)
             for (int c = 0; c < RATIO; c++)
                 weight[k + c] += pair[k];
+
+        // all ones give 2^21, alternate bits 2^20
         total = 0;
         even  = 0;
         for (int k = 0; k < TAPS; k++) begin
@@ -143,29 +146,24 @@ module logic_bench;
     int missing    = 0;
     int extra      = 0;
     int unknown    = 0;
-    int edges      = 0;
 
-    always @(negedge clk) begin
-        edges++;
-        if (edges > 1) begin
-            if ($isunknown(dvalid) || $isunknown(dout)) begin
-                unknown++;
-                $display("%t: unknown output, DVALID %b DOUT %b", $realtime, dvalid, dout);
-            end else if (dvalid && expect_word) begin
-                words++;
-                if (dout != expected) begin
-                    mismatches++;
-                    $display("%t: DOUT %0d, expected %0d", $realtime, dout, expected);
-                end
-            end else if (dvalid) begin
-                extra++;
-                $display("%t: DVALID without a word due", $realtime);
-            end else if (expect_word) begin
-                missing++;
-                $display("%t: no DVALID for the word of %0d", $realtime, expected);
+    always @(negedge clk)
+        if ($isunknown(dvalid) || $isunknown(dout)) begin
+            unknown++;
+            $display("%t: unknown output, DVALID %b DOUT %b", $realtime, dvalid, dout);
+        end else if (dvalid && expect_word) begin
+            words++;
+            if (dout != expected) begin
+                mismatches++;
+                $display("%t: DOUT %0d, expected %0d", $realtime, dout, expected);
             end
+        end else if (dvalid) begin
+            extra++;
+            $display("%t: DVALID without a word due", $realtime);
+        end else if (expect_word) begin
+            missing++;
+            $display("%t: no DVALID for the word of %0d", $realtime, expected);
         end
-    end
 
     // ------------------------------------------------------------------------
     // Stimulus
