@@ -96,6 +96,7 @@ The make targets are listed in the table below.
 | `make k3-sweep` | k3 of the input pair over VG, corner and temperature, into `doc/records/k3_sweep.rst` |
 | `make crossings` | each block's shortest bench at eight crossings of the ranges, into `doc/records/crossings.txt` |
 | `make mismatch` | half_scale at typical with five mismatch samples, into `doc/records/mismatch.txt` |
+| `make logic` | the logic bench and the reset test in Icarus, into `build/logic`, without signoff |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -103,8 +104,9 @@ every failing item is on the pending list.
 
 The project needs the `signoff` command, which is installed on the machine and
 not part of this repository. It also needs ngspice with libngspice, Magic,
-the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and the
-klayout module. `tools/plots.py` needs matplotlib.
+Icarus Verilog (iverilog and vvp), the IHP SG13G2 PDK under `$PDK_ROOT`, and
+Python 3 with NumPy, pytest and the klayout module. `tools/plots.py` needs
+matplotlib.
 
 The last CI run of 2026-12-23 on a clean clone took 1434 s on eight cores.
 Its longest runs are the six whole-modulator runs (half_scale at three
@@ -119,6 +121,7 @@ The folders are listed in the table below.
 |---|---|
 | `cells/` | one subcircuit a block, and the top level `modulator.sp` |
 | `layout/` | the Magic script that draws the first integrator's cells |
+| `logic/` | the SystemVerilog logic (synchronisers and sinc3 decimator), its bench and its reset test |
 | `benches/` | ngspice decks of the sign-off benches and of the command benches |
 | `subrail/` | measurement code, the tester's trim procedure and the command benches |
 | `tests/` | pytest tests and the planted faults in `tests/faults/` |
