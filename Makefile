@@ -8,7 +8,7 @@ CORNER  ?= typical
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := int1_resistors int1_capacitors ota1
 
-.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch logic
+.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch logic flow
 
 # whole modulator at one corner
 run: layout
@@ -28,6 +28,11 @@ logic:
 	rm -rf build/logic && mkdir -p build/logic
 	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) -m subrail.logic_bench
 	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) -m subrail.logic_reset
+
+# logic through the stock OpenROAD flow, outside signoff
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) -m subrail.logic_flow
 
 # drawn cells of the first integrator into build/gds
 # Magic exits 0 after a script error, so its log and every GDS are checked.
