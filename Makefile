@@ -8,7 +8,7 @@ CORNER  ?= typical
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := int1_resistors int1_capacitors ota1
 
-.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch logic flow
+.PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch logic flow logic-png
 
 # whole modulator at one corner
 run: layout
@@ -33,6 +33,11 @@ logic:
 flow:
 	mkdir -p build/flow
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) -m subrail.logic_flow
+
+# datasheet picture of the routed logic, doc/logic_layout.png
+logic-png: flow
+	GDS=build/flow/orfs/results/ihp-sg13g2/subrail_logic/base/6_final.gds PNG=doc/logic_layout.png \
+	    klayout -zz -r tools/layout_png.py
 
 # drawn cells of the first integrator into build/gds
 # Magic exits 0 after a script error, so its log and every GDS are checked.

@@ -1,10 +1,11 @@
 # ============================================================================
-# layout_png.py            datasheet picture of one drawn cell
+# layout_png.py            datasheet picture of one layout
 # ============================================================================
 """Renders the GDS named by $GDS into the PNG named by $PNG with the kit's layer colours.
 
-Run by `make layout-png` under `klayout -zz -r`. The PNGs in doc/ are made
-by this script and are not edited by hand.
+Run by `make layout-png` for the drawn cells and by `make logic-png` for the
+routed logic, under `klayout -zz -r`. The PNGs in doc/ are made by this
+script and are not edited by hand.
 """
 
 import os
