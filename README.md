@@ -106,7 +106,8 @@ every failing item is on the pending list.
 The project needs the `signoff` command, which is installed on the machine and
 not part of this repository. It also needs ngspice with libngspice, Magic,
 the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and the
-klayout module. `tools/plots.py` needs matplotlib.
+klayout module. `tools/plots.py` needs matplotlib. The logic flow needs
+the OpenROAD flow scripts at `$FLOW_HOME`, with Yosys, OpenROAD and KLayout.
 
 The last CI run of 2026-12-23 on a clean clone took 1434 s on eight cores.
 Its longest runs are the six whole-modulator runs (half_scale at three
@@ -121,6 +122,7 @@ The folders are listed in the table below.
 |---|---|
 | `cells/` | one subcircuit a block, and the top level `modulator.sp` |
 | `layout/` | the Magic script that draws the first integrator's cells |
+| `flow/` | settings, constraints and hooks of the stock OpenROAD flow for the logic |
 | `benches/` | ngspice decks of the sign-off benches and of the command benches |
 | `subrail/` | measurement code, the tester's trim procedure and the command benches |
 | `tests/` | pytest tests and the planted faults in `tests/faults/` |
