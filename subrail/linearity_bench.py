@@ -21,6 +21,17 @@ SETTLE, RAMP_END = 30e-6, 130e-6
 FIT_SPAN = 0.45
 
 
+def sweep(session, temperature):
+    """Differential current against input over the fit span, on a trimmed session's ramp."""
+    session.command(f"option temp={temperature}")
+    session.command(f"tran 20n {RAMP_END} 0 20n uic")
+    times = session.vector("time")
+    ramp = session.vector("v(diff)")
+    inside = (times > SETTLE) & (times <= RAMP_END) & (numpy.abs(ramp) <= FIT_SPAN)
+    current = session.vector("vsump#branch") - session.vector("vsumn#branch")
+    return ramp[inside], current[inside]
+
+
 def main():
     _, _, folder = spice.environment()
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -29,13 +40,7 @@ def main():
     session = code_search.open_session("linearity of the trimmed input pair")
     try:
         trimmed = code_search.find(session, supply)
-        session.command(f"option temp={temperature}")
-        session.command(f"tran 20n {RAMP_END} 0 20n uic")
-        times = session.vector("time")
-        ramp = session.vector("v(diff)")
-        inside = (times > SETTLE) & (times <= RAMP_END) & (numpy.abs(ramp) <= FIT_SPAN)
-        voltage = ramp[inside]
-        current = (session.vector("vsump#branch") - session.vector("vsumn#branch"))[inside]
+        voltage, current = sweep(session, temperature)
     finally:
         (folder / "linearity.log").write_text("".join(session.log))
     numpy.savetxt(folder / "linearity_sweep.txt", numpy.column_stack([voltage, current]))
