@@ -6,6 +6,7 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -52,20 +53,18 @@ echo "noise_done = 1"
 SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
 
 
-def main():
-    _, _, folder = spice.environment()
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+@dataclass
+class Noise:
+    total_v: float
+    density_1khz: float
+    shares: list
+    solver_path: int
+
+
+def measure(folder, code, temperature):
+    """Input-referred noise over the band of both integrators at one trim code."""
     spectrum = Path(folder) / SPECTRUM
     devices = Path(folder) / DEVICES
-
-    # trim code from the DC search at 27 C, on the pair alone
-    session = code_search.open_session("code search for the noise run")
-    try:
-        trimmed = code_search.find(session, float(os.environ["SIGNOFF_VDD"]))
-    finally:
-        (folder / "code_search.log").write_text("".join(session.log))
-    code = trimmed.code
-
     failures = []
     for attempt, options in enumerate(SOLVER_PATHS):
         spectrum.unlink(missing_ok=True)
@@ -96,14 +95,28 @@ def main():
     if abs(device_total / total - 1) > noise.RSS_TOLERANCE:
         raise spice.SimulationError(f"{DEVICES} gives {device_total * 1e6:.4g} uV against {total * 1e6:.4g} uV")
     density = float(numpy.interp(1e3, data[:, 0], data[:, 1]))
+    return Noise(total, density, shares, attempt)
 
-    print(f"input_noise_uv = {total * 1e6:.4g}")
-    print(f"density_1khz_nv = {density * 1e9:.4g}")
-    for rank, (_, share) in enumerate(shares[:CONTRIBUTORS], 1):
+
+def main():
+    _, _, folder = spice.environment()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    # trim code from the DC search at 27 C, on the pair alone
+    session = code_search.open_session("code search for the noise run")
+    try:
+        trimmed = code_search.find(session, float(os.environ["SIGNOFF_VDD"]))
+    finally:
+        (folder / "code_search.log").write_text("".join(session.log))
+
+    result = measure(folder, trimmed.code, temperature)
+    print(f"input_noise_uv = {result.total_v * 1e6:.4g}")
+    print(f"density_1khz_nv = {result.density_1khz * 1e9:.4g}")
+    for rank, (_, share) in enumerate(result.shares[:CONTRIBUTORS], 1):
         print(f"contributor_{rank}_uv = {share * 1e6:.4g}")
     code_search.report(trimmed)
-    print(f"solver_path = {attempt}")
-    listing = ", ".join(f"{name} {share * 1e6:.2f}" for name, share in shares[:CONTRIBUTORS])
+    print(f"solver_path = {result.solver_path}")
+    listing = ", ".join(f"{name} {share * 1e6:.2f}" for name, share in result.shares[:CONTRIBUTORS])
     print(f"noise: largest contributors in uV over the band: {listing}", file=sys.stderr)
 
 
