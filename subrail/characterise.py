@@ -63,9 +63,11 @@ DRIVE2 = 0.125
 SWING = 1.6
 RAMP_MARGIN = 1.5
 CLIP_STEP = 0.1e-6
-# slope read over +-50 ns on a 10 ns grid
+# slope read over +-50 ns on a 10 ns grid, referred to its value within
+# 50 mV of zero output
 CLIP_GRID = 10e-9
 CLIP_SPAN = 100e-9
+ZERO_BAND = 0.05
 
 
 # ----------------------------------------------------------------------------
@@ -158,12 +160,11 @@ def step_delay(times, clock, current, edge, until, supply):
 
 
 def clip_level(times, output, start, stop, direction):
-    """Output at which a ramp's slope has fallen to half of its slope mid-range.
+    """Output at which a ramp's slope has fallen to half of its slope at zero output.
 
     The ramp runs from start to stop, up (+1) or down (-1), from one limit
-    towards the other. Its mid-range slope is fitted over the middle half of
-    its excursion, and the first point past the middle where the slope has
-    fallen to half gives the level, interpolated between grid points.
+    through zero towards the other. The first point past zero where the slope
+    has fallen to half gives the level, interpolated between grid points.
     """
     times = numpy.asarray(times, dtype=float)
     output = numpy.asarray(output, dtype=float)
@@ -183,22 +184,16 @@ def clip_level(times, output, start, stop, direction):
     level = values[half:-half]
     moment = grid[half:-half]
 
-    first = values[0]
-    extreme = values.max() if direction > 0 else values.min()
-    excursion = direction * (extreme - first)
-    if not excursion > 0:
-        raise spice.SimulationError("the output does not move the way the input drives it")
-    middle = first + direction * excursion / 2
-    inside = numpy.abs(level - middle) <= excursion / 4
-    if inside.sum() < 4:
-        raise spice.SimulationError("too few points mid-ramp for a slope")
-    reference = numpy.polyfit(moment[inside], level[inside], 1)[0]
+    # Recovery from the old limit can reach well into the swing at the fast
+    # hot corner, so the reference slope is taken only close to zero output.
+    near_zero = numpy.abs(level) <= ZERO_BAND
+    if near_zero.sum() < 4:
+        raise spice.SimulationError("the ramp does not pass through zero output")
+    reference = numpy.polyfit(moment[near_zero], level[near_zero], 1)[0]
     if not direction * reference > 0:
-        raise spice.SimulationError("the mid-range slope has the wrong sign")
+        raise spice.SimulationError("the slope at zero output has the wrong sign")
 
-    past = numpy.nonzero(direction * (level - middle) >= 0)[0]
-    if past.size == 0:
-        raise spice.SimulationError("the ramp never passes its middle")
+    past = numpy.nonzero(direction * level >= 0)[0]
     gain = slope / reference
     for index in range(past[0] + 1, gain.size):
         if gain[index] <= 0.5:

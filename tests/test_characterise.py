@@ -179,6 +179,23 @@ def test_overshoot_after_the_limit_does_not_move_it():
     assert characterise.clip_level(times, output, 1e-6, 20e-6, 1) == pytest.approx(0.5, abs=0.003)
 
 
+def test_slow_recovery_from_the_old_limit_does_not_move_it():
+    # a third of the slope from -0.3 to -0.15 V, as the OTA recovers, then the
+    # ramp and its knee at 0.4 V as before
+    times = numpy.arange(0, 20e-6, 5e-9)
+    output = numpy.full_like(times, -0.5)
+    for index in range(1, times.size):
+        level = output[index - 1]
+        rate = 0.0 if times[index - 1] < 1e-6 else 0.2e6
+        if -0.3 < level < -0.15:
+            rate /= 3
+        elif level > 0.4:
+            rate *= (0.6 - level) / 0.2
+        output[index] = level + rate * (times[index] - times[index - 1])
+    level = characterise.clip_level(times, output, 1e-6, 20e-6, 1)
+    assert level == pytest.approx(0.5, abs=0.003)
+
+
 def test_ramp_that_never_clips_fails():
     times = numpy.arange(0, 10e-6, 5e-9)
     with pytest.raises(spice.SimulationError):
