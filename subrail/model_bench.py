@@ -1,0 +1,74 @@
+# ============================================================================
+# model_bench.py           real-number model against the transistors
+# ============================================================================
+"""Block runs at the corner give the model its parameters; the model gives SNDR and a density.
+
+The transistor run of the whole modulator at +0.5 FS starts as soon as the
+trim code is known and runs beside the block runs and the model.
+"""
+
+import os
+
+import numpy
+
+from . import characterise, code_search, density, model, modulator_bench, spice
+
+DC_FS = 0.5
+SEED = 1
+
+
+def main():
+    _, _, folder = spice.environment()
+    supply = float(os.environ["SIGNOFF_VDD"])
+
+    # trim at 27 C
+    session = code_search.open_session("code search for the model bench")
+    try:
+        trimmed = code_search.find(session, supply)
+    finally:
+        (folder / "code_search.log").write_text("".join(session.log))
+    code_search.report(trimmed)
+
+    # transistors, in the background
+    transistor_folder = folder / "transistors"
+    transistor_folder.mkdir(exist_ok=True)
+    started = spice.start("modulator run for the model bench", modulator_bench.body(trimmed.code, DC_FS),
+                          transistor_folder, "modulator")
+    try:
+        figures = characterise.measure(folder / "blocks")
+        if figures["code"] != trimmed.code:
+            raise spice.SimulationError(f"the block runs trimmed to code {figures['code']}, not {trimmed.code}")
+        characterise.report(figures)
+        settings = model.parameters(figures)
+
+        # SNDR at -6 dBFS and 5 kHz
+        tone = dict(settings, TONE_FS=model.TONE_FS, TONE_HZ=model.TONE_HZ, SEED=SEED)
+        trace = model.run(folder / "sndr", tone, model.SETTLE + model.POINTS)
+        sndr = model.sndr_db(model.bipolar(trace[model.SETTLE:, 0]))
+        peaks = numpy.max(numpy.abs(trace[model.SETTLE:, 1:]), axis=0) / density.FULL_SCALE
+
+        # density over the transistors' window
+        trace = model.run(folder / "density", dict(settings, DC_FS=DC_FS, SEED=SEED),
+                          density.FIRST_CLOCK + density.CLOCKS)
+        model_density = density.density(density.window(trace[:, 0]))
+    except (model.ModelError, density.MeasureError) as error:
+        started[0].kill()
+        raise spice.SimulationError(str(error)) from error
+    except BaseException:
+        started[0].kill()
+        raise
+
+    spice.finish(started, transistor_folder, "modulator", minutes=40)
+    transistors = modulator_bench.figures(transistor_folder)
+    print(f"sndr_db = {sndr:.4g}")
+    print(f"model_int1_peak_vfs = {peaks[0]:.4g}")
+    print(f"model_int2_peak_vfs = {peaks[1]:.4g}")
+    print(f"model_density = {model_density:.6g}")
+    print(f"transistor_density = {transistors['density']:.6g}")
+    print(f"density_error = {model_density - transistors['density']:.6g}")
+    print(f"transistor_int1_peak_vfs = {transistors['int1_peak_vfs']:.4g}")
+    print(f"transistor_int2_peak_vfs = {transistors['int2_peak_vfs']:.4g}")
+
+
+if __name__ == "__main__":
+    spice.command(main, "model")
