@@ -32,7 +32,9 @@ run exists in the sign-off configuration and has been run.
      - Coefficients at 0.85 of the NTF-matched set, second-integrator output
        scale halved, Rdac2 and Rz on VG too.
      - half_scale prints both integrators' peak swings at every corner
-       (covered). Model k sweep (to come).
+       (covered). The model bench runs the model at every corner with the
+       code trimmed at 27 C, and ``make model-records`` sweeps k from 0.6 to
+       1.6 at each corner's parameters (covered).
    * - DR2
      - An integrator has no DC operating point, so an AC or noise bench with a
        held DAC linearises saturated amplifiers.
@@ -72,7 +74,9 @@ run exists in the sign-off configuration and has been run.
      - Degrades margin
      - Second-integrator output scale halved (R2 150 kohm, Rdac2 554 kohm,
        C2 3.83 pF).
-     - half_scale peak swings (covered). Model at -1 dBFS (to come).
+     - half_scale peak swings (covered). ``make model-records`` runs the
+       model at -1 dBFS and 0 dBFS at every corner with each integrator
+       clipped at the limit that its block run measured (covered).
    * - DR7
      - A window opening at clock 64 could count start-up clocks while the
        bias may take 20 us to settle.
@@ -83,7 +87,8 @@ run exists in the sign-off configuration and has been run.
      - No pin clears the decimator, so its outputs start and stay unknown.
      - Blocks the reset test
      - RESET_N pin, asserted asynchronously, released through two flops.
-     - logic_reset (to come with the logic).
+     - logic_reset with unknown inputs and flops at start, and logic_bench
+       with a reset in mid-stream (covered).
    * - DR9
      - A transistor run may take about 2 s a clock, so a serial staircase
        exceeds the run limit.
@@ -97,7 +102,10 @@ run exists in the sign-off configuration and has been run.
      - Can block model agreement
      - Reference impedance at most 100 ohm in benches, DAC switch at most
        1 % of Rdac, model takes the gain ratio and offset from corner runs.
-     - dac_switch at every corner (covered). Model (to come).
+     - dac_switch at every corner (covered). The model bench takes the DAC
+       gain ratio and offset of the real dac cell and pair at each corner,
+       and model_agreement holds the model to the transistors' density
+       (covered).
 
 2. Cases from the second reading
 ================================
@@ -132,8 +140,8 @@ one holds for the plan as written. They are kept here with their status.
      - Temperature-tracking VG designed in, triode devices sized so that VG
        at 125 C stays below 3.0 V, 73 dB SQNR budgeted at every corner.
      - Superseded by RV9: VG is held near constant and sits near 2.05 V, well
-       under VDDH. The hot-end SNDR is open, listed in the pending list until
-       the model shows it.
+       under VDDH. The model bench gives the hot-end SNDR at fast_hot, and
+       ``make model-records`` the SNDR over k (covered).
    * - SR3
      - pair_hd3 can pass on the schematic with a miswired layout, because no
        configuration of kind analog checks DRC, LVS or the extracted pair.
@@ -149,7 +157,9 @@ one holds for the plan as written. They are kept here with their status.
      - Misreports overcurrent
      - DOUT is unsigned with zero input at 2^20 (or signed with 23 bits), and
        the logic bench adds all-ones and all-zeros bitstreams.
-     - Not built yet, listed in the pending list with the logic.
+     - logic_bench with all-ones, all-zeros and alternating streams, a
+       -6 dBFS tone from the model, a reset and HOLD in mid-stream, every
+       word checked against a sum computed in the bench (covered).
 
 3. Findings on the first transistor design
 ==========================================
@@ -210,8 +220,9 @@ with the fix in the design and the run that covers each one.
      - Degrades margin on model_sndr
      - One unit device for every triode resistor of both integrators, values
        by counts (R1 4, R2 8, Rdac2 30, Rz 2 in series).
-     - cells int1_resistors and int2_resistors (covered). The model's ratio
-       figures come with the model (to come).
+     - cells int1_resistors and int2_resistors (covered). The model bench
+       prints every chain's resistance at the corner's temperature
+       (covered).
    * - RV6
      - Input noise was 43.6 uV at 125 C, dominated by OTA1's flicker noise.
      - Blocks input_noise
@@ -238,8 +249,8 @@ with the fix in the design and the run that covers each one.
      - VG is held near constant over temperature. A VG rising by 2 mV/K
        would narrow k, but it would move the fast, low-capacitance part at
        -40 C out of the k3 window (k3 sweep, ff at -40 C).
-     - gate_temperature at every corner (covered). The model's k sweep (to
-       come).
+     - gate_temperature at every corner (covered). The model's k sweep in
+       ``make model-records`` (covered).
    * - RV10
      - The crossings that the lock does not pair move the trimmed VG furthest
        from the k3 window.

@@ -3,15 +3,13 @@
 # ============================================================================
 """Block runs at the corner give the model its parameters; the model gives SNDR and a density.
 
-The transistor run of the whole modulator at +0.5 FS starts as soon as the
-trim code is known and runs beside the block runs and the model.
+The transistor run of the whole modulator at +0.5 FS, with the code that the
+block runs trimmed, runs beside the model.
 """
-
-import os
 
 import numpy
 
-from . import characterise, code_search, density, model, modulator_bench, spice
+from . import characterise, density, model, modulator_bench, spice
 
 DC_FS = 0.5
 SEED = 1
@@ -19,25 +17,18 @@ SEED = 1
 
 def main():
     _, _, folder = spice.environment()
-    supply = float(os.environ["SIGNOFF_VDD"])
 
-    # trim at 27 C
-    session = code_search.open_session("code search for the model bench")
-    try:
-        trimmed = code_search.find(session, supply)
-    finally:
-        (folder / "code_search.log").write_text("".join(session.log))
-    code_search.report(trimmed)
+    # block runs, with the trim at 27 C
+    # libngspice holds one circuit a process, so the block runs go first and
+    # the transistor run then starts as a batch ngspice beside the model.
+    figures = characterise.measure(folder / "blocks")
 
     # transistors, in the background
     transistor_folder = folder / "transistors"
     transistor_folder.mkdir(exist_ok=True)
-    started = spice.start("modulator run for the model bench", modulator_bench.body(trimmed.code, DC_FS),
+    started = spice.start("modulator run for the model bench", modulator_bench.body(figures["code"], DC_FS),
                           transistor_folder, "modulator")
     try:
-        figures = characterise.measure(folder / "blocks")
-        if figures["code"] != trimmed.code:
-            raise spice.SimulationError(f"the block runs trimmed to code {figures['code']}, not {trimmed.code}")
         characterise.report(figures)
         settings = model.parameters(figures)
 
@@ -66,6 +57,8 @@ def main():
     print(f"model_density = {model_density:.6g}")
     print(f"transistor_density = {transistors['density']:.6g}")
     print(f"density_error = {model_density - transistors['density']:.6g}")
+    print(f"transistor_density_first_half = {transistors['density_first_half']:.6g}")
+    print(f"transistor_density_second_half = {transistors['density_second_half']:.6g}")
     print(f"transistor_int1_peak_vfs = {transistors['int1_peak_vfs']:.4g}")
     print(f"transistor_int2_peak_vfs = {transistors['int2_peak_vfs']:.4g}")
 

@@ -115,7 +115,7 @@ def model_transfer():
         transfer = record_series(text, "transfer", corner)
         axis.plot(transfer[:, 0], transfer[:, 1] - (1 + transfer[:, 0]) / 2, "o-", markersize=3,
                   label=f"model, {corner}")
-        found = re.search(rf"^model {corner}: .*\btransistor_density=([-+0-9.eE]+)", bench, re.M)
+        found = re.search(rf"^model {corner} printed: .*\btransistor_density=([-+0-9.eE]+)", bench, re.M)
         if found:
             axis.plot([0.5], [float(found[1]) - 0.75], "kx")
     axis.plot([], [], "kx", label="transistors, 256 clocks")
