@@ -265,3 +265,21 @@ below.
      - magic::gencell places a device by its bounding box, not its origin,
        so devices sat off the routing.
      - gencell_makecell with getcell at the origin.
+   * - half_scale, model
+     - At fast_hot the loop started only about 28 us after the supply ramp,
+       because both OTAs hold most of their load gates behind 1 to 3 Mohm
+       from the common-mode loop. The density window from clock 128 counted
+       start-up clocks, and its first half read three counts low.
+     - The window starts at clock 192 and the runs last 88 us. The slow
+       start-up is listed in the pending list.
+   * - model
+     - The model bench searched the trim code in one libngspice session and
+       then loaded the block runs' circuit in a second one in the same
+       process, which ngspice refused at load.
+     - The block runs search the code themselves and run first. The
+       transistor run then starts as a batch ngspice beside the model.
+   * - model
+     - The first clip level fitted the integrator's slope over mid-swing, and
+       at fast_hot it took in OTA1's slow recovery from its opposite limit,
+       about 16 mV too high.
+     - The slope is referred to its value near zero output.

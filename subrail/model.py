@@ -83,10 +83,7 @@ def run(folder, settings, clocks, minutes=10):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not installed")
-    for name, value in settings.items():
-        if not math.isfinite(value):
-            raise ModelError(f"parameter {name} is {value}")
-    overrides = [f"-P{TOP}.{name}={value!r}" for name, value in sorted(settings.items())]
+    overrides = [override(name, value) for name, value in sorted(settings.items())]
     overrides.append(f"-P{TOP}.CLOCKS={int(clocks)}")
     compile_line = ["iverilog", "-g2012", "-o", "model.vvp", "-s", TOP, *overrides, *map(str, SOURCES)]
     (folder / TRACE).unlink(missing_ok=True)
@@ -102,6 +99,21 @@ def run(folder, settings, clocks, minutes=10):
     if done.returncode != 0 or f"clocks = {int(clocks)}" not in done.stdout:
         raise ModelError(f"vvp did not finish its {clocks} clocks, see {folder / 'model.log'}")
     return read_trace(folder / TRACE, clocks)
+
+
+def override(name, value):
+    """One -P option of iverilog, the value written as a plain Verilog number.
+
+    iverilog takes any text after the equals sign without complaint, so a
+    NumPy scalar's repr (np.float64(...)) would silently not be a number.
+    """
+    if isinstance(value, (bool, numpy.bool_)) or not isinstance(value, (int, float, numpy.integer, numpy.floating)):
+        raise ModelError(f"parameter {name} is {value!r}, not a number")
+    if isinstance(value, (int, numpy.integer)):
+        return f"-P{TOP}.{name}={int(value)}"
+    if not math.isfinite(value):
+        raise ModelError(f"parameter {name} is {value}")
+    return f"-P{TOP}.{name}={float(value):.17g}"
 
 
 def read_trace(path, clocks):
@@ -130,8 +142,8 @@ def bipolar(bits):
     return 2 * bits - 1
 
 
-def sndr_db(samples, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ, band_hz=BAND_HZ):
-    """SNDR of a tone in the band, from a Hann-windowed spectrum.
+def band_powers(samples, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ, band_hz=BAND_HZ):
+    """Tone power and the power of everything else in the band, from a Hann-windowed spectrum.
 
     The tone must fall on a bin. Its power is summed over SIGNAL_BINS either
     side, and every other bin from above DC_BINS to the band edge counts as
@@ -155,4 +167,23 @@ def sndr_db(samples, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ, band_hz=BAND_HZ):
     rest = power[DC_BINS + 1:band_bin + 1].sum() - signal
     if not signal > 0 or not rest > 0:
         raise ModelError("the spectrum has no tone or no noise in the band")
+    return float(signal), float(rest)
+
+
+def sndr_db(samples, **band):
+    """SNDR of one record."""
+    signal, rest = band_powers(samples, **band)
     return float(10 * math.log10(signal / rest))
+
+
+def pooled_sndr_db(records, **band):
+    """SNDR of several records of one tone, their tone and band powers summed.
+
+    One record of a single-bit loop can sit a few dB above or below its
+    neighbours, because idle tones move with the noise draw, so the model
+    bench pools records of several seeds.
+    """
+    if not records:
+        raise ModelError("no records to pool")
+    powers = [band_powers(record, **band) for record in records]
+    return float(10 * math.log10(sum(signal for signal, _ in powers) / sum(rest for _, rest in powers)))

@@ -7,12 +7,15 @@ The transistor run of the whole modulator at +0.5 FS, with the code that the
 block runs trimmed, runs beside the model.
 """
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy
 
 from . import characterise, density, model, modulator_bench, spice
 
 DC_FS = 0.5
 SEED = 1
+SEEDS = (1, 2, 3, 4)
 
 
 def main():
@@ -32,11 +35,16 @@ def main():
         characterise.report(figures)
         settings = model.parameters(figures)
 
-        # SNDR at -6 dBFS and 5 kHz
-        tone = dict(settings, TONE_FS=model.TONE_FS, TONE_HZ=model.TONE_HZ, SEED=SEED)
-        trace = model.run(folder / "sndr", tone, model.SETTLE + model.POINTS)
-        sndr = model.sndr_db(model.bipolar(trace[model.SETTLE:, 0]))
-        peaks = numpy.max(numpy.abs(trace[model.SETTLE:, 1:]), axis=0) / density.FULL_SCALE
+        # SNDR at -6 dBFS and 5 kHz, pooled over seeds
+        tone = dict(settings, TONE_FS=model.TONE_FS, TONE_HZ=model.TONE_HZ)
+        jobs = [(folder / f"sndr_{seed}", dict(tone, SEED=seed), model.SETTLE + model.POINTS) for seed in SEEDS]
+        with ThreadPoolExecutor(len(SEEDS)) as pool:
+            traces = list(pool.map(lambda job: model.run(*job), jobs))
+        counted = [trace[model.SETTLE:] for trace in traces]
+        sndr = model.pooled_sndr_db([model.bipolar(trace[:, 0]) for trace in counted])
+        single = [model.sndr_db(model.bipolar(trace[:, 0])) for trace in counted]
+        peaks = numpy.max([numpy.max(numpy.abs(trace[:, 1:]), axis=0) for trace in counted], axis=0)
+        peaks = peaks / density.FULL_SCALE
 
         # density over the transistors' window
         trace = model.run(folder / "density", dict(settings, DC_FS=DC_FS, SEED=SEED),
@@ -52,6 +60,8 @@ def main():
     spice.finish(started, transistor_folder, "modulator", minutes=40)
     transistors = modulator_bench.figures(transistor_folder)
     print(f"sndr_db = {sndr:.4g}")
+    for seed, value in zip(SEEDS, single):
+        print(f"sndr_db_seed_{seed} = {value:.4g}")
     print(f"model_int1_peak_vfs = {peaks[0]:.4g}")
     print(f"model_int2_peak_vfs = {peaks[1]:.4g}")
     print(f"model_density = {model_density:.6g}")

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 
 import numpy
 import pytest
@@ -40,6 +41,30 @@ def test_halving_the_error_gains_six_db():
     loud = model.sndr_db(tone(0.5) + tone(0.001, 15e3))
     quiet = model.sndr_db(tone(0.5) + tone(0.0005, 15e3))
     assert quiet - loud == pytest.approx(6.02, abs=0.05)
+
+
+def test_pooled_records_sum_their_powers():
+    # errors of 1 and 2 mV at 15 kHz pool to 5 units of power against 2 of signal
+    first = tone(0.5) + tone(0.001, 15e3)
+    second = tone(0.5) + tone(0.002, 15e3)
+    expected = 10 * math.log10(2 * 0.5 ** 2 / (0.001 ** 2 + 0.002 ** 2))
+    assert model.pooled_sndr_db([first, second]) == pytest.approx(expected, abs=0.05)
+    assert model.pooled_sndr_db([second, first]) == pytest.approx(expected, abs=0.05)
+    assert model.pooled_sndr_db([first]) == pytest.approx(model.sndr_db(first), abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.pooled_sndr_db([])
+
+
+def test_overrides_are_plain_numbers():
+    written = model.override("K3", numpy.float64(-0.0027675))
+    assert re.fullmatch(r"-Pmodel_run\.K3=[-+0-9.e]+", written)
+    assert float(written.split("=")[1]) == -0.0027675
+    assert model.override("SEED", numpy.int64(3)) == "-Pmodel_run.SEED=3"
+    assert model.override("R1", 75e3) == "-Pmodel_run.R1=75000"
+    assert float(model.override("C1", 1.53e-11).split("=")[1]) == 1.53e-11
+    for bad in (float("nan"), "1.0", None, True):
+        with pytest.raises(model.ModelError):
+            model.override("K2", bad)
 
 
 # inputs that must fail

@@ -96,6 +96,8 @@ The make targets are listed in the table below.
 | `make k3-sweep` | k3 of the input pair over VG, corner and temperature, into `doc/records/k3_sweep.rst` |
 | `make crossings` | each block's shortest bench at eight crossings of the ranges, into `doc/records/crossings.txt` |
 | `make mismatch` | half_scale at typical with five mismatch samples, into `doc/records/mismatch.txt` |
+| `make model-bench` | the model bench at the three corners, into `doc/records/model_bench.txt` |
+| `make model-records` | the model's long sweeps with those parameters (SNDR against level and k, DC transfer, overload), into `doc/records/model_records.txt` |
 | `make logic` | the logic bench and the reset test in Icarus, into `build/logic`, without signoff |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, printing its slack, derate and route violations |
 | `make logic-png` | the flow, then the datasheet picture of the routed logic |
@@ -108,7 +110,8 @@ The project needs the `signoff` command, which is installed on the machine and
 not part of this repository. It also needs ngspice with libngspice, Magic,
 Icarus Verilog (iverilog and vvp), the IHP SG13G2 PDK under `$PDK_ROOT`, and
 Python 3 with NumPy, pytest and the klayout module. `tools/plots.py` needs
-matplotlib. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
+matplotlib, and `python3 tools/plots.py records` redraws the plots of the
+records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
 The last CI run of 2026-12-23 on a clean clone took 1434 s on eight cores.
@@ -124,6 +127,7 @@ The folders are listed in the table below.
 |---|---|
 | `cells/` | one subcircuit a block, and the top level `modulator.sp` |
 | `layout/` | the Magic script that draws the first integrator's cells |
+| `model/` | the real-number SystemVerilog model of the loop and its run wrapper |
 | `logic/` | the SystemVerilog logic (synchronisers and sinc3 decimator), its bench and its reset test |
 | `flow/` | settings, constraints and hooks of the stock OpenROAD flow for the logic |
 | `benches/` | ngspice decks of the sign-off benches and of the command benches |
