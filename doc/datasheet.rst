@@ -12,12 +12,13 @@ Subrail telemetry modulator, datasheet
 The macro is a second-order, single-bit, continuous-time delta-sigma modulator
 on IHP SG13G2 for current-sense and rail-sense telemetry in power-management
 chips. It digitises a differential input of up to 500 mV peak over a 20 kHz
-band at a 5.12 MHz clock (OSR 128). Both integrators are balanced
-passive-triode MOSFET-C integrators. Their input, DAC and zero resistors are
-chains of one sg13_hv_nmos unit device held in triode by one gate voltage VG,
-so a 5-bit trim of VG sets every time constant while full scale stays set by
-the reference and a count ratio. Every signal node sits at a 0.3 V common
-mode, so no triode device carries DC drain-source voltage.
+band at a 5.12 MHz clock (OSR 128), and a sinc3 decimator turns its
+bitstream into 22-bit unsigned words at 40 kS/s. Both integrators are
+balanced passive-triode MOSFET-C integrators. Their input, DAC and zero
+resistors are chains of one sg13_hv_nmos unit device held in triode by one
+gate voltage VG, so a 5-bit trim of VG sets every time constant while full
+scale stays set by the reference and a count ratio. Every signal node sits
+at a 0.3 V common mode, so no triode device carries DC drain-source voltage.
 
 VG comes from an rppd string whose top is held by a bandgap loop inside the
 gate generator, so it follows neither VDDH nor temperature. The loop is a
@@ -25,13 +26,14 @@ CIFB cascade with an NRZ DAC delayed by half a clock period. A resistor Rz in
 series with C2 gives the direct path that this delay needs. The quantizer is
 a PMOS-input StrongArm that evaluates on the rising clock edge, a NOR SR
 latch that holds the decision through precharge, and a flip-flop that
-updates BS and the DAC on the falling edge.
+updates BS and the DAC on the falling edge. A real-number model of the loop,
+whose parameters come from block runs at each corner, gives the SNDR and is
+held to the transistors' bitstream density.
 
 2. Pins
 =======
 
-The pins of the hard macro are listed in the table below. DOUT, DVALID and
-RESET_N belong to the decimator logic, which is not built yet.
+The pins of the hard macro are listed in the table below.
 
 .. csv-table::
    :header: Pin, Direction, Level, Function
@@ -42,11 +44,93 @@ RESET_N belong to the decimator logic, which is not built yet.
    "VREFP, VREFN", analog in, "0.55 V, 0.05 V", "DAC reference, at most 100 ohm source impedance"
    CLK, digital in, VDD, "5.12 MHz, 50 % duty"
    TRIM[4:0], digital in, VDD, "time-constant code, static"
-   HOLD, digital in, VDD, opens every DAC switch and connects OTA1's outputs to ATP and ATN
+   HOLD, digital in, VDD, "opens every DAC switch, connects OTA1's outputs to ATP and ATN, and clears the decimator"
+   RESET_N, digital in, VDD, "clears the logic, asserted asynchronously, released through two flops"
    "ATP, ATN", analog out, 0.1 to 0.5 V, "first-integrator outputs in hold, open otherwise"
    BS, digital out, VDD, "bitstream, 1 = positive, updated on the falling CLK edge"
+   DOUT[21:0], digital out, VDD, "unsigned word: 0 for all zeros, 2^20 at zero input, 2^21 for all ones"
+   DVALID, digital out, VDD, "one-clock pulse with each word, 40 kS/s"
 
-3. Loop and blocks
+3. Electrical characteristics
+=============================
+
+3.1 Summary
+-----------
+
+The table below gives each figure as its lowest, typical and highest value
+over the three corners of the specification: typical (tt, 1.2 V, 27 C, VDDH
+3.3 V), slow_cold (ss, 1.08 V, -40 C, VDDH 3.0 V, resistors and capacitors
+wcs) and fast_hot (ff, 1.32 V, 125 C, VDDH 3.6 V, bcs). Every figure comes
+from the CI run of 2026-12-23 on a clean clone (``make test``, commit
+a137f9d). "Extracted" means that the first integrator's three drawn cells
+are simulated from their extracted layout and every other block from its
+schematic with junction areas and estimated wire loads. "Model" means the
+real-number model of section 5 with the parameters of that run's block runs.
+Where a row takes mismatch samples, the figure is the worst of ten.
+
+.. csv-table::
+   :header: Parameter, Min, Typ, Max, Limit, Source
+
+   "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 71.1 dB, 77.9 dB, 77.9 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
+   "Density at +0.5 FS, clocks 192 to 447", 0.7500, 0.7500, 0.7539, 0.735 to 0.765, "transistors, extracted"
+   "Model density minus transistor density, same clocks", -0.0039, -0.0039, 0, -0.01 to +0.01, "model and transistors, extracted"
+   "Density error at -0.5, -0.25, +0.25 FS", "", "0.0039 (at -0.25 FS)", "", at most 0.015 (typical), "transistors, extracted"
+   "Power from VDD and VDDH, +0.5 FS", 0.129 mW, 0.228 mW, 0.411 mW, at most 0.7 mW (typical), "transistors, extracted"
+   "Input noise at 125 C, 20 Hz to 20 kHz", 15.59 uV, 15.94 uV, 17.66 uV, at most 20 uV, "estimate from .noise, extracted"
+   "HD3 of the R1 pair at 250 mV, 10 samples", -86.1 dBc, -78.1 dBc, -74.0 dBc, at most -72 dBc, "transient sweep, extracted pair"
+   "f_u1 error after the 27 C trim", -2.31 %, -2.22 %, -0.75 %, -3 to +3 %, "tester procedure, extracted"
+   "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0020 %, -0.0005 %, -0.0005 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
+   OTA1 DC gain, 60.8 dB, 68.8 dB, 70.3 dB, at least 60 dB, "extracted ota1"
+   "OTA1 phase margin, differential", 57.0 deg, 76.3 deg, 76.3 deg, at least 55 deg, "extracted ota1"
+   OTA2 DC gain, 63.4 dB, 68.1 dB, 69.2 dB, at least 60 dB, schematic
+   "OTA2 phase margin, differential", 67.5 deg, 80.3 deg, 82.6 deg, at least 55 deg, schematic
+   Bias current after a slow ramp, 3.15 uA, 5.23 uA, 8.84 uA, at least 1 uA, schematic
+   Quantizer decision at 1 mV, 0.55 ns, 0.79 ns, 1.56 ns, at most 20 ns (project), schematic
+   "Largest step of the string in R", 1.67 %, 1.86 %, 2.10 %, at most 2 % (project), schematic
+   "Logic setup and hold slack, slow and fast Liberty, 5 % derate", "", "74.30 ns, 0.103 ns", "", at least 0, "routed logic, stock OpenROAD flow"
+   Logic route violations, "", 0, "", 0, "routed logic"
+
+The density over 256 clocks moves in counts of 0.0039. The noise figure is
+an estimate from ``.noise``, because ngspice has no periodic noise analysis
+and its devices are silent in transient. Its largest contributors at every
+corner are units of the extracted R1 chains, at 3.3 to 3.7 uV each.
+
+3.2 Per corner
+--------------
+
+The whole-modulator and block figures of the same run are given for each
+corner in the table below.
+
+.. csv-table::
+   :header: Figure, typical, slow_cold, fast_hot, Limit
+
+   "Trim code of the corner's part (DC search at 27 C)", 18, 28, 5, not 0 or 31
+   "Model SNDR, seeds 1 to 4 alone", "77.4, 77.4, 77.8, 79.0 dB", "70.4, 72.9, 69.7, 72.0 dB", "75.4, 76.4, 75.7, 75.9 dB", ""
+   "Density at +0.5 FS, first and second half of the window", "0.742, 0.758", "0.742, 0.766", "0.750, 0.750", ""
+   "Peaks of integrator 1 and 2 at +0.5 FS, transistors (VFS)", "0.50, 0.42", "0.82, 0.99", "0.33, 0.27", ""
+   "Peaks of integrator 1 and 2 at -6 dBFS, model (VFS)", "0.51, 0.46", "0.98, 1.55", "0.40, 0.32", ""
+   "f_u1 error after trim (tester code)", -2.22 % (18), -2.31 % (29), -0.75 % (6), -3 to +3 %
+   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.4 dBc (-40 C), at most -72 dBc (project)
+   "OTA1 phase margin, common mode", 65.7 deg, 69.2 deg, 60.3 deg, at least 55 deg
+   OTA1 loop crossover in hold mode, 2.5 MHz, 4.1 MHz, 1.8 MHz, ""
+   "OTA2 phase margin, common mode", 67.4 deg, 64.0 deg, 65.0 deg, at least 55 deg
+   OTA2 loop crossover, 11.1 MHz, 16.8 MHz, 8.0 MHz, ""
+   Bias settling, 7.4 us, 8.0 us, 6.5 us, at most 20 us
+   Worst DAC switch as a share of Rdac, 0.23 %, 0.68 %, 0.24 %, at most 1 % (project)
+   Current from VDDH, 7.6 uA, 6.5 uA, 9.0 uA, at most 15 uA (project)
+   VG shift over VDDH 3.0 to 3.6 V, 0.0005 %, 0.0003 %, 0.035 %, at most 0.2 % (project)
+   "VG drift, -40 to 125 C", 0.11 %, 0.28 %, 0.15 %, at most 1 % (project)
+   VG after a slow VDDH ramp, 2.017 V, 2.023 V, 2.009 V, 1.95 to 2.10 V (project)
+   VG settling after start-up, 12.6 us, 13.2 us, 9.1 us, at most 20 us (project)
+   Gate reference loop phase margin, 71.8 deg, 67.9 deg, 75.6 deg, at least 55 deg (project)
+
+The tester code can differ by one from the DC search's code, because the
+tester times the ramp of the whole first integrator. The half-scale
+waveforms at the typical corner of the same run are shown below.
+
+.. image:: half_scale.png
+
+4. Loop and blocks
 ==================
 
 The loop values at the typical corner are given in the table below. Every
@@ -85,10 +169,132 @@ given beside the devices. The blocks are listed in the table below.
    vcm, "rppd divider between VREFP and VREFN with 3 pF decoupling"
    modulator, "top level with clock and BS buffers and estimated wire loads"
 
-4. Gate voltage
+5. Real-number model
+====================
+
+5.1 Equations
+-------------
+
+The model (``model/modulator.sv``) is SystemVerilog with real numbers and
+runs in Icarus. Every quantity is differential. Each clock period is stepped
+in 64 equal steps from the falling CLK edge, so its cost is fixed per clock.
+The first integrator follows
+
+.. code-block:: text
+
+   dv1/dt = k / (R1 C1) * [ vin (1 + k2 vin + k3 vin^2) - g VFS d1(t) + voff
+                            - (1 + R1/Rdac1) v1 / A1 ]
+
+with v1 clipped at the first integrator's measured limits and its output
+lagged by a first-order pole at OTA1's loop unity-gain frequency. The second
+integrator charges C2 at
+
+.. code-block:: text
+
+   dvc2/dt = k / (R2 C2) * v1 - k / (Rdac2 C2) * g VFS d2(t) - leak
+
+where the leak is (1 + R2/Rdac2) vc2 k / (A2 R2 C2), and its output is
+v2 = vc2 + (Rz C2 / k) dvc2/dt, clipped and lagged in the same way with
+OTA2's figures. VFS is 0.5 V and g is the DAC-to-input gain
+ratio. The StrongArm takes the sign of v2 at the rising edge. The DAC levels
+d1 and d2 switch half a period later, at the falling edge, plus each DAC's
+own measured delay for a 0-to-1 and a 1-to-0 step. The DAC2 delay includes
+the 30-unit Rdac2 chain, which passes half of a step only after 43 to 100 ns.
+Input-referred noise is one seeded Gaussian sample per clock whose power in
+20 Hz to 20 kHz equals the figure of the noise bench. The factor k is 1 at a
+corner's own temperature and scales every triode conductance in the k sweep.
+
+5.2 Parameters
+--------------
+
+The model bench runs the blocks at each corner with the code trimmed at 27 C
+and passes their figures to the model. The table below lists them as the
+model bench printed them (``make model-bench``, doc/records/model_bench.txt;
+first integrator extracted, other blocks schematic, no mismatch).
+
+.. csv-table::
+   :header: Parameter, typical, slow_cold, fast_hot
+
+   "Trim code at 27 C", 18, 28, 5
+   "VG (V)", 2.054, 2.277, 1.838
+   "R1 = Rdac1 (kohm)", 74.4, 50.3, 117.3
+   "C1 (pF)", 15.35, 16.88, 13.83
+   "R2 (kohm)", 148.9, 100.6, 234.5
+   "Rdac2 (kohm)", 558, 377, 879
+   "Rz (kohm)", 37.2, 25.2, 58.6
+   "C2 (pF)", 3.83, 4.22, 3.45
+   "k2 of the pair (1/V)", -6.0e-06, -3.9e-06, -1.1e-05
+   "k3 of the pair (1/V2)", -0.0077, -0.0125, -0.0028
+   "Input noise at the corner's temperature (uV)", 11.86, 9.20, 17.66
+   "DAC-to-input gain ratio", 0.9980, 0.9944, 0.9986
+   "OTA1 DC gain (dB)", 69.3, 69.9, 61.9
+   "OTA1 loop unity gain (MHz)", 4.68, 9.20, 2.55
+   "OTA2 DC gain (dB)", 68.1, 69.2, 63.4
+   "OTA2 loop unity gain (MHz)", 11.11, 18.83, 7.68
+   "Integrator 1 limit, + and - (V)", "0.624, -0.627", "0.770, -0.775", "0.312, -0.312"
+   "Integrator 2 limit, + and - (V)", "0.633, -0.634", "0.772, -0.773", "0.379, -0.379"
+   "DAC1 delay, rise and fall (ns)", "2.25, 2.25", "2.55, 2.57", "2.63, 2.60"
+   "DAC2 delay, rise and fall (ns)", "62.7, 62.7", "43.1, 43.1", "99.5, 99.5"
+
+The resistances are small-signal values at the corner's temperature. C1 and
+C2 follow the capacitor corner. k2 and k3 come from a seventh-order fit of a
+transient ramp of the pair on the gate generator, limited to +-0.45 V. The
+clip level is the output at which an overdriven integrator's slope has
+fallen to half. The DAC offset is zero without mismatch.
+
+5.3 Results
+-----------
+
+The model's figures at each corner are given in the table below, from the
+model bench of the CI run of 2026-12-23. The SNDR pools four records of
+32768 clocks (seeds 1 to 4) after 2048 clocks of settling, with a Hann
+window. One record alone can sit 2 to 3 dB from its neighbours, because the
+loop's idle tones move with the noise draw. The density is counted over the
+same clocks 192 to 447 as the transistor run that the bench makes beside it.
+
+.. csv-table::
+   :header: Figure, typical, slow_cold, fast_hot, Limit
+
+   "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.9 dB, 71.1 dB, 75.8 dB, at least 70 dB (stretch 76 dB)
+   "Density at +0.5 FS, model", 0.7461, 0.7500, 0.7500, ""
+   "Density at +0.5 FS, transistors (extracted)", 0.7500, 0.7539, 0.7500, 0.735 to 0.765
+   "Model minus transistors", -0.0039, -0.0039, 0, -0.01 to +0.01
+
+The plots below come from ``make model-records`` (doc/records/model_records.txt),
+which runs one seed per point with the parameters of section 5.2. The first
+shows the spectrum at the typical corner at -6 dBFS.
+
+.. image:: model_spectrum.png
+
+SNDR against input level and against k, at each corner's own parameters, is
+shown below. SNDR peaks at -6 to -5 dBFS (78.6 dB at typical, 73.2 dB at
+slow_cold and 78.0 dB at fast_hot in this single-seed record) and falls to
+67.5, 58.5 and 60.7 dB at -1 dBFS, where the second integrator reaches its
+limit (1.26 VFS at typical). The k sweep multiplies every triode conductance
+of the corner's part, as temperature does after a 27 C trim. At the typical
+part SNDR stays at 71 dB or more from k = 0.6 to 1.3 and falls to 65.8 dB at
+1.35 and 49.1 dB at 1.6. A typical part at -40 C sits near k = 1.34, at the
+edge of that fall, and no corner row judges it. The slow_cold part already
+sits near k = 1.48 against typical and falls below 70 dB above k = 1.0.
+
+.. image:: model_sndr.png
+
+The DC transfer of the model over 8192 clocks stays within 0.0015 of
+(1 + x) / 2 from -0.9 to +0.9 FS at every corner, the largest error being
+the 0.56 % gain deficit of the DAC at slow_cold. The transistors' density at
++0.5 FS is plotted with it.
+
+.. image:: model_transfer.png
+
+After 2048 clocks at 1.25 FS, where both integrators sit at their limits,
+the loop returns within 1.2 times its -5 dBFS swing in 23, 13 and 13 clocks
+at typical, slow_cold and fast_hot.
+
+
+6. Gate voltage
 ===============
 
-4.1 Reference and string
+6.1 Reference and string
 ------------------------
 
 The gate generator's Brokaw core runs two banks of 8 and 64 npn13G2 devices
@@ -106,7 +312,7 @@ passives), the reference's own spread and about two codes of its mismatch.
 The tap lengths come from ``tools/gate_taper.py``, which makes the steps in
 triode resistance equal at ss and -40 C, where they are largest.
 
-4.2 Temperature coefficient
+6.2 Temperature coefficient
 ---------------------------
 
 VG is held constant over temperature (within 0.3 % from -40 to 125 C in the
@@ -118,7 +324,7 @@ pair_hd3 row of that crossing would fail. A constant VG keeps every trimmed
 part inside the k3 window, and k then spans about 0.69 to 1.35 over
 temperature, which the model must show.
 
-4.3 k3 and f_u1 over VG, temperature and corner
+6.3 k3 and f_u1 over VG, temperature and corner
 -----------------------------------------------
 
 The table below is the record of ``make k3-sweep`` (schematic of the
@@ -132,7 +338,7 @@ VG 2.05 V and tt, R1 is 55.8, 74.7 and 107.3 kohm at -40, 27 and 125 C, so
 with C1 at 15.3 pF f_u1 is 186, 139 and 97 kHz, or +34 % and -30 % about
 its 27 C value.
 
-5. Trim
+7. Trim
 =======
 
 The tester sets HOLD, parks OTA1 with -0.25 V at the input for 5 us, steps the
@@ -173,7 +379,80 @@ The curve is plotted below from the same run.
 
 .. image:: gate_codes.png
 
-6. Layout
+8. Logic
+========
+
+The logic is synthesisable SystemVerilog in ``logic/``. It contains a
+two-flop synchroniser on RESET_N, a two-flop synchroniser on HOLD and a sinc3
+decimator by 128 (three integrators at 5.12 MHz and three combs at 40 kS/s,
+all 22 bits wide with wrap-around arithmetic). RESET_N clears every flop at
+once and is released through the two flops. While the synchronised HOLD is
+high, the loop is open and BS carries no information, so the decimator is
+held clear, DOUT reads 0 and DVALID stays low. After either release the
+decimator starts afresh and flags no word until its three blocks hold only
+bits taken after the restart. The decimator never enters a transistor deck,
+because it does not act on the loop.
+
+The logic's pins are listed in the table below.
+
+.. csv-table::
+   :header: Pin, Direction, Function
+
+   CLK, in, "5.12 MHz; BS is taken and every output is updated on the rising edge"
+   RESET_N, in, "active low, clears all the logic at once, released through two flops"
+   HOLD, in, "through two flops; while high the decimator is cleared, DVALID is low and DOUT is 0"
+   BS, in, "bitstream from the modulator, taken on the rising CLK edge"
+   DOUT[21:0], out, "unsigned word, registered, held until the next word, 0 after reset or HOLD"
+   DVALID, out, "registered pulse one clock wide with each new word"
+
+DOUT is the sum of the bits weighted by the coefficients of
+(1 + z^-1 + ... + z^-127)^3, where a 1 counts as one and a 0 as zero, so
+DOUT is 2^21 times the density. The coding and timing are given in the table
+below.
+
+.. csv-table::
+   :header: Item, Value
+
+   All-zeros bitstream, 0
+   "Zero input (density one half)", "2^20 = 1 048 576"
+   All-ones bitstream, "2^21 = 2 097 152"
+   "Input of +x full scale, settled", "2^20 (1 + x)"
+   Word rate, "40 kS/s, DVALID every 128 clocks, one clock (195.3 ns) wide"
+   Word p after a restart, "bits 128 p to 128 p + 381; DVALID rises 3 clocks after the last bit"
+   First bit after RESET_N release, "taken at the 5th rising edge"
+   First bit after HOLD falls, "taken at the 3rd rising edge"
+   First DVALID after RESET_N release, "389 rising edges (about 76.0 us)"
+   First DVALID after HOLD falls, "387 rising edges (about 75.6 us)"
+   HOLD rising, "bits at the 1st and 2nd edges still count; a word due at either edge is still delivered"
+
+The logic is placed and routed by the stock OpenROAD flow of the PDK
+(ORFS, platform ihp-sg13g2) from ``flow/``, timed at the slow and fast Liberty
+corners with a 5 % derate on every delay and CLK at 195.3125 ns. BS is
+constrained to change between 0.5 and 0.6 of a period after the rising edge,
+because the modulator updates it on the falling edge.
+
+The flow's figures from the logic_flow bench of the same CI run are given in
+the table below.
+
+.. csv-table::
+   :header: Figure, Value, Limit
+
+   "Worst setup slack, slow corner", 74.30 ns, at least 0
+   "Worst hold slack, fast corner", 0.103 ns, at least 0
+   Derate applied, 5 %, at least 5 %
+   Detailed-route violations, 0, 0
+   "Cells, without fillers", 1683, ""
+   Core area, "41 739 um2 (204.5 x 204.1 um)", ""
+
+The hold slack is the flow's 0.1 ns repair margin on the removal check of
+the reset synchroniser's first flop. The logic's own bench (logic_bench)
+checks every word against a sum computed in the bench, over all-ones,
+all-zeros and alternating streams, the model's -6 dBFS tone, a reset in
+mid-stream and HOLD in mid-stream, and found no failure in the same run. The reset test
+(logic_reset) starts from unknown inputs and flops and found no unknown
+output after the reset.
+
+9. Layout
 =========
 
 OTA1, the first integrator's triode chains and C1 are drawn by
@@ -205,119 +484,74 @@ int1_capacitors places the two C1 arrays of four units symmetrically.
 
 .. image:: int1_capacitors.png
 
-7. Results
-==========
+The logic is placed and routed by the stock flow (section 8) on a core of
+204.5 x 204.1 um. Its routed layout from ``make logic-png`` is shown below.
 
-All figures below come from the CI run of 2026-12-23 (``make test`` on a
-clean clone). In the modulator configuration the three drawn cells of the
-first integrator (int1_resistors, int1_capacitors and ota1) are simulated
-from their extracted layout, and every other block from its schematic with
-junction areas and estimated wire loads. No figure comes from the model,
-which is not built yet. The corners are typical (tt, 1.2 V, 27 C, VDDH
-3.3 V), slow_cold (ss, 1.08 V, -40 C, VDDH 3.0 V, resistors and capacitors
-wcs) and fast_hot (ff, 1.32 V, 125 C, VDDH 3.6 V, bcs).
+.. image:: logic_layout.png
 
-7.1 Whole modulator and first integrator
------------------------------------------
+10. Known sensitivities
+=======================
 
-The rows of the specification are given in the table below. The trim code
-of each corner is the one that its DC search chose at 27 C.
+Near VG = 2.2 V the triode resistance moves by about 8 % for 100 mV of VG,
+which is why VG is taken from a bandgap loop and not from VDDH. With VG held
+constant and the code trimmed at 27 C, every triode resistor follows
+temperature, so f_u1 falls by about 30 % at 125 C and rises by about 34 % at
+-40 C. The loop coefficient k then spans about 0.69 to 1.35. The plots below
+show k3 against VG at each MOS corner and temperature, and f_u1 of a part
+held at 2.05 V against temperature (``make k3-sweep``, schematic chain pair).
 
-.. csv-table::
-   :header: Figure, typical, slow_cold, fast_hot, Limit
+.. image:: triode_temperature.png
 
-   "Trim code of the corner's part (DC search)", 18, 28, 5, not 0 or 31
-   "Density at +0.5 FS, clocks 128 to 383", 0.7539, 0.7422, 0.7383, 0.735 to 0.765
-   "Density error at -0.5, -0.25, +0.25 FS", "0, 0, 0.0039", not run, not run, at most 0.015 (typical)
-   "Power from VDD and VDDH", 0.228 mW, 0.128 mW, 0.411 mW, at most 0.7 mW (typical)
-   "Peak of integrator 1, integrator 2 at +0.5 FS (VFS)", "0.49, 0.39", "1.06, 1.50", "0.40, 0.35", clip at 0.8 (architecture)
-   "f_u error after trim at 27 C (trim code)", -2.22 % (18), -2.31 % (29), -0.75 % (6), -3 to +3 %
-   "f_u shift at VDDH 3.0 and 3.6 V after a 3.3 V trim", -0.0005 %, -0.0020 %, -0.0006 %, -1.5 to +1.5 % (project)
-   "HD3 of the R1 pair at 250 mV, worst of 10 samples", -78.1 dBc, -74.0 dBc, -86.1 dBc, at most -72 dBc
-   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.4 dBc (-40 C), at most -72 dBc (project)
-   "HD3 of the extracted pair alone, worst of 10 samples", -78.2 dBc, -73.9 dBc, -86.4 dBc, at most -72 dBc
-   "Input noise at 125 C, 20 Hz to 20 kHz", 15.94 uV, 15.59 uV, 17.66 uV, at most 20 uV
-
-The density is counted over 256 clocks, so one count is 0.0039. The fast_hot
-figure lies three counts below 0.75, within the limit by less than one count.
-The k3 of the pair at typical spans -0.0076 to -0.0080 /V2 over the 10
-samples, within the 0.008 /V2 of the architecture at 27 C.
-The HD3 rows take k3 from a transient ramp of the pair on the gate generator
-(linearity) and, in the integrator1 configuration, from a DC sweep of the
-extracted pair on a bench VG (pair_linearity). The noise figure is an
-estimate from ``.noise``, because ngspice has no periodic noise analysis and
-its devices are silent in transient. Its five largest contributors at every
-corner are units of the extracted R1 chains, at 3.3 to 3.7 uV each.
-
-7.2 Blocks
-----------
-
-The block rows are given in the table below.
-
-.. csv-table::
-   :header: Figure, typical, slow_cold, fast_hot, Limit
-
-   OTA1 DC gain, 68.8 dB, 70.3 dB, 60.8 dB, at least 60 dB
-   "OTA1 phase margin, differential and common mode", "76.3, 65.7 deg", "60.3, 69.2 deg", "57.0, 60.3 deg", at least 55 deg
-   OTA1 loop crossover in hold mode, 2.5 MHz, 4.1 MHz, 1.8 MHz, ""
-   OTA2 DC gain, 68.1 dB, 69.2 dB, 63.4 dB, at least 60 dB
-   "OTA2 phase margin, differential and common mode", "80.3, 67.4 deg", "82.6, 64.0 deg", "67.5, 65.0 deg", at least 55 deg
-   OTA2 loop crossover, 11.1 MHz, 16.8 MHz, 8.0 MHz, ""
-   Bias current after a slow ramp, 5.23 uA, 3.15 uA, 8.84 uA, at least 1 uA
-   Bias settling, 7.4 us, 8.0 us, 6.5 us, at most 20 us
-   Quantizer decision at 1 mV, 0.79 ns, 1.56 ns, 0.55 ns, at most 20 ns (project)
-   Worst DAC switch as a share of Rdac, 0.23 %, 0.68 %, 0.24 %, at most 1 % (project)
-   Largest step of the string in R, 1.86 %, 2.10 %, 1.67 %, at most 2 % (project)
-   Current from VDDH, 7.6 uA, 6.5 uA, 9.0 uA, at most 15 uA (project)
-   VG shift over VDDH 3.0 to 3.6 V, 0.0005 %, 0.0003 %, 0.035 %, at most 0.2 % (project)
-   "VG drift, -40 to 125 C", 0.11 %, 0.28 %, 0.15 %, at most 1 % (project)
-   VG after a slow VDDH ramp, 2.017 V, 2.023 V, 2.009 V, 1.95 to 2.10 V (project)
-   VG settling after start-up, 12.6 us, 13.2 us, 9.1 us, at most 20 us (project)
-   Gate reference loop phase margin, 71.8 deg, 67.9 deg, 75.6 deg, at least 55 deg (project)
-
-The half-scale waveforms at the typical corner are shown below.
-
-.. image:: half_scale.png
-
-8. Known limitations
-====================
-
-The largest step of the gate string is 2.10 % at slow_cold, against 2 %.
-The span from 1.78 to 2.35 V that the trim needs over process, capacitor
-corners and the reference's mismatch takes 31 steps of that size at ss and
--40 C. Three attempts are recorded in the pending list.
+Both ends of temperature cost SNDR. At fast_hot the triode resistors are
+about 57 % above their typical value, OTA1's loop crosses at only 2.6 MHz,
+and the Rdac2 chain passes half of a DAC2 step only 100 ns after the falling
+edge. At slow_cold the loop coefficients are about 1.48 times their typical
+value, and the second integrator reaches its limit at -6 dBFS. The model
+gives 75.8 dB at fast_hot and 71.1 dB at slow_cold against 77.9 dB at
+typical. The k sweep of section 5 shows how SNDR falls at both ends of k.
 
 The loop reacts to a DAC edge later than the half-clock delay that Rz is
-sized for. The 30-unit Rdac2 chain passes half of a DAC2 step after about
-61 ns at typical (chain_step), and OTA1, whose loop crosses at 1.8 to 4.1 MHz
-in hold mode, lets integrator 1 step about 20 mV the wrong way at each DAC
-edge. At +0.5 FS the bitstream then shows runs of up to 9 ones, where a loop
-of ideal integrators with these coefficients gives at most 4. The density
-rows hold, but the noise shaping is weaker than designed, and the model must
-carry the delay.
+sized for. At +0.5 FS the bitstream shows runs of up to 8 ones, where a loop
+with no extra delay gives at most 4. The model carries the measured delays
+and agrees with the transistors' density at every corner.
 
-At slow_cold the integrators peak at 1.06 and 1.50 VFS at +0.5 FS, above the
-0.8 VFS clip level of the architecture, because the triode resistors are
-about 26 % lower at -40 C after a 27 C trim. The density still holds.
+Both OTAs reach most of their load gates through 1 to 3 Mohm from the
+common-mode loop. At fast_hot the loop therefore starts only about 28 us
+(clock 145) after the supply ramp. The density rows count from clock 192,
+and a user must allow 40 us from supply to the first valid bit.
+
+At fast_hot OTA1 stops following at 0.62 VFS (0.31 V differential), below
+the 0.8 VFS that the loop was planned for. At slow_cold the integrators
+reach 0.82 and 0.99 VFS at +0.5 FS on the transistors, within their own
+limits of 1.54 VFS there.
+
+The largest step of the gate string is 2.10 % at slow_cold, against the 2 %
+of the project row. The span from 1.78 to 2.35 V that the trim needs over
+process, capacitor corners and the reference's mismatch takes 31 steps of
+that size at ss and -40 C. Three attempts are recorded in the pending list.
 
 At the crossing of a fast part, wcs capacitors and -40 C, OTA1 keeps 54.4
-deg of phase margin against 55 (crossings record).
+deg of phase margin against 55 (crossings record). The ota1 layout is large
+(0.135 mm2). It is drawn in device rows with a routing channel above and
+below each row and one Metal4 trunk for each net, and it has not been
+compacted.
 
-The ota1 layout is large (0.135 mm2). It is drawn in device rows with a
-routing channel above and below each row and one Metal4 trunk for each net,
-and it has not been compacted.
-
-9. Verification status
-======================
+11. Verification status
+=======================
 
 Every bench of both configurations ran in the CI run of 2026-12-23 at the
-three corners, and the integrator1 configuration signs off with zero DRC
-errors, an LVS match of all three drawn cells and its planted layout fault
-caught. Each block's shortest bench was also run at eight crossings of the
-ranges, and half_scale at typical with five mismatch samples
-(``make crossings`` and ``make mismatch``), and both are summarised in the
-crossings and mismatch record (``crossings.rst``).
-The model, the decimator logic and its flow are not built, and their rows
-stand in ``signoff/pending`` with every other open item. Only ota1 and the
-first integrator's passives are drawn. The other blocks are simulated from
-their schematics.
+three corners, as listed in the README. The integrator1 configuration signs
+off with zero DRC errors, an LVS match of all three drawn cells and its
+planted layout fault caught. The modulator configuration meets every binding
+row except the project row gate_step, and its planted faults are caught
+except the crossed Miller capacitors of ota1, which no longer reach the
+extracted ota1 and stay in as a listed miss. The stretch row
+model_sndr_stretch is printed and gates nothing. Each block's shortest bench
+was also run at eight crossings of the ranges, and half_scale at typical
+with five mismatch samples (``make crossings`` and ``make mismatch``), before
+the density window moved to clock 192. Both are summarised in the crossings
+and mismatch record (``crossings.rst``). The model's long sweeps are
+recorded by ``make model-bench`` and ``make model-records``, with no
+mismatch. Only ota1 and the first integrator's passives are drawn, and the
+logic is placed and routed by the flow. The other blocks are simulated from
+their schematics. Every open item is in ``signoff/pending``.

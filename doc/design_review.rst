@@ -81,7 +81,7 @@ run exists in the sign-off configuration and has been run.
      - A window opening at clock 64 could count start-up clocks while the
        bias may take 20 us to settle.
      - Can block density_half_scale
-     - Density counted over clocks 128 to 383.
+     - Density counted over clocks 128 to 383, moved to 192 to 447 by CR3.
      - half_scale prints the density of each half of the window (covered).
    * - DR8
      - No pin clears the decimator, so its outputs start and stay unknown.
@@ -300,5 +300,18 @@ first integrator was drawn. The findings are kept in the table below.
      - Degrades margin on model_sndr
      - A shorter Rdac2 chain (a smaller DAC2 swing from a divided
        reference) and a faster ota1, or a model that carries the delay.
-     - chain_step prints the chain's delay at every corner. Open, listed in
-       the pending list.
+     - chain_step prints the chain's delay at every corner. The model bench
+       measures the DAC delays with the real quantizer, dac and chains (43 to
+       100 ns for DAC2) and OTA1's loop bandwidth, the model carries both, and
+       model_agreement holds it to the transistors (covered). The circuit fix
+       is open, listed in the pending list.
+   * - CR3
+     - At fast_hot the loop started only about 28 us after the supply ramp,
+       because both OTAs hold most of their load gates behind 1 to 3 Mohm
+       from the common-mode loop. The window from clock 128 counted start-up
+       clocks, three counts low in its first half.
+     - Degrades margin on density_half_scale and model_agreement
+     - The density window starts at clock 192 and the runs last 88 us. A
+       faster common-mode start-up is open.
+     - half_scale, transfer and the model bench print the density of each
+       half of the window (covered). Listed in the pending list.

@@ -283,3 +283,10 @@ below.
        at fast_hot it took in OTA1's slow recovery from its opposite limit,
        about 16 mV too high.
      - The slope is referred to its value near zero output.
+   * - model
+     - NumPy figures reached iverilog as np.float64(...) in its -P options.
+       iverilog accepted that text without a word, so the DAC delays, k2, k3
+       and the OTA bandwidths of the first model bench runs were not the
+       measured ones, and the printed SNDR was wrong.
+     - Every parameter is written as a plain number, and anything else fails
+       the run.

@@ -26,19 +26,20 @@ bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VRE
 ## Results
 
 The table below holds every row of the modulator configuration as the CI run
-of 2026-12-23 on a clean clone measured it (`signoff run
+of 2026-12-23 on a clean clone of commit a137f9d measured it (`signoff run
 signoff/modulator.toml`). The first integrator's three drawn cells
 (int1_resistors, int1_capacitors, ota1) are simulated from their extracted
 layout in every modulator bench, and the other blocks from their schematics
 with junction areas and estimated wire loads. The rows of the drawn first
 integrator's own configuration come from the same run, on the extracted
-layout. No figure comes from the model, which is not built yet. Rows marked
-open are in `signoff/pending`.
+layout. The model rows come from the real-number model with the parameters
+of that run's block runs, and the logic rows from the RTL in Icarus and the
+routed logic. Rows marked open are in `signoff/pending`.
 
 | Row (bench) | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| density_half_scale (half_scale) | 0.735 to 0.765 | 0.7383 (0.7539 typical, 0.7422 slow_cold) | fast_hot | extracted first integrator | met |
-| transfer_typical (transfer) | at most 0.015 | 0.0039 at +0.25 FS (0 at -0.5 and -0.25 FS) | typical | extracted first integrator | met |
+| density_half_scale (half_scale, clocks 192 to 447) | 0.735 to 0.765 | 0.7539 (0.7500 typical and fast_hot) | slow_cold | extracted first integrator | met |
+| transfer_typical (transfer) | at most 0.015 | 0.0039 at -0.25 FS (0 at -0.5 and +0.25 FS) | typical | extracted first integrator | met |
 | total_power (half_scale) | at most 0.7 mW | 0.228 mW | typical | extracted first integrator | met |
 | pair_hd3 (linearity, 10 samples) | at most -72 dBc | -74.0 dBc (-78.1 typical, -86.1 fast_hot) | slow_cold | extracted pair | met |
 | ota1_gain (ota1_loop) | at least 60 dB | 60.8 dB (68.8 typical) | fast_hot | extracted ota1 | met |
@@ -51,8 +52,15 @@ open are in `signoff/pending`.
 | bias_startup_settle | at most 20 us | 7.99 us | slow_cold | schematic | met |
 | ugf_after_trim (trim) | -3 to +3 % | -2.31 % (-2.22 typical, -0.75 fast_hot) | slow_cold | extracted first integrator | met |
 | input_noise (noise, 125 C) | at most 20 uV | 17.66 uV (15.94 typical, 15.59 slow_cold) | fast_hot | extracted first integrator | met |
-| model_sndr, model_agreement | 70 dB, 0.01 | not built | | model | open |
-| logic rows | | not built | | | open |
+| model_sndr (model, four seeds pooled) | at least 70 dB | 71.06 dB (77.87 typical, 75.83 fast_hot) | slow_cold | model | met |
+| model_sndr_stretch (printed, gates nothing) | at least 76 dB | 71.06 dB | slow_cold | model | missed at slow_cold and fast_hot, listed |
+| model_agreement (model) | -0.01 to +0.01 | -0.0039 (typical and slow_cold, 0 fast_hot) | typical | model against extracted first integrator | met |
+| logic_bench_failures (logic_bench) | 0 | 0 | | RTL and model in Icarus | met |
+| logic_reset_unknowns (logic_reset) | 0 | 0 | | RTL in Icarus | met |
+| logic_setup_slack (logic_flow) | at least 0 | 74.30 ns | slow Liberty, 5 % derate | routed logic | met |
+| logic_hold_slack (logic_flow) | at least 0 | 0.103 ns | fast Liberty, 5 % derate | routed logic | met |
+| logic_derate (logic_flow) | at least 5 % | 5 % | | routed logic | met |
+| logic_route_violations (logic_flow) | 0 | 0 | | routed logic | met |
 | pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.4 dBc | fast_hot part at -40 C | extracted pair | met |
 | pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.4 dBc | slow_cold part at 125 C | extracted pair | met |
 | quantizer_decisions (project) | 0 | 0 | every corner | schematic | met |
@@ -73,10 +81,13 @@ open are in `signoff/pending`.
 The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The planted
 faults are a layout fault in the integrator1 configuration (half of an R1
-chain on the wrong summing node), which LVS catches, and crossed Miller
-capacitors in ota2, which ota2_phase_margin catches. The same fault on ota1
-no longer reaches the simulated circuit since ota1 is drawn, and it stays in
-as a listed miss. The datasheet (`doc/datasheet.rst`) gives the block figures
+chain on the wrong summing node), which LVS catches, crossed Miller
+capacitors in ota2, which ota2_phase_margin catches, one of the twelve PMOS
+devices of a DAC1 reference switch, which moves the DAC gain and offset that
+the model takes and which dac_switch_ratio catches, and a comb register of
+the decimator one bit short, which logic_bench catches. The crossed Miller
+capacitors on ota1 no longer reach the simulated circuit since ota1 is
+drawn, and that case stays in as a listed miss. The datasheet (`doc/datasheet.rst`) gives the block figures
 at every corner, the crossings record (`doc/crossings.rst`) the runs at the
 crossings of the ranges and with mismatch, and the pending list the open
 items with their best figures, among them the loop's excess delay at each
@@ -114,10 +125,12 @@ matplotlib, and `python3 tools/plots.py records` redraws the plots of the
 records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
-The last CI run of 2026-12-23 on a clean clone took 1434 s on eight cores.
-Its longest runs are the six whole-modulator runs (half_scale at three
-corners and transfer at three levels, 384 clocks each), which took 21 to 22
-minutes each in parallel against their 45-minute limit.
+The last CI run of 2026-12-23 on a clean clone took 4032 s on eight cores,
+against the aim of 30 minutes, and the pending list records it. Its longest
+runs are the nine whole-modulator runs of 88 us (half_scale at three
+corners, transfer at three levels and the model bench's own run at three
+corners), which took about 30 to 35 minutes each against their 45-minute
+limit. The model benches started last, behind the other six.
 
 ## Layout of the repository
 
