@@ -267,12 +267,12 @@ shows the spectrum at the typical corner at -6 dBFS.
 .. image:: model_spectrum.png
 
 SNDR against input level and against k, at each corner's own parameters, is
-shown below. SNDR peaks at -6 to -5 dBFS (78.6 dB at typical, 73.2 dB at
-slow_cold and 78.0 dB at fast_hot in this single-seed record) and falls to
+shown below. SNDR is highest between -10 and -5 dBFS (78.6 dB at typical,
+74.1 dB at slow_cold and 78.0 dB at fast_hot in this single-seed record) and falls to
 67.5, 58.5 and 60.7 dB at -1 dBFS, where the second integrator reaches its
 limit (1.26 VFS at typical). The k sweep multiplies every triode conductance
 of the corner's part, as temperature does after a 27 C trim. At the typical
-part SNDR stays at 71 dB or more from k = 0.6 to 1.3 and falls to 65.8 dB at
+part SNDR stays at 70.9 dB or more from k = 0.6 to 1.3 and falls to 65.8 dB at
 1.35 and 49.1 dB at 1.6. A typical part at -40 C sits near k = 1.34, at the
 edge of that fall, and no corner row judges it. The slow_cold part already
 sits near k = 1.48 against typical and falls below 70 dB above k = 1.0.
@@ -329,7 +329,7 @@ temperature, which the model must show.
 
 The table below is the record of ``make k3-sweep`` (schematic of the
 four-unit chain pair, no mismatch). The window of the architecture
-(section 4) is |k3| at most 0.008 /V2 at 27 C and 0.016 /V2 everywhere.
+(section 4) is a k3 magnitude of at most 0.008 /V2 at 27 C and 0.016 /V2 everywhere.
 
 .. include:: records/k3_sweep.rst
 

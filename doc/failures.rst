@@ -65,7 +65,7 @@ The failures met in the circuits are listed in the table below.
      - Every triode resistor of both integrators is a chain of one unit
        device, 1.35u/3.6u. Sweeps of 2u/10u, 2u/5.4u, 2u/2.7u, 1u/2.7u and
        1.35u/3.6u chains (``make k3-sweep``) chose the unit whose pair keeps
-       |k3| within 0.008 /V2 at tt and 27 C and within 0.016 /V2 over the
+       k3 within +-0.008 /V2 at tt and 27 C and within +-0.016 /V2 over the
        trimmed VG of every corner and crossing. The pair now gives -78 dBc
        at typical.
    * - ota1, ota2
