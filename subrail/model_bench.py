@@ -57,7 +57,7 @@ def main():
         started[0].kill()
         raise
 
-    spice.finish(started, transistor_folder, "modulator", minutes=40)
+    spice.finish(started, minutes=40)
     transistors = modulator_bench.figures(transistor_folder)
     print(f"sndr_db = {sndr:.4g}")
     for seed, value in zip(SEEDS, single):

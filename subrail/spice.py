@@ -48,8 +48,8 @@ def start(title, body, folder, name):
                             stderr=subprocess.STDOUT, text=True), deck
 
 
-def finish(started, folder, name, minutes=20):
-    """The printed figures and the log of a started deck, or SimulationError."""
+def finish(started, minutes=20):
+    """The printed figures and the log of a started deck, or SimulationError; the log goes beside the deck."""
     process, deck = started
     try:
         log, _ = process.communicate(timeout=60 * minutes)
@@ -57,15 +57,15 @@ def finish(started, folder, name, minutes=20):
         process.kill()
         process.communicate()
         raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from error
-    (Path(folder) / f"{name}.log").write_text(log)
+    deck.with_suffix(".log").write_text(log)
     if process.returncode != 0 or FAILURE.search(log):
-        raise SimulationError(f"{deck}: ngspice failed, see {name}.log")
+        raise SimulationError(f"{deck}: ngspice failed, see {deck.stem}.log")
     return parse(log), log
 
 
 def run(title, body, folder, name, minutes=20):
     """Writes and runs one deck; returns its printed figures and the log."""
-    return finish(start(title, body, folder, name), folder, name, minutes)
+    return finish(start(title, body, folder, name), minutes)
 
 
 def parse(log):

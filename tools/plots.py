@@ -113,11 +113,12 @@ def model_transfer():
     figure, axis = plt.subplots(figsize=(6, 3))
     for corner in CORNERS:
         transfer = record_series(text, "transfer", corner)
-        axis.plot(transfer[:, 0], transfer[:, 1] - (1 + transfer[:, 0]) / 2, "o-", markersize=3,
-                  label=f"model, {corner}")
+        axis.plot(transfer[:, 0], transfer[:, 1] - density.expected_density(transfer[:, 0]), "o-",
+                  markersize=3, label=f"model, {corner}")
         found = re.search(rf"^model {corner} printed: .*\btransistor_density=([-+0-9.eE]+)", bench, re.M)
-        if found:
-            axis.plot([0.5], [float(found[1]) - 0.75], "kx")
+        if not found:
+            sys.exit(f"plots: the model bench record has no transistor density for {corner}")
+        axis.plot([0.5], [float(found[1]) - density.expected_density(0.5)], "kx")
     axis.plot([], [], "kx", label="transistors, 256 clocks")
     axis.set_xlabel("DC input (FS)")
     axis.set_ylabel("density error")
