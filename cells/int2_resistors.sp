@@ -40,126 +40,37 @@ xr2n_7  r2n_6    vg r2n_7    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 xr2n_8  r2n_7    vg sumn     vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
 
-* DAC pair Rdac2, 554 kohm wanted: 30 units give 562 kohm, 1.5 % high
-xrdp_1  dacp     vg rdp_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+* DAC T-network Rdac2, 554 kohm wanted
+* A 30-unit chain was a distributed RC line that passed half of its step
+* 43 to 100 ns late. Arms of two and three units and a shunt of two units in
+* parallel give Ra + Rc + Ra Rc / Rb = 543 kohm (Rb, half the shunt, is
+* 4.69 kohm), 1.9 % low. Each Ra carries about 0.22 V, so the T's
+* transresistance is measured, not taken from these counts.
+xrap_1  dacp     vg rap_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_2  rdp_1    vg rdp_2    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrap_2  rap_1    vg tp       vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_3  rdp_2    vg rdp_3    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrcp_1  tp       vg rcp_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_4  rdp_3    vg rdp_4    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrcp_2  rcp_1    vg rcp_2    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_5  rdp_4    vg rdp_5    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrcp_3  rcp_2    vg sump     vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_6  rdp_5    vg rdp_6    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xran_1  dacn     vg ran_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_7  rdp_6    vg rdp_7    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xran_2  ran_1    vg tn       vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_8  rdp_7    vg rdp_8    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrcn_1  tn       vg rcn_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_9  rdp_8    vg rdp_9    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrcn_2  rcn_1    vg rcn_2    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_10 rdp_9    vg rdp_10   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrcn_3  rcn_2    vg sumn     vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_11 rdp_10   vg rdp_11   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+
+* shunt, two units in parallel between the T nodes
+xrs_1   tp       vg tn       vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_12 rdp_11   vg rdp_12   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_13 rdp_12   vg rdp_13   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_14 rdp_13   vg rdp_14   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_15 rdp_14   vg rdp_15   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_16 rdp_15   vg rdp_16   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_17 rdp_16   vg rdp_17   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_18 rdp_17   vg rdp_18   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_19 rdp_18   vg rdp_19   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_20 rdp_19   vg rdp_20   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_21 rdp_20   vg rdp_21   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_22 rdp_21   vg rdp_22   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_23 rdp_22   vg rdp_23   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_24 rdp_23   vg rdp_24   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_25 rdp_24   vg rdp_25   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_26 rdp_25   vg rdp_26   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_27 rdp_26   vg rdp_27   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_28 rdp_27   vg rdp_28   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_29 rdp_28   vg rdp_29   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdp_30 rdp_29   vg sump     vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_1  dacn     vg rdn_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_2  rdn_1    vg rdn_2    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_3  rdn_2    vg rdn_3    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_4  rdn_3    vg rdn_4    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_5  rdn_4    vg rdn_5    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_6  rdn_5    vg rdn_6    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_7  rdn_6    vg rdn_7    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_8  rdn_7    vg rdn_8    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_9  rdn_8    vg rdn_9    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_10 rdn_9    vg rdn_10   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_11 rdn_10   vg rdn_11   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_12 rdn_11   vg rdn_12   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_13 rdn_12   vg rdn_13   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_14 rdn_13   vg rdn_14   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_15 rdn_14   vg rdn_15   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_16 rdn_15   vg rdn_16   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_17 rdn_16   vg rdn_17   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_18 rdn_17   vg rdn_18   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_19 rdn_18   vg rdn_19   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_20 rdn_19   vg rdn_20   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_21 rdn_20   vg rdn_21   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_22 rdn_21   vg rdn_22   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_23 rdn_22   vg rdn_23   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_24 rdn_23   vg rdn_24   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_25 rdn_24   vg rdn_25   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_26 rdn_25   vg rdn_26   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_27 rdn_26   vg rdn_27   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_28 rdn_27   vg rdn_28   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_29 rdn_28   vg rdn_29   vss sg13_hv_nmos w=1.35u l=3.6u ng=1
-+ as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrdn_30 rdn_29   vg sumn     vss sg13_hv_nmos w=1.35u l=3.6u ng=1
+xrs_2   tp       vg tn       vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
 
 * zero Rz, 38.7 kohm wanted: two units give 37.5 kohm, 3 % low, well inside

@@ -168,6 +168,12 @@ def main():
         print(f"{name} = {worst(f[name] for f in figures.values()):.4g}")
     print(f"gbw_mhz = {worst(f['unity_gain_mhz'] for f in figures.values()):.4g}")
 
+    # The crossover that the loop's timing needs is that of normal operation;
+    # hold mode carries the tester's load and serves only the trim ramp.
+    if "normal" not in figures:
+        raise LoopGainError(f"{modes_path}: no normal mode, so no crossover")
+    print(f"crossover_mhz = {figures['normal']['unity_gain_mhz']:.4g}")
+
 
 if __name__ == "__main__":
     try:

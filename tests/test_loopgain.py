@@ -135,6 +135,29 @@ def test_main_reports_the_worse_mode(tmp_path, order):
     assert printed["dc_gain_db"] == pytest.approx(20 * math.log10(2000.0), abs=0.01)
 
 
+@pytest.mark.parametrize("order", [("normal", "hold"), ("hold", "normal")])
+def test_crossover_is_the_normal_mode_one(tmp_path, order):
+    fast = two_pole(FREQUENCY, 1000.0, 1e4, 20e6)
+    slow = two_pole(FREQUENCY, 1000.0, 1e3, 20e6)
+    write_table(tmp_path / "loop_normal.dat", FREQUENCY, fast, fast)
+    write_table(tmp_path / "loop_hold.dat", FREQUENCY, slow, slow)
+    (tmp_path / "loop_modes.txt").write_text(" ".join(order) + "\n")
+    done = run_main(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)
+    assert printed["crossover_mhz"] == pytest.approx(two_pole_answer(1000.0, 1e4, 20e6)[0] / 1e6, rel=0.02)
+    assert printed["gbw_mhz"] == pytest.approx(two_pole_answer(1000.0, 1e3, 20e6)[0] / 1e6, rel=0.02)
+
+
+def test_no_normal_mode_fails(tmp_path):
+    loop = two_pole(FREQUENCY, 1000.0, 1e3, 1.2e6)
+    write_table(tmp_path / "loop_hold.dat", FREQUENCY, loop, loop)
+    (tmp_path / "loop_modes.txt").write_text("hold\n")
+    done = run_main(tmp_path)
+    assert done.returncode != 0
+    assert "crossover" in done.stderr
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
