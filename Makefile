@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := int1_resistors int1_capacitors ota1
 
 .PHONY: run test unit signoff bench layout layout-png k3-sweep crossings mismatch model-bench model-records \
-        logic flow logic-png
+        logic flow logic-png delay-sweep unit-sweep
 
 # whole modulator at one corner
 run: layout
@@ -72,6 +72,10 @@ signoff: layout
 k3-sweep:
 	$(PYTHON) tools/k3_sweep.py
 
+# k3 of the input pair against the unit's length at the cold ends of VG
+unit-sweep:
+	$(PYTHON) tools/unit_sweep.py
+
 # each block's shortest bench at the crossings of the ranges
 crossings: layout
 	$(PYTHON) tools/crossings.py crossings
@@ -87,3 +91,7 @@ model-bench: layout
 # model sweeps with the recorded parameters: level, k, DC transfer, overload
 model-records:
 	$(PYTHON) tools/model_records.py records
+
+# model SNDR against the loop's total delay at both ends of k, and the choice of Rz
+delay-sweep:
+	$(PYTHON) tools/delay_sweep.py

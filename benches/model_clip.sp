@@ -90,7 +90,7 @@ rc2n   o2p xint2.sumn 1g
 .control
 set num_threads=1
 set wr_singlescale
-save v(o1p) v(o1n) v(o2p) v(o2n)
+save v(o1p) v(o1n) v(o2p) v(o2n) v(in1p) v(in1n)
 op
 let output_cm1_v = (v(o1p) + v(o1n)) / 2
 let output_cm2_v = (v(o2p) + v(o2n)) / 2
@@ -98,6 +98,7 @@ print output_cm1_v output_cm2_v
 run
 let out1 = v(o1p) - v(o1n)
 let out2 = v(o2p) - v(o2n)
-wrdata clip.dat out1 out2
+let drive = v(in1p) - v(in1n)
+wrdata clip.dat out1 out2 drive
 echo "clip_done = 1"
 .endc

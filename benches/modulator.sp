@@ -65,6 +65,7 @@ save v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(xdut.o1p) v(xdut.o1
 * t = 0 failed at slow_cold, where the bandgap's NPNs sit at no current and
 * -40 C.
 tran 1n 88u 0 2n uic
+rusage all
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)

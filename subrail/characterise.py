@@ -32,6 +32,7 @@ FIGURES = (
     "dac_gain", "dac_offset_mv",
     "ota1_gain_db", "ota1_unity_mhz", "ota2_gain_db", "ota2_unity_mhz",
     "int1_clip_pos_v", "int1_clip_neg_v", "int2_clip_pos_v", "int2_clip_neg_v",
+    "int1_range_pos_v", "int1_range_neg_v", "int2_range_pos_v", "int2_range_neg_v",
     "dac1_rise_ns", "dac1_fall_ns", "dac2_rise_ns", "dac2_fall_ns",
 )
 
@@ -68,6 +69,8 @@ CLIP_STEP = 0.1e-6
 CLIP_GRID = 10e-9
 CLIP_SPAN = 100e-9
 ZERO_BAND = 0.05
+# linear range: the slope within 10 % of its value at zero output
+RANGE_BAND = 0.1
 
 
 # ----------------------------------------------------------------------------
@@ -160,11 +163,22 @@ def step_delay(times, clock, current, edge, until, supply):
 
 
 def clip_level(times, output, start, stop, direction):
-    """Output at which a ramp's slope has fallen to half of its slope at zero output.
+    """Output at which a ramp's slope has fallen to half of its slope at zero output."""
+    return slope_limit(times, output, start, stop, direction, lambda gain: gain <= 0.5, 0.5)
+
+
+def linear_level(times, output, start, stop, direction, band=RANGE_BAND):
+    """Output at which a ramp's slope first leaves its slope at zero output by more than band."""
+    return slope_limit(times, output, start, stop, direction, lambda gain: abs(gain - 1) > band,
+                       None, band)
+
+
+def slope_limit(times, output, start, stop, direction, beyond, threshold, band=None):
+    """First output past zero where the slope against its value at zero output is beyond limits.
 
     The ramp runs from start to stop, up (+1) or down (-1), from one limit
-    through zero towards the other. The first point past zero where the slope
-    has fallen to half gives the level, interpolated between grid points.
+    through zero towards the other. The level is interpolated between grid
+    points to where the slope ratio meets threshold, or 1 - band or 1 + band.
     """
     times = numpy.asarray(times, dtype=float)
     output = numpy.asarray(output, dtype=float)
@@ -196,10 +210,12 @@ def clip_level(times, output, start, stop, direction):
     past = numpy.nonzero(direction * level >= 0)[0]
     gain = slope / reference
     for index in range(past[0] + 1, gain.size):
-        if gain[index] <= 0.5:
-            fraction = (gain[index - 1] - 0.5) / (gain[index - 1] - gain[index])
+        if beyond(gain[index]):
+            if threshold is None:
+                threshold = 1 - band if gain[index] < 1 else 1 + band
+            fraction = (gain[index - 1] - threshold) / (gain[index - 1] - gain[index])
             return float(level[index - 1] + fraction * (level[index] - level[index - 1]))
-    raise spice.SimulationError("the ramp ended before its slope fell to half")
+    raise spice.SimulationError("the ramp ended before its slope left its limits")
 
 
 # ----------------------------------------------------------------------------
@@ -320,16 +336,33 @@ def clip(folder, gate, resistances):
         if not COMMON_MODE[0] <= common <= COMMON_MODE[1]:
             raise spice.SimulationError(f"{stage} output common mode {common:.3f} V lies outside "
                                         f"{COMMON_MODE[0]} to {COMMON_MODE[1]} V")
-    data = spice.columns(data_file)
-    if data.shape[1] != 3:
-        raise spice.SimulationError(f"{data_file}: {data.shape[1]} columns, not time and two outputs")
-    times, out1, out2 = data.T
-    return {
-        "int1_clip_pos_v": clip_level(times, out1, park, park + ramp, 1),
-        "int1_clip_neg_v": clip_level(times, out1, park + ramp, park + 2 * ramp, -1),
-        "int2_clip_pos_v": clip_level(times, out2, park, park + ramp, 1),
-        "int2_clip_neg_v": clip_level(times, out2, park + ramp, park + 2 * ramp, -1),
-    }
+    return ramp_figures(spice.columns(data_file))
+
+
+def ramp_figures(data):
+    """Half-slope limits and linear range of both integrators from the ramps' table.
+
+    The table holds time, both outputs and the input drive, whose sign
+    changes mark the up ramp and the down ramp.
+    """
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise spice.SimulationError("the ramp table is not time, two outputs and the drive")
+    times, out1, out2, drive = data.T
+    rising = crossing(times, drive, 0.0, times[0], 1)
+    falling = crossing(times, drive, 0.0, rising, -1)
+    park, ramp = rising, falling - rising
+    if park + 2 * ramp > times[-1] + CLIP_STEP:
+        raise spice.SimulationError("the run ends before the down ramp does")
+    ending = min(park + 2 * ramp, times[-1])
+    result = {}
+    for stage, output in (("int1", out1), ("int2", out2)):
+        up = (times, output, park, park + ramp, 1)
+        down = (times, output, park + ramp, ending, -1)
+        result[f"{stage}_clip_pos_v"] = clip_level(*up)
+        result[f"{stage}_clip_neg_v"] = clip_level(*down)
+        result[f"{stage}_range_pos_v"] = linear_level(*up)
+        result[f"{stage}_range_neg_v"] = linear_level(*down)
+    return result
 
 
 # ----------------------------------------------------------------------------

@@ -13,6 +13,12 @@ FULL_SCALE = 0.5
 # 145) after the supply ramp.
 FIRST_CLOCK = 192
 CLOCKS = 256
+PERIOD = 1 / 5.12e6
+# common modes settled: within 10 mV of their final values, each averaged
+# over a clock period on a 1 ns grid, counted from the end of the supply ramp
+SETTLE_BAND = 0.01
+GRID = 1e-9
+RAMP_DONE = 0.99
 DATA_FILE = "modulator.dat"
 COLUMNS = ("time", "v(clk)", "v(bs)", "v(vdd)", "v(vddh)", "i(vvdd)", "i(vvddh)",
            "v(dc_fs)", "o1p", "o1n", "o2p", "o2n")
@@ -87,6 +93,55 @@ def peak(times, start, stop, positive, negative):
     return float(numpy.max(numpy.abs(positive[inside] - negative[inside])))
 
 
+def longest_run(bits):
+    """Longest run of equal bits."""
+    bits = numpy.asarray(bits)
+    if bits.size == 0:
+        raise MeasureError("no bits to count")
+    changes = numpy.flatnonzero(numpy.diff(bits) != 0)
+    bounds = numpy.concatenate(([-1], changes, [bits.size - 1]))
+    return int(numpy.max(numpy.diff(bounds)))
+
+
+def ramp_end(times, supply_voltage, supply):
+    """Time at which the supply first reaches 99 % of its final value."""
+    reached = numpy.flatnonzero(supply_voltage >= RAMP_DONE * supply)
+    if reached.size == 0:
+        raise MeasureError("the supply never reaches its final value")
+    return float(times[reached[0]])
+
+
+def period_mean(times, values, start, stop):
+    """Values on a 1 ns grid from start to stop, each the mean over the clock period ending there."""
+    grid = numpy.arange(start, stop, GRID)
+    resampled = numpy.interp(grid, times, values)
+    width = int(round(PERIOD / GRID))
+    if grid.size <= width:
+        raise MeasureError("too short a run to average over a clock period")
+    total = numpy.concatenate(([0.0], numpy.cumsum(resampled)))
+    return grid[width - 1:], (total[width:] - total[:-width]) / width
+
+
+def settle_time(times, start, final_start, final_stop, *levels):
+    """Seconds from start until every level stays within SETTLE_BAND of its mean over the final span.
+
+    Each level is first averaged over one clock period, so the clock's own
+    kickback on the common mode does not count as unsettled.
+    """
+    if not start < final_start < final_stop:
+        raise MeasureError("the final span does not follow the start")
+    if not levels:
+        raise MeasureError("no levels to settle")
+    latest = start
+    for values in levels:
+        moments, averaged = period_mean(times, values, start, final_stop)
+        final = float(numpy.mean(averaged[moments >= final_start]))
+        outside = numpy.flatnonzero(numpy.abs(averaged - final) > SETTLE_BAND)
+        if outside.size:
+            latest = max(latest, float(moments[outside[-1]]))
+    return latest - start
+
+
 def figures(table):
     times = table["time"]
     supply = float(numpy.median(table["v(vdd)"][len(times) // 2:]))
@@ -104,6 +159,11 @@ def figures(table):
         "int1_peak_vfs": peak(times, start, stop, table["o1p"], table["o1n"]) / FULL_SCALE,
         "int2_peak_vfs": peak(times, start, stop, table["o2p"], table["o2n"]) / FULL_SCALE,
         "dc_fs": dc_fs,
+        "longest_run": longest_run(bits),
     }
+    ramped = ramp_end(times, table["v(vdd)"], supply)
+    common1 = (table["o1p"] + table["o1n"]) / 2
+    common2 = (table["o2p"] + table["o2n"]) / 2
+    result["settle_us"] = 1e6 * settle_time(times, ramped, start, stop, common1, common2)
     result["worst_density_error"] = abs(result["density"] - expected_density(dc_fs))
     return result

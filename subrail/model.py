@@ -24,6 +24,7 @@ SETTLE = 2048
 POINTS = 32768
 TONE_HZ = 5e3
 TONE_FS = 10 ** (-6 / 20)
+NEAR_FULL_FS = 10 ** (-1 / 20)
 SIGNAL_BINS = 3
 DC_BINS = 2
 
@@ -51,22 +52,35 @@ def parameters(figures):
             "K3": figures["k3"],
             "DAC_GAIN": figures["dac_gain"],
             "DAC_OFFSET": figures["dac_offset_mv"] * 1e-3,
-            "DAC1_RISE": figures["dac1_rise_ns"] * 1e-9,
-            "DAC1_FALL": figures["dac1_fall_ns"] * 1e-9,
-            "DAC2_RISE": figures["dac2_rise_ns"] * 1e-9,
-            "DAC2_FALL": figures["dac2_fall_ns"] * 1e-9,
+            "DAC1_RISE": dac_delay(figures["int1_path_rise_ns"], figures["ota1_unity_mhz"]),
+            "DAC1_FALL": dac_delay(figures["int1_path_fall_ns"], figures["ota1_unity_mhz"]),
+            "DAC2_RISE": dac_delay(figures["int2_path_rise_ns"], figures["ota2_unity_mhz"]),
+            "DAC2_FALL": dac_delay(figures["int2_path_fall_ns"], figures["ota2_unity_mhz"]),
             "OTA1_GAIN_DB": figures["ota1_gain_db"],
             "OTA2_GAIN_DB": figures["ota2_gain_db"],
             "OTA1_UNITY": figures["ota1_unity_mhz"] * 1e6,
             "OTA2_UNITY": figures["ota2_unity_mhz"] * 1e6,
-            "INT1_CLIP_P": figures["int1_clip_pos_v"],
-            "INT1_CLIP_N": figures["int1_clip_neg_v"],
-            "INT2_CLIP_P": figures["int2_clip_pos_v"],
-            "INT2_CLIP_N": figures["int2_clip_neg_v"],
+            "INT1_CLIP_P": figures["int1_range_pos_v"],
+            "INT1_CLIP_N": figures["int1_range_neg_v"],
+            "INT2_CLIP_P": figures["int2_range_pos_v"],
+            "INT2_CLIP_N": figures["int2_range_neg_v"],
             "NOISE_RMS": figures["input_noise_uv"] * 1e-6,
         }
     except KeyError as error:
         raise ModelError(f"the block runs gave no {error.args[0]}") from error
+
+
+def dac_delay(path_ns, unity_mhz):
+    """Model DAC delay in s that gives the measured path delay together with the OTA's lag.
+
+    The model follows each integrator with a first-order lag at the OTA's
+    loop crossover, whose slope passes half of a step ln 2 / (2 pi f) later,
+    so the DAC switches that much ahead of the measured path delay. A path
+    measured faster than the lag alone leaves the DAC undelayed, and the model
+    then errs late.
+    """
+    lag_s = math.log(2) / (2 * math.pi * unity_mhz * 1e6)
+    return max(0.0, path_ns * 1e-9 - lag_s)
 
 
 # ----------------------------------------------------------------------------

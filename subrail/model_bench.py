@@ -8,6 +8,7 @@ block runs trimmed, runs beside the model.
 """
 
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy
 
@@ -34,22 +35,14 @@ def main():
     try:
         characterise.report(figures)
         settings = model.parameters(figures)
-
-        # SNDR at -6 dBFS and 5 kHz, pooled over seeds
-        tone = dict(settings, TONE_FS=model.TONE_FS, TONE_HZ=model.TONE_HZ)
-        jobs = [(folder / f"sndr_{seed}", dict(tone, SEED=seed), model.SETTLE + model.POINTS) for seed in SEEDS]
-        with ThreadPoolExecutor(len(SEEDS)) as pool:
-            traces = list(pool.map(lambda job: model.run(*job), jobs))
-        counted = [trace[model.SETTLE:] for trace in traces]
-        sndr = model.pooled_sndr_db([model.bipolar(trace[:, 0]) for trace in counted])
-        single = [model.sndr_db(model.bipolar(trace[:, 0])) for trace in counted]
-        peaks = numpy.max([numpy.max(numpy.abs(trace[:, 1:]), axis=0) for trace in counted], axis=0)
-        peaks = peaks / density.FULL_SCALE
+        sndr, single, peaks = tone_sndr(folder, settings, model.TONE_FS, "sndr")
+        near_full, _, near_full_peaks = tone_sndr(folder, settings, model.NEAR_FULL_FS, "sndr_m1dbfs")
 
         # density over the transistors' window
         trace = model.run(folder / "density", dict(settings, DC_FS=DC_FS, SEED=SEED),
                           density.FIRST_CLOCK + density.CLOCKS)
         model_density = density.density(density.window(trace[:, 0]))
+        model_run = density.longest_run(density.window(trace[:, 0]))
     except (model.ModelError, density.MeasureError) as error:
         started[0].kill()
         raise spice.SimulationError(str(error)) from error
@@ -64,6 +57,10 @@ def main():
         print(f"sndr_db_seed_{seed} = {value:.4g}")
     print(f"model_int1_peak_vfs = {peaks[0]:.4g}")
     print(f"model_int2_peak_vfs = {peaks[1]:.4g}")
+    print(f"sndr_m1dbfs_db = {near_full:.4g}")
+    print(f"model_m1dbfs_int1_peak_vfs = {near_full_peaks[0]:.4g}")
+    print(f"model_m1dbfs_int2_peak_vfs = {near_full_peaks[1]:.4g}")
+    print(f"model_longest_run = {model_run}")
     print(f"model_density = {model_density:.6g}")
     print(f"transistor_density = {transistors['density']:.6g}")
     print(f"density_error = {model_density - transistors['density']:.6g}")
@@ -71,6 +68,24 @@ def main():
     print(f"transistor_density_second_half = {transistors['density_second_half']:.6g}")
     print(f"transistor_int1_peak_vfs = {transistors['int1_peak_vfs']:.4g}")
     print(f"transistor_int2_peak_vfs = {transistors['int2_peak_vfs']:.4g}")
+
+
+def tone_sndr(folder, settings, level, name):
+    """SNDR at 5 kHz and the given level in full scale, pooled over SEEDS.
+
+    Returns the pooled SNDR, each seed's own, and both integrators' peaks in
+    full scale over every seed's counted record.
+    """
+    tone = dict(settings, TONE_FS=level, TONE_HZ=model.TONE_HZ)
+    jobs = [(Path(folder) / f"{name}_{seed}", dict(tone, SEED=seed), model.SETTLE + model.POINTS)
+            for seed in SEEDS]
+    with ThreadPoolExecutor(len(SEEDS)) as pool:
+        traces = list(pool.map(lambda job: model.run(*job), jobs))
+    counted = [trace[model.SETTLE:] for trace in traces]
+    pooled = model.pooled_sndr_db([model.bipolar(trace[:, 0]) for trace in counted])
+    single = [model.sndr_db(model.bipolar(trace[:, 0])) for trace in counted]
+    peaks = numpy.max([numpy.max(numpy.abs(trace[:, 1:]), axis=0) for trace in counted], axis=0)
+    return pooled, single, peaks / density.FULL_SCALE
 
 
 if __name__ == "__main__":

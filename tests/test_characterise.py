@@ -196,6 +196,26 @@ def test_slow_recovery_from_the_old_limit_does_not_move_it():
     assert level == pytest.approx(0.5, abs=0.003)
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_linear_level_known_answer(direction):
+    # past the knee the slope ratio is (limit - level) / (limit - knee), so it
+    # leaves 0.9 at knee + 0.1 (limit - knee)
+    times = numpy.arange(0, 20e-6, 5e-9)
+    output = limited_ramp(times, 2e-6, -0.5 * direction, 0.2e6 * direction, 0.4 * direction, 0.6 * direction)
+    level = characterise.linear_level(times, output, 2e-6, 20e-6, direction)
+    assert level == pytest.approx(0.42 * direction, abs=0.003)
+    assert characterise.linear_level(times, output, 2e-6, 20e-6, direction, band=0.5) == \
+        pytest.approx(0.5 * direction, abs=0.003)
+
+
+def test_linear_level_catches_a_rising_slope():
+    times = numpy.arange(0, 20e-6, 5e-9)
+    output = numpy.where(times < 1e-6, -0.5, -0.5 + 0.2e6 * (times - 1e-6))
+    steep = output > 0.3
+    output = numpy.where(steep, 0.3 + 1.3 * (output - 0.3), output)
+    assert characterise.linear_level(times, output, 1e-6, 20e-6, 1) == pytest.approx(0.3, abs=0.01)
+
+
 def test_ramp_that_never_clips_fails():
     times = numpy.arange(0, 10e-6, 5e-9)
     with pytest.raises(spice.SimulationError):

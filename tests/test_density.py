@@ -97,3 +97,58 @@ def test_missing_and_garbled_input_fail(tmp_path):
 def test_short_run_fails():
     with pytest.raises(density.MeasureError):
         density.figures(run(three_quarters, clocks=300))
+
+
+def test_longest_run():
+    assert density.longest_run([1, 1, 0, 1, 1, 1, 0, 0]) == 3
+    assert density.longest_run([0, 0, 0, 0, 1]) == 4
+    assert density.longest_run([1, 0, 1, 0]) == 1
+    assert density.longest_run([1]) == 1
+    with pytest.raises(density.MeasureError):
+        density.longest_run([])
+
+
+def test_longest_run_in_window():
+    # runs of three ones and one zero inside the window, a run of 192 zeros before it
+    result = density.figures(run(three_quarters))
+    assert result["longest_run"] == 3
+
+
+def settling(tau1, tau2, ramp=2e-6, stop=60e-6):
+    times = numpy.arange(0, stop, 2e-9)
+    supply = numpy.clip(times / ramp, 0, 1) * 1.2
+    after = numpy.clip(times - ramp, 0, None)
+    common1 = 0.3 + 0.2 * numpy.exp(-after / tau1)
+    common2 = 0.3 - 0.2 * numpy.exp(-after / tau2)
+    return times, supply, common1, common2
+
+
+@pytest.mark.parametrize("taus", [(2e-6, 0.5e-6), (0.5e-6, 2e-6)])
+def test_settle_time_takes_the_slower_loop(taus):
+    times, supply, common1, common2 = settling(*taus)
+    start = density.ramp_end(times, supply, 1.2)
+    assert start == pytest.approx(0.99 * 2e-6, abs=4e-9)
+    settled = density.settle_time(times, start, 40e-6, 60e-6, common1, common2)
+    # 0.2 exp(-t / 2 us) falls to 10 mV at 2 us ln 20, counted from 99 % of the
+    # ramp (20 ns earlier), and the period average lags by half a period
+    expected = 2e-6 * numpy.log(20) + 0.01 * 2e-6 + density.PERIOD / 2
+    assert settled == pytest.approx(expected, rel=0.03)
+
+
+def test_clock_ripple_does_not_count():
+    times = numpy.arange(0, 40e-6, 1e-9)
+    ripple = 0.3 + 0.03 * numpy.sign(numpy.sin(2 * numpy.pi * times / density.PERIOD))
+    assert density.settle_time(times, 0.0, 20e-6, 40e-6, ripple) < 0.5e-6
+
+
+def test_settle_fails_without_a_ramp_or_span():
+    times = numpy.linspace(0, 10e-6, 1001)
+    with pytest.raises(density.MeasureError):
+        density.ramp_end(times, numpy.zeros_like(times), 1.2)
+    with pytest.raises(density.MeasureError):
+        density.settle_time(times, 5e-6, 2e-6, 10e-6, numpy.zeros_like(times))
+
+
+def test_settled_run_reports_zero_settling():
+    result = density.figures(run(three_quarters))
+    assert result["settle_us"] == pytest.approx(0.0, abs=1e-9)
