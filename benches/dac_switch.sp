@@ -30,7 +30,10 @@ xdut q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd 0 dac
 * ----------------------------------------------------------------------------
 * DAC resistors to the virtual ground
 * ----------------------------------------------------------------------------
-* rppd at 260 ohm/sq: 146u for 75 kohm, two 539u halves for 554 kohm
+* rppd at 260 ohm/sq: 146u for 75 kohm, and a T for DAC2 with 73u (Ra,
+* 37.5 kohm), 109.5u (Rc, 56.25 kohm) and a 18.25u shunt (9.38 kohm). The T
+* loads its switch with Ra + Rb Rc / (Rb + Rc) = 41.8 kohm, Rb being half the
+* shunt, and a switch moves its transresistance by that share.
 
 vs1p dac1p s1p dc 0
 vs1n dac1n s1n dc 0
@@ -38,10 +41,11 @@ vs2p dac2p s2p dc 0
 vs2n dac2n s2n dc 0
 xr1p s1p vcm 0 rppd w=0.5u l=146u b=0
 xr1n s1n vcm 0 rppd w=0.5u l=146u b=0
-xr2pa s2p m2p 0 rppd w=0.5u l=539u b=0
-xr2pb m2p vcm 0 rppd w=0.5u l=539u b=0
-xr2na s2n m2n 0 rppd w=0.5u l=539u b=0
-xr2nb m2n vcm 0 rppd w=0.5u l=539u b=0
+xr2pa s2p t2p 0 rppd w=0.5u l=73u b=0
+xr2pc t2p vcm 0 rppd w=0.5u l=109.5u b=0
+xr2na s2n t2n 0 rppd w=0.5u l=73u b=0
+xr2nc t2n vcm 0 rppd w=0.5u l=109.5u b=0
+xr2s  t2p t2n 0 rppd w=0.5u l=18.25u b=0
 
 .control
 set noaskquit
@@ -54,9 +58,9 @@ let r = abs(v(dac1p) - v(vrefn)) / abs(i(vs1p)) / 75e3
 set r0 = "$&r"
 let r = abs(v(dac1n) - v(vrefp)) / abs(i(vs1n)) / 75e3
 set r1 = "$&r"
-let r = abs(v(dac2p) - v(vrefn)) / abs(i(vs2p)) / 554e3
+let r = abs(v(dac2p) - v(vrefn)) / abs(i(vs2p)) / 41.8e3
 set r2 = "$&r"
-let r = abs(v(dac2n) - v(vrefp)) / abs(i(vs2n)) / 554e3
+let r = abs(v(dac2n) - v(vrefp)) / abs(i(vs2n)) / 41.8e3
 set r3 = "$&r"
 
 * q = 0: p outputs on VREFP, n outputs on VREFN
@@ -67,9 +71,9 @@ let r = abs(v(dac1p) - v(vrefp)) / abs(i(vs1p)) / 75e3
 set r4 = "$&r"
 let r = abs(v(dac1n) - v(vrefn)) / abs(i(vs1n)) / 75e3
 set r5 = "$&r"
-let r = abs(v(dac2p) - v(vrefp)) / abs(i(vs2p)) / 554e3
+let r = abs(v(dac2p) - v(vrefp)) / abs(i(vs2p)) / 41.8e3
 set r6 = "$&r"
-let r = abs(v(dac2n) - v(vrefn)) / abs(i(vs2n)) / 554e3
+let r = abs(v(dac2n) - v(vrefn)) / abs(i(vs2n)) / 41.8e3
 set r7 = "$&r"
 
 * hold in both q states
