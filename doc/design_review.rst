@@ -300,7 +300,7 @@ first integrator was drawn. The findings are kept in the table below.
      - Degrades margin on model_sndr
      - A shorter Rdac2 chain (a smaller DAC2 swing from a divided
        reference) and a faster ota1, or a model that carries the delay.
-     - chain_step prints the chain's delay at every corner. The model bench
+     - dac_step prints each DAC's step at every corner. The model bench
        measures the DAC delays with the real quantizer, dac and chains (43 to
        100 ns for DAC2) and OTA1's loop bandwidth, the model carries both, and
        model_agreement holds it to the transistors (covered). The circuit fix

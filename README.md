@@ -84,8 +84,9 @@ faults are a layout fault in the integrator1 configuration (half of an R1
 chain on the wrong summing node), which LVS catches, crossed Miller
 capacitors in ota2, which ota2_phase_margin catches, one of the twelve PMOS
 devices of a DAC1 reference switch, which moves the DAC gain and offset that
-the model takes and which dac_switch_ratio catches, and a comb register of
-the decimator one bit short, which logic_bench catches. The crossed Miller
+the model takes and which dac_switch_ratio catches, a shunt of one unit
+where the Rdac2 T-network has two, which dac2_ratio_error catches, and a
+comb register of the decimator one bit short, which logic_bench catches. The crossed Miller
 capacitors on ota1 no longer reach the simulated circuit since ota1 is
 drawn, and that case stays in as a listed miss. The datasheet (`doc/datasheet.rst`) gives the block figures
 at every corner, the crossings record (`doc/crossings.rst`) the runs at the
