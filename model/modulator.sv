@@ -108,15 +108,17 @@ module modulator_model #(
         return volts * (1.0 + K2 * volts + K3 * volts * volts);
     endfunction
 
-    // DAC level of one step: the old bit until the edge's own delay has passed
+    // DAC level of one step, averaged over the step
+    // The edge falls inside a step at its own delay, so the step takes the
+    // old and new levels in proportion. A delay rounded to whole steps of
+    // 3 ns turned a 2 ns difference between rise and fall into a 3 ns one.
     function automatic real level(input logic old_bit, input logic new_bit, input real since,
                                   input real rise, input real fall);
-        logic bit_now;
+        real share;
         if (old_bit == new_bit)
-            bit_now = new_bit;
-        else
-            bit_now = (since >= (new_bit ? rise : fall)) ? new_bit : old_bit;
-        return bit_now ? 1.0 : -1.0;
+            return new_bit ? 1.0 : -1.0;
+        share = clip((since + DT - (new_bit ? rise : fall)) / DT, 0.0, 1.0);
+        return (new_bit ? 1.0 : -1.0) * (2.0 * share - 1.0);
     endfunction
 
     initial begin

@@ -15,12 +15,12 @@ from pathlib import Path
 
 import numpy
 
-from . import code_search, linearity, linearity_bench, loopgain, noise_bench, spice
+from . import code_search, dac_step, linearity, linearity_bench, loopgain, noise_bench, spice
 
 BENCHES = spice.ROOT / "benches"
 CHAINS = BENCHES / "model_chains.sp"
 DAC = BENCHES / "model_dac.sp"
-DAC_DELAY = BENCHES / "model_dac_delay.sp"
+DAC_STEP = BENCHES / "dac_step.sp"
 CLIP = BENCHES / "model_clip.sp"
 LOOPS = {"ota1": BENCHES / "ota1_loop.sp", "ota2": BENCHES / "ota2_loop.sp"}
 
@@ -34,6 +34,8 @@ FIGURES = (
     "int1_clip_pos_v", "int1_clip_neg_v", "int2_clip_pos_v", "int2_clip_neg_v",
     "int1_range_pos_v", "int1_range_neg_v", "int2_range_pos_v", "int2_range_neg_v",
     "dac1_rise_ns", "dac1_fall_ns", "dac2_rise_ns", "dac2_fall_ns",
+    "int1_path_rise_ns", "int1_path_fall_ns", "int2_path_rise_ns", "int2_path_fall_ns",
+    "dac2_ratio_error_pct",
 )
 
 # VG is read over the last 5 us of the sweep's settling, where the input is
@@ -45,16 +47,6 @@ COMMON_MODE = noise_bench.COMMON_MODE
 
 # full scale of benches/modulator.sp, differential
 FULL_SCALE = 0.5
-
-# falling clock edges of model_dac_delay.sp that take the 0-to-1 and the
-# 1-to-0 decision, and the end of its run
-PERIOD = 195.3125e-9
-RISE_EDGE = 2 * PERIOD
-FALL_EDGE = 6 * PERIOD
-RUN_END = 10 * PERIOD
-EDGE_SEARCH = 5e-9
-# levels before and after a step are read this long ahead of an edge
-SETTLED_AHEAD = 2e-9
 
 # Each integrator ramps at about drive / (R C) over a swing assumed up to
 # +-0.8 V, with half as much again in hand. drive2 is half of drive1,
@@ -138,28 +130,6 @@ def crossing(times, values, level, after, direction):
             return times[index - 1] + fraction * (times[index] - times[index - 1])
     raise spice.SimulationError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:.4g} "
                                 f"after {after * 1e9:.2f} ns")
-
-
-def step_delay(times, clock, current, edge, until, supply):
-    """ns from the clock's 50 % falling crossing near edge to half of the current step.
-
-    The step runs from the current settled ahead of the edge to the current
-    settled ahead of `until`.
-    """
-    times = numpy.asarray(times, dtype=float)
-    clocked = crossing(times, clock, supply / 2, edge - EDGE_SEARCH, -1)
-    if clocked > edge + EDGE_SEARCH:
-        raise spice.SimulationError(f"no falling clock edge within {EDGE_SEARCH * 1e9:.0f} ns of "
-                                    f"{edge * 1e9:.2f} ns")
-    before = float(numpy.interp(edge - SETTLED_AHEAD, times, current))
-    after = float(numpy.interp(until - SETTLED_AHEAD, times, current))
-    if before == after:
-        raise spice.SimulationError(f"no current step at the edge of {edge * 1e9:.2f} ns")
-    direction = 1 if after > before else -1
-    halfway = crossing(times, current, (before + after) / 2, clocked, direction)
-    if halfway >= until:
-        raise spice.SimulationError(f"the step after {edge * 1e9:.2f} ns does not pass half before the next edge")
-    return 1e9 * (halfway - clocked)
 
 
 def clip_level(times, output, start, stop, direction):
@@ -268,30 +238,6 @@ def dac(folder, gate):
     return {"dac_gain": gain, "dac_offset_mv": offset}
 
 
-def dac_delay(folder, gate, supply):
-    data_file = folder / "dac_delay.dat"
-    data_file.unlink(missing_ok=True)
-    body = f".param gate = {gate}\n.include {DAC_DELAY}"
-    figures, _ = spice.run("model DAC delay at the trimmed VG", body, folder, "model_dac_delay", minutes=10)
-    spice.need(figures, "dac_delay_done")
-    data = spice.columns(data_file)
-    if data.shape[1] != 5:
-        raise spice.SimulationError(f"{data_file}: {data.shape[1]} columns, not time, clock, q, dac1, dac2")
-    times, clock, decision, dac1, dac2 = data.T
-    for edge, level in ((RISE_EDGE, 1), (FALL_EDGE, 0)):
-        ahead = numpy.interp(edge - SETTLED_AHEAD, times, decision) > supply / 2
-        later = numpy.interp(edge + PERIOD / 4, times, decision) > supply / 2
-        if ahead == bool(level) or later != bool(level):
-            raise spice.SimulationError(f"the quantizer did not decide {1 - level} to {level} at "
-                                        f"{edge * 1e9:.2f} ns")
-    return {
-        "dac1_rise_ns": step_delay(times, clock, dac1, RISE_EDGE, FALL_EDGE, supply),
-        "dac1_fall_ns": step_delay(times, clock, dac1, FALL_EDGE, RUN_END, supply),
-        "dac2_rise_ns": step_delay(times, clock, dac2, RISE_EDGE, FALL_EDGE, supply),
-        "dac2_fall_ns": step_delay(times, clock, dac2, FALL_EDGE, RUN_END, supply),
-    }
-
-
 def loop_deck(deck, gate):
     """A loop bench's deck with VG set to the trimmed value and its cells found from anywhere."""
     lines = deck.read_text().splitlines()
@@ -318,6 +264,20 @@ def loops(folder, gate):
         result[f"{name}_gain_db"] = figures["dc_gain_db"]
         result[f"{name}_unity_mhz"] = figures["unity_gain_mhz"]
     return result
+
+
+def steps(folder, gate):
+    """DAC steps, path delays and the T's ratio from benches/dac_step.sp at the trimmed VG."""
+    run_folder = folder / "dac_step"
+    run_folder.mkdir(exist_ok=True)
+    (run_folder / dac_step.DATA_FILE).unlink(missing_ok=True)
+    spice.run("DAC steps at the trimmed VG", loop_deck(DAC_STEP, gate), run_folder, "dac_step", minutes=10)
+    try:
+        figures = dac_step.figures(run_folder)
+    except dac_step.StepError as error:
+        raise spice.SimulationError(f"dac steps: {error}") from error
+    names = [f"{name}_{step}_ns" for name in ("dac1", "dac2", "int1_path", "int2_path") for step in dac_step.STEPS]
+    return {name: figures[name] for name in names + ["dac2_ratio_error_pct"]}
 
 
 def clip(folder, gate, resistances):
@@ -394,7 +354,7 @@ def measure(folder):
                                     f"{slope_ohm / 1e3:.4g} kohm on the pair's sweep")
     figures.update(timed("dac", dac, folder, gate))
     figures.update(timed("loops", loops, folder, gate))
-    figures.update(timed("dac_delay", dac_delay, folder, gate, supply))
+    figures.update(timed("steps", steps, folder, gate))
     figures.update(timed("clip", clip, folder, gate, figures))
     noise = timed("noise", noise_bench.measure, folder, code, temperature)
     figures["input_noise_uv"] = noise.total_v * 1e6

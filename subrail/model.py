@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
+from .dac_step import T_RATIO
 
 SOURCES = [spice.ROOT / "model" / "modulator.sv", spice.ROOT / "model" / "model_run.sv"]
 TOP = "model_run"
@@ -38,24 +39,26 @@ class ModelError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def parameters(figures):
-    """Model parameters in SI units from the figures of the block runs."""
+    """Model parameters in SI units from the figures of the block runs.
+
+    Each Ra of the T carries about 0.22 V, so Rdac2 is Rdac1's small-signal
+    value times the T's ratio to Rdac1 as the DAC steps measured it.
+    """
     try:
         return {
             "R1": figures["r1_kohm"] * 1e3,
             "RDAC1": figures["rdac1_kohm"] * 1e3,
             "C1": figures["c1_pf"] * 1e-12,
             "R2": figures["r2_kohm"] * 1e3,
-            "RDAC2": figures["rdac2_kohm"] * 1e3,
+            "RDAC2": figures["rdac1_kohm"] * 1e3 * T_RATIO * (1 + figures["dac2_ratio_error_pct"] / 100),
             "RZ": figures["rz_kohm"] * 1e3,
             "C2": figures["c2_pf"] * 1e-12,
             "K2": figures["k2"],
             "K3": figures["k3"],
             "DAC_GAIN": figures["dac_gain"],
             "DAC_OFFSET": figures["dac_offset_mv"] * 1e-3,
-            "DAC1_RISE": dac_delay(figures["int1_path_rise_ns"], figures["ota1_unity_mhz"]),
-            "DAC1_FALL": dac_delay(figures["int1_path_fall_ns"], figures["ota1_unity_mhz"]),
-            "DAC2_RISE": dac_delay(figures["int2_path_rise_ns"], figures["ota2_unity_mhz"]),
-            "DAC2_FALL": dac_delay(figures["int2_path_fall_ns"], figures["ota2_unity_mhz"]),
+            **dac_delays(figures, 1),
+            **dac_delays(figures, 2),
             "OTA1_GAIN_DB": figures["ota1_gain_db"],
             "OTA2_GAIN_DB": figures["ota2_gain_db"],
             "OTA1_UNITY": figures["ota1_unity_mhz"] * 1e6,
@@ -70,17 +73,23 @@ def parameters(figures):
         raise ModelError(f"the block runs gave no {error.args[0]}") from error
 
 
-def dac_delay(path_ns, unity_mhz):
-    """Model DAC delay in s that gives the measured path delay together with the OTA's lag.
+def dac_delays(figures, stage):
+    """Model DAC delays in s of one integrator, which with the OTA's lag give the measured path delay.
 
     The model follows each integrator with a first-order lag at the OTA's
-    loop crossover, whose slope passes half of a step ln 2 / (2 pi f) later,
-    so the DAC switches that much ahead of the measured path delay. A path
-    measured faster than the lag alone leaves the DAC undelayed, and the model
-    then errs late.
+    loop crossover, whose slope passes half of a step ln 2 / (2 pi f) later.
+    The DAC keeps its own rise and fall, and the rest of the path's delay, the
+    mean of both steps less the DAC's mean and the lag, is added to both. The
+    OTA is linear over a step, so a difference between the path's rise and
+    fall is the bench's state, not a pulse-width error of the DAC. A path
+    measured faster than the DAC and the lag adds nothing, and the model then
+    errs late.
     """
-    lag_s = math.log(2) / (2 * math.pi * unity_mhz * 1e6)
-    return max(0.0, path_ns * 1e-9 - lag_s)
+    dac_rise, dac_fall = (figures[f"dac{stage}_{step}_ns"] * 1e-9 for step in ("rise", "fall"))
+    path = (figures[f"int{stage}_path_rise_ns"] + figures[f"int{stage}_path_fall_ns"]) / 2 * 1e-9
+    lag = math.log(2) / (2 * math.pi * figures[f"ota{stage}_unity_mhz"] * 1e6)
+    excess = max(0.0, path - (dac_rise + dac_fall) / 2 - lag)
+    return {f"DAC{stage}_RISE": dac_rise + excess, f"DAC{stage}_FALL": dac_fall + excess}
 
 
 # ----------------------------------------------------------------------------

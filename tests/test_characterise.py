@@ -8,7 +8,6 @@ import numpy
 import pytest
 
 from subrail import characterise, spice
-from subrail.characterise import FALL_EDGE, PERIOD, RISE_EDGE, RUN_END
 
 
 # chains and capacitors
@@ -64,79 +63,20 @@ def test_unreadable_dac_current_fails(bad):
         characterise.dac_figures(bad, 6.68e-6, 6.6e-6, -6.6e-6)
 
 
-# DAC delay
+# crossings
 
-SUPPLY = 1.2
-
-
-def clock_wave(times):
-    """High from each rising edge at 97.66 ns + k T for half a period, with 1 ns edges."""
-    phase = numpy.mod(times - 97.65625e-9, PERIOD)
-    rising = numpy.clip(phase / 1e-9, 0, 1)
-    falling = numpy.clip((phase - PERIOD / 2) / 1e-9, 0, 1)
-    return SUPPLY * (rising - falling)
+def test_crossing_known_answer_in_both_directions():
+    times = numpy.linspace(0, 10e-6, 1001)
+    wave = numpy.sin(2 * numpy.pi * times / 4e-6)
+    assert characterise.crossing(times, wave, 0.0, 1e-6, -1) == pytest.approx(2e-6, abs=1e-9)
+    assert characterise.crossing(times, wave, 0.0, 1e-6, 1) == pytest.approx(4e-6, abs=1e-9)
+    assert characterise.crossing(times, wave, 0.5, 0.0, 1) == pytest.approx(4e-6 / 12, abs=2e-9)
 
 
-def step_wave(times, start, tau, before, after):
-    moved = numpy.clip(times - start, 0, None)
-    return before + (after - before) * (1 - numpy.exp(-moved / tau))
-
-
-def delay_case(start, tau, before, after):
-    times = numpy.arange(0, RUN_END + 5e-9, 0.05e-9)
-    current = step_wave(times, RISE_EDGE + start, tau, before, after)
-    return times, clock_wave(times), current
-
-
-@pytest.mark.parametrize("before, after", [(6.7e-6, -6.7e-6), (-6.7e-6, 6.7e-6)])
-def test_delay_from_the_falling_clock_to_half_the_step(before, after):
-    # the clock passes 50 % 0.5 ns into its falling edge, and an exponential
-    # step passes half at tau ln 2 after it starts
-    times, clock, current = delay_case(3e-9, 5e-9, before, after)
-    delay = characterise.step_delay(times, clock, current, RISE_EDGE, FALL_EDGE, SUPPLY)
-    assert delay == pytest.approx(3 + 5 * math.log(2) - 0.5, abs=0.02)
-
-
-def test_slow_step_gives_a_long_delay():
-    times, clock, current = delay_case(3e-9, 80e-9, 0.9e-6, -0.9e-6)
-    delay = characterise.step_delay(times, clock, current, RISE_EDGE, FALL_EDGE, SUPPLY)
-    assert delay == pytest.approx(3 + 80 * math.log(2) - 0.5, abs=0.05)
-
-
-def test_delay_is_not_taken_from_the_rising_edge():
-    # the step starts 1 ns after the rising edge that precedes the falling one
-    times = numpy.arange(0, RUN_END + 5e-9, 0.05e-9)
-    current = step_wave(times, RISE_EDGE - PERIOD / 2 + 1e-9, 1e-9, 6.7e-6, -6.7e-6)
+def test_missing_crossing_fails():
+    times = numpy.linspace(0, 10e-6, 1001)
     with pytest.raises(spice.SimulationError):
-        characterise.step_delay(times, clock_wave(times), current, RISE_EDGE, FALL_EDGE, SUPPLY)
-
-
-def test_missing_step_fails():
-    times = numpy.arange(0, RUN_END + 5e-9, 0.05e-9)
-    current = numpy.full_like(times, 6.7e-6)
-    with pytest.raises(spice.SimulationError):
-        characterise.step_delay(times, clock_wave(times), current, RISE_EDGE, FALL_EDGE, SUPPLY)
-
-
-def test_missing_clock_edge_fails():
-    times, _, current = delay_case(3e-9, 5e-9, 6.7e-6, -6.7e-6)
-    with pytest.raises(spice.SimulationError):
-        characterise.step_delay(times, numpy.full_like(times, SUPPLY), current, RISE_EDGE, FALL_EDGE, SUPPLY)
-
-
-def test_step_that_comes_only_at_the_next_edge_fails():
-    times, clock, current = delay_case(3e-9, 5e-9, 6.7e-6, -6.7e-6)
-    current[times > RISE_EDGE] = 6.7e-6
-    current[times > FALL_EDGE - 1e-9] = -6.7e-6
-    with pytest.raises(spice.SimulationError):
-        characterise.step_delay(times, clock, current, RISE_EDGE, FALL_EDGE, SUPPLY)
-
-
-def test_garbled_waveform_fails():
-    times, clock, current = delay_case(3e-9, 5e-9, 6.7e-6, -6.7e-6)
-    current[len(current) // 2] = float("nan")
-    with pytest.raises(spice.SimulationError):
-        characterise.step_delay(times, clock, current, RISE_EDGE, FALL_EDGE, SUPPLY)
+        characterise.crossing(times, numpy.zeros_like(times), 0.5, 0.0, 1)
 
 
 # integrator limits

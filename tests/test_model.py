@@ -107,10 +107,12 @@ def test_read_trace(tmp_path):
 
 
 FIGURES = {"r1_kohm": 75, "rdac1_kohm": 75, "c1_pf": 15.3, "r2_kohm": 150, "rdac2_kohm": 554, "rz_kohm": 38.7,
-           "c2_pf": 3.83, "k2": 0.001, "k3": -0.009, "dac_gain": 1.0, "dac_offset_mv": 0.5, "int1_path_rise_ns": 20,
+           "c2_pf": 3.83, "k2": 0.001, "k3": -0.009, "dac_gain": 1.0, "dac_offset_mv": 0.5, "dac1_rise_ns": 2,
+           "dac1_fall_ns": 3, "dac2_rise_ns": 4, "dac2_fall_ns": 4, "int1_path_rise_ns": 20,
            "int1_path_fall_ns": 30, "int2_path_rise_ns": 60, "int2_path_fall_ns": 5, "ota1_gain_db": 68,
            "ota2_gain_db": 68, "ota1_unity_mhz": 10, "ota2_unity_mhz": 11, "int1_range_pos_v": 0.8,
-           "int1_range_neg_v": -0.8, "int2_range_pos_v": 0.7, "int2_range_neg_v": -0.7, "input_noise_uv": 16}
+           "int1_range_neg_v": -0.8, "int2_range_pos_v": 0.7, "int2_range_neg_v": -0.7, "input_noise_uv": 16,
+           "dac2_ratio_error_pct": 1.0}
 
 
 def test_parameters_in_si_units():
@@ -118,12 +120,20 @@ def test_parameters_in_si_units():
     assert settings["R1"] == pytest.approx(75e3)
     assert settings["C2"] == pytest.approx(3.83e-12)
     assert settings["DAC_OFFSET"] == pytest.approx(0.5e-3)
-    # a 10 MHz lag passes half of a step after ln 2 / (2 pi 10 MHz) = 11.03 ns
-    assert (settings["DAC1_RISE"], settings["DAC1_FALL"]) == pytest.approx((8.97e-9, 18.97e-9), abs=0.01e-9)
-    assert settings["DAC2_RISE"] == pytest.approx(60e-9 - 10.03e-9, abs=0.01e-9)
-    # a path faster than the lag alone leaves the DAC undelayed
-    assert settings["DAC2_FALL"] == 0.0
+    # A 10 MHz lag passes half of a step after ln 2 / (2 pi 10 MHz) = 11.03 ns,
+    # so a 25 ns path with a 2.5 ns DAC leaves 11.47 ns to add to both steps.
+    assert (settings["DAC1_RISE"], settings["DAC1_FALL"]) == pytest.approx((13.47e-9, 14.47e-9), abs=0.01e-9)
+    # 32.5 ns with 4 ns of DAC and 10.03 ns of lag at 11 MHz
+    assert settings["DAC2_RISE"] == pytest.approx(4e-9 + 18.47e-9, abs=0.01e-9)
+    assert settings["DAC2_FALL"] == settings["DAC2_RISE"]
+
+
+def test_path_faster_than_its_lag_adds_nothing():
+    figures = dict(FIGURES, int1_path_rise_ns=5, int1_path_fall_ns=5)
+    settings = model.parameters(figures)
+    assert (settings["DAC1_RISE"], settings["DAC1_FALL"]) == pytest.approx((2e-9, 3e-9))
     assert settings["INT2_CLIP_N"] == pytest.approx(-0.7)
+    assert settings["RDAC2"] == pytest.approx(75e3 * 543 / 75 * 1.01)
     assert settings["NOISE_RMS"] == pytest.approx(16e-6)
 
 
