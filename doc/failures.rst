@@ -139,6 +139,13 @@ The failures met in the circuits are listed in the table below.
      - NPN banks of 8 and 64 devices cut the reference's mismatch from 2.4
        to 1.1 codes (sigma), and the string spans 1.78 to 2.35 V again. The
        step stays 2.10 % at slow_cold, listed in the pending list.
+   * - dac
+     - A DAC2 switch sized to 540 ohm for the T's 543 kohm read 1.3 % on
+       dac_switch_ratio, because the T loads its switch with only Ra plus Rb
+       parallel to Rc, 41.8 kohm, not with its transresistance.
+     - DAC2 has its own 160u PMOS and 6u NMOS switches, 311 ohm at
+       slow_cold (0.74 % of 41.8 kohm), and the gate drivers were widened for
+       their load. dac_switch loads DAC2 with the T.
 
 2. Benches and tools
 ====================
@@ -290,3 +297,25 @@ below.
        measured ones, and the printed SNDR was wrong.
      - Every parameter is written as a plain number, and anything else fails
        the run.
+   * - model
+     - With the path delays of dac_step, the typical part at -40 C gave
+       51 dB. The model moved each DAC level only at whole steps of 3.05 ns,
+       so the 1.8 ns between the measured rise and fall of OTA1's path became
+       a 3 ns pulse-width error at every DAC edge. Even 0.2 ns of difference
+       between rise and fall costs about 4 dB.
+     - The step that holds a DAC edge takes the old and new levels in
+       proportion. The DAC keeps its own rise and fall from dac_step, and the
+       rest of each path's delay is added to both edges, because OTA1 is
+       linear over a step and the difference comes from the bench's state.
+       The same part then gives 76.5 dB (one seed).
+   * - dac_step
+     - A first deck held the decision at one for four periods, which drove
+       OTA2 past its linear range before the falling step.
+     - The decision is one for a single period, and the bench inductors
+       carry the currents of the other state.
+   * - dac_step
+     - The drawn int1_resistors has no terminal at its summing end, so a
+       bench ammeter cannot read the DAC current there.
+     - Each DAC current is read across the last unit of its network, and the
+       offset of the two summing nodes while the OTAs ramp is added back
+       through each network's output resistance in unit counts.
