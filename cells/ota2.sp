@@ -1,121 +1,131 @@
 * ============================================================================
 * ota2.sp                  two-stage second-integrator OTA
 * ============================================================================
-* ota1 scaled for speed in its integrator: a quarter of the tail current into
-* a small input pair, since noise here is shaped by the first integrator, and
-* three quarters of the output current, for the second pole. Current sources
-* mirror the 10u/1u diode on IBIAS, in 10 um fingers. Junction areas count
-* ng/2+1 source and ng/2 drain ends of 0.34 um.
+* Current sources mirror the 10u/1u diode on IBIAS, in fingers of 10 um or
+* less. Junction areas count ng/2+1 source and ng/2 drain ends of 0.34 um,
+* or (ng+1)/2 of each for odd ng.
 
 .subckt ota2 inp inn outp outn vcm ibias vdd vss
 
 * bias reference, 5 uA from the pin
 * 10u/1u: low overdrive leaves the tails 0.15 V at slow, cold and 1.08 V
-xpb   ibias ibias vdd   vdd   sg13_lv_pmos w=10u l=1u ng=1
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpb   ibias ibias vdd   vdd   sg13_lv_pmos w=10u  l=1u   ng=1
++ as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
 
-* input stage, 10 uA tail
-xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=20u l=1u ng=2
-+ as=6.8p ad=3.4p ps=41.36u pd=20.68u
-* 16u/1.6u: a small gate, because the summing-node capacitance against Rz
-* puts a pole in the feedback factor near the crossover. L = 1.6 um keeps
-* the DC gain above 62 dB at fast, hot.
-xpip  xp    inp   tail  tail  sg13_lv_pmos w=16u l=1.6u ng=2
-+ as=5.44p ad=2.72p ps=33.36u pd=16.68u
-xpin  xn    inn   tail  tail  sg13_lv_pmos w=16u l=1.6u ng=2
-+ as=5.44p ad=2.72p ps=33.36u pd=16.68u
+* tail, 10 uA
+xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=20u  l=1u   ng=2
++ as=6.8p   ad=3.4p   ps=41.36u pd=20.68u
+
+* input pair, 16u/1.6u: a small gate, since the summing-node capacitance
+* against Rz puts a pole in the feedback factor near the crossover
+xpip  xp    inp   tail  tail  sg13_lv_pmos w=16u  l=1.6u ng=2
++ as=5.44p  ad=2.72p  ps=33.36u pd=16.68u
+xpin  xn    inn   tail  tail  sg13_lv_pmos w=16u  l=1.6u ng=2
++ as=5.44p  ad=2.72p  ps=33.36u pd=16.68u
 
 * steering devices on VCM: they take the tail when the input common mode
 * follows the output up, so no operating point with both outputs high exists
-xpap  xp    vcm   tail  tail  sg13_lv_pmos w=5u l=10u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xpan  xn    vcm   tail  tail  sg13_lv_pmos w=5u l=10u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpap  xp    vcm   tail  tail  sg13_lv_pmos w=5u   l=10u  ng=1
++ as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
+xpan  xn    vcm   tail  tail  sg13_lv_pmos w=5u   l=10u  ng=1
++ as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
 
-* loads, 5 uA a side, 44 of 50 um on bg behind 3 Mohm
-* Only 6 um follow cmc at speed, so the common-mode loop crosses below the
-* cmc pole with the small Miller capacitors. 3 Mohm keeps the doublet of
-* the slow share a decade below that crossover.
-xnlp  sp    bg    vss   vss   sg13_lv_nmos w=44u l=10u ng=5
-+ as=8.976p ad=8.976p ps=54.84u pd=54.84u
-xnln  sn    bg    vss   vss   sg13_lv_nmos w=44u l=10u ng=5
-+ as=8.976p ad=8.976p ps=54.84u pd=54.84u
-xnkp  sp    cmc   vss   vss   sg13_lv_nmos w=6u l=10u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=6u l=10u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xrbg  cmc   bg    vss   rppd w=0.5u l=5760u b=0
+* loads, 5 uA a side in 2.5u/2u fingers, one of four on cmc
+* The short channel keeps the gate area small, so bg charges within a few
+* microseconds of the supply ramp. The other three fingers follow cmc
+* through rbg, which holds their doublet well below the common-mode
+* crossover.
+xnlp  sp    bg    vss   vss   sg13_lv_nmos w=7.5u l=2u   ng=3
++ as=1.7p   ad=1.7p   ps=11.36u pd=11.36u
+xnln  sn    bg    vss   vss   sg13_lv_nmos w=7.5u l=2u   ng=3
++ as=1.7p   ad=1.7p   ps=11.36u pd=11.36u
+xnkp  sp    cmc   vss   vss   sg13_lv_nmos w=2.5u l=2u   ng=1
++ as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=2.5u l=2u   ng=1
++ as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
 
-* 20u/2u cascodes in weak inversion
-xncp  xp    vcas  sp    vss   sg13_lv_nmos w=20u l=2u ng=2
-+ as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xncn  xn    vcas  sn    vss   sg13_lv_nmos w=20u l=2u ng=2
-+ as=6.8p ad=3.4p ps=41.36u pd=20.68u
+* 8 Mohm of rhigh, since rppd would need more than five times the length
+xrbg  cmc   bg    vss   rhigh w=0.5u l=2710u b=0
 
-* cascode bias, 2.5 uA through copies of a load and of a cascode at twice
-* its current density
-xpbn  vcas  ibias vdd   vdd   sg13_lv_pmos w=5u l=1u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xnbc  vcas  vcas  bc    vss   sg13_lv_nmos w=5u l=2u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xnbl  bc    bc    vss   vss   sg13_lv_nmos w=25u l=10u ng=3
-+ as=5.667p ad=5.667p ps=34.69u pd=34.69u
+* cascodes, 40u/2u in weak inversion
+xncp  xp    vcas  sp    vss   sg13_lv_nmos w=40u  l=2u   ng=4
++ as=10.2p  ad=6.8p   ps=62.04u pd=41.36u
+xncn  xn    vcas  sn    vss   sg13_lv_nmos w=40u  l=2u   ng=4
++ as=10.2p  ad=6.8p   ps=62.04u pd=41.36u
+
+* cascode bias, 2.5 uA into a copy of an output device
+* Below xp there is room for only the cascode and the load (about 0.27 V at
+* fast, hot), so vcas copies the output gate voltage and not a load. The
+* copy runs at three quarters of the output density, so vcas sits a little
+* below xp.
+xpbn  vcas  ibias vdd   vdd   sg13_lv_pmos w=5u   l=1u   ng=1
++ as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
+xnbo  vcas  vcas  vss   vss   sg13_lv_nmos w=3u   l=2.5u ng=3
++ as=0.68p  ad=0.68p  ps=5.36u  pd=5.36u
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
 
 * 15 uA a side
-* 7u/2.5u in 1 um fingers: the narrow fingers raise VT, so VGS stays high
-* enough to hold the cascodes in saturation at fast, hot, while gm/gds
-* rises to 24 from the 21 of a single 5u/2u finger
-xnop  outp  xp    vss   vss   sg13_lv_nmos w=7u l=2.5u ng=7
-+ as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xnon  outn  xn    vss   vss   sg13_lv_nmos w=7u l=2.5u ng=7
-+ as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=30u l=1u ng=3
-+ as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=30u l=1u ng=3
-+ as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* 13u/2.5u in 1 um fingers: wide enough to stay in saturation down to
+* 0.1 V with the 26 uA that the bias gives at fast, hot, and narrow enough
+* that its gate, which is xp, holds the cascode and the load in saturation
+xnop  outp  xp    vss   vss   sg13_lv_nmos w=13u  l=2.5u ng=13
++ as=2.38p  ad=2.38p  ps=18.76u pd=18.76u
+xnon  outn  xn    vss   vss   sg13_lv_nmos w=13u  l=2.5u ng=13
++ as=2.38p  ad=2.38p  ps=18.76u pd=18.76u
+xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=30u  l=1u   ng=3
++ as=6.8p   ad=6.8p   ps=41.36u pd=41.36u
+xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=30u  l=1u   ng=3
++ as=6.8p   ad=6.8p   ps=41.36u pd=41.36u
 
-* Miller compensation, 0.68 pF with a 29 kohm zero resistor
-* The left-half-plane zero, near 10 MHz at typical, offsets the feedback
-* factor's pole. A larger Rz lifts the loop gain to about 0 dB from 10 to
-* 30 MHz at slow, cold through the feedforward, and the crossover passes
-* 20 MHz.
-xrzp  xp    zp    vss   rppd w=1u l=112u b=0
-xrzn  xn    zn    vss   rppd w=1u l=112u b=0
-xccp  zp    outp  cap_cmim w=21.2u l=21.2u
-xccn  zn    outn  cap_cmim w=21.2u l=21.2u
+* Miller compensation, 0.47 pF with a 29 kohm zero resistor
+* The T-network of Rdac2 cuts the feedback factor to about 0.53, so the
+* capacitor is sized for a crossover of at least 7.7 MHz with the network
+* at 125 C. A 44 kohm zero resistor let the cascode feedforward hold the
+* loop gain just above 0 dB up to 32 MHz at slow, cold, with 23 degrees left.
+xrzp  xp    zp    vss   rppd  w=1u   l=112u b=0
+xrzn  xn    zn    vss   rppd  w=1u   l=112u b=0
+xccp  zp    outp  cap_cmim w=17.5u l=17.5u
+xccn  zn    outn  cap_cmim w=17.5u l=17.5u
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
 * ----------------------------------------------------------------------------
 
 * sense, 1 Mohm and 200 fF a side, a light load on the output stage
-xrsp  outp  cms   vss   rppd w=0.5u l=1920u b=0
-xrsn  outn  cms   vss   rppd w=0.5u l=1920u b=0
+xrsp  outp  cms   vss   rppd  w=0.5u l=1920u b=0
+xrsn  outn  cms   vss   rppd  w=0.5u l=1920u b=0
 xcsp  outp  cms   cap_cmim w=11.5u l=11.5u
 xcsn  outn  cms   cap_cmim w=11.5u l=11.5u
 
 * amplifier, 2.5 uA tail
-xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=5u l=1u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* 2u/4u: low gm keeps the crossover near 0.6 MHz, below the cmc pole. A
+xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=5u   l=1u   ng=1
++ as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
+* 2u/4u: low gm keeps the crossover near 2 MHz, below the cmc pole. A
 * smaller W/L needs so much VSG that the tail leaves saturation at slow, cold.
-xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=2u l=4u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=2u l=4u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* diodes at the loads' current density, trimmed to 14u so that the
-* output common mode lands on 0.3 V
-xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=14u l=10u ng=2
-+ as=4.76p ad=2.38p ps=29.36u pd=14.68u
-xnkr  cr    cr    vss   vss   sg13_lv_nmos w=14u l=10u ng=2
-+ as=4.76p ad=2.38p ps=29.36u pd=14.68u
+xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=2u   l=4u   ng=1
++ as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=2u   l=4u   ng=1
++ as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* load copies under cascode copies, at the loads' current density
+* The cascodes give each copy the drain voltage of the loads, which sit near
+* 0.1 V at slow, cold. With plain diodes the output common mode spread from
+* 0.28 to 0.32 V over the corners. The copy width, 2.52 um, sets the output
+* common mode to 0.3 V at typical.
+xncs  cmc   vcas  ds    vss   sg13_lv_nmos w=10u  l=2u   ng=1
++ as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+xncr  cr    vcas  dr    vss   sg13_lv_nmos w=10u  l=2u   ng=1
++ as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+xnks  ds    cmc   vss   vss   sg13_lv_nmos w=2.52u l=2u  ng=1
++ as=0.857p ad=0.857p ps=5.72u  pd=5.72u
+xnkr  dr    cr    vss   vss   sg13_lv_nmos w=2.52u l=2u  ng=1
++ as=0.857p ad=0.857p ps=5.72u  pd=5.72u
 
 .ends ota2
