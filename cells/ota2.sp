@@ -34,22 +34,23 @@ xpap  xp    vcm   tail  tail  sg13_lv_pmos w=5u   l=10u  ng=1
 xpan  xn    vcm   tail  tail  sg13_lv_pmos w=5u   l=10u  ng=1
 + as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
 
-* loads, 5 uA a side in 2.5u/2u fingers, one of four on cmc
-* The short channel keeps the gate area small, so bg charges within a few
-* microseconds of the supply ramp. The other three fingers follow cmc
-* through rbg, which holds their doublet well below the common-mode
-* crossover.
-xnlp  sp    bg    vss   vss   sg13_lv_nmos w=7.5u l=2u   ng=3
-+ as=1.7p   ad=1.7p   ps=11.36u pd=11.36u
-xnln  sn    bg    vss   vss   sg13_lv_nmos w=7.5u l=2u   ng=3
-+ as=1.7p   ad=1.7p   ps=11.36u pd=11.36u
-xnkp  sp    cmc   vss   vss   sg13_lv_nmos w=2.5u l=2u   ng=1
-+ as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
-xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=2.5u l=2u   ng=1
-+ as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+* loads, 5 uA a side in 3u/3u fingers, one of five on cmc
+* The gate area is small, so bg charges within a few microseconds of the
+* supply ramp. Fingers 2 um long raised the modulator's input noise by
+* 0.4 uV at fast, hot through their flicker noise. The other four fingers
+* follow cmc through rbg, which holds their doublet well below the
+* common-mode crossover.
+xnlp  sp    bg    vss   vss   sg13_lv_nmos w=12u  l=3u   ng=4
++ as=3.06p  ad=2.04p  ps=20.04u pd=13.36u
+xnln  sn    bg    vss   vss   sg13_lv_nmos w=12u  l=3u   ng=4
++ as=3.06p  ad=2.04p  ps=20.04u pd=13.36u
+xnkp  sp    cmc   vss   vss   sg13_lv_nmos w=3u   l=3u   ng=1
++ as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=3u   l=3u   ng=1
++ as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 
-* 8 Mohm of rhigh, since rppd would need more than five times the length
-xrbg  cmc   bg    vss   rhigh w=0.5u l=2710u b=0
+* 6 Mohm of rhigh, since rppd would need more than five times the length
+xrbg  cmc   bg    vss   rhigh w=0.5u l=2030u b=0
 
 * cascodes, 40u/2u in weak inversion
 xncp  xp    vcas  sp    vss   sg13_lv_nmos w=40u  l=2u   ng=4
@@ -117,15 +118,15 @@ xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=2u   l=4u   ng=1
 * load copies under cascode copies, at the loads' current density
 * The cascodes give each copy the drain voltage of the loads, which sit near
 * 0.1 V at slow, cold. With plain diodes the output common mode spread from
-* 0.28 to 0.32 V over the corners. The copy width, 2.52 um, sets the output
+* 0.28 to 0.33 V over the corners. The copy width, 3.61 um, sets the output
 * common mode to 0.3 V at typical.
 xncs  cmc   vcas  ds    vss   sg13_lv_nmos w=10u  l=2u   ng=1
 + as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
 xncr  cr    vcas  dr    vss   sg13_lv_nmos w=10u  l=2u   ng=1
 + as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
-xnks  ds    cmc   vss   vss   sg13_lv_nmos w=2.52u l=2u  ng=1
-+ as=0.857p ad=0.857p ps=5.72u  pd=5.72u
-xnkr  dr    cr    vss   vss   sg13_lv_nmos w=2.52u l=2u  ng=1
-+ as=0.857p ad=0.857p ps=5.72u  pd=5.72u
+xnks  ds    cmc   vss   vss   sg13_lv_nmos w=3.61u l=3u  ng=1
++ as=1.227p ad=1.227p ps=7.9u   pd=7.9u
+xnkr  dr    cr    vss   vss   sg13_lv_nmos w=3.61u l=3u  ng=1
++ as=1.227p ad=1.227p ps=7.9u   pd=7.9u
 
 .ends ota2
