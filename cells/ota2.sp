@@ -73,9 +73,10 @@ xnbo  vcas  vcas  vss   vss   sg13_lv_nmos w=3u   l=2.5u ng=3
 * ----------------------------------------------------------------------------
 
 * 15 uA a side
-* 13u/2.5u in 1 um fingers: wide enough to stay in saturation down to
-* 0.1 V with the 26 uA that the bias gives at fast, hot, and narrow enough
-* that its gate, which is xp, holds the cascode and the load in saturation
+* 13u/2.5u in 1 um fingers: wide enough that the integrator's slope holds
+* down to 0.1 V a side with the 26 uA that the bias gives at fast, hot, and
+* narrow enough that its gate voltage, which is xp, leaves room for the
+* cascode and the load
 xnop  outp  xp    vss   vss   sg13_lv_nmos w=13u  l=2.5u ng=13
 + as=2.38p  ad=2.38p  ps=18.76u pd=18.76u
 xnon  outn  xn    vss   vss   sg13_lv_nmos w=13u  l=2.5u ng=13
