@@ -146,6 +146,33 @@ The failures met in the circuits are listed in the table below.
      - DAC2 has its own 160u PMOS and 6u NMOS switches, 311 ohm at
        slow_cold (0.74 % of 41.8 kohm), and the gate drivers were widened for
        their load. dac_switch loads DAC2 with the T.
+   * - ota2
+     - With the Rdac2 T-network behind its summing nodes, the loop crossed
+       at only 6.0 to 7.1 MHz at fast_hot and with the network at 125 C.
+     - Miller capacitors from 0.68 to 0.47 pF.
+   * - ota2
+     - The common mode settled 20 to 22 us after the supply ramp, because
+       the outputs sat at the low rail until about 7.5 pF of 10 um load
+       gates had charged through 3 Mohm.
+     - 3u/3u load fingers. Short loads behind 1.5 to 3 Mohm of rppd then put
+       the load doublet near the common-mode crossover (47 to 56 deg at
+       fast_hot), so the slow share hangs behind a 6 Mohm rhigh. The loop
+       now settles in 3.0 to 7.5 us.
+   * - ota2
+     - At fast_hot the bias cell's 8.8 uA drove 26 uA into each output
+       device, the 7u/2.5u device entered triode and the slope fell 10 % at
+       +-0.25 V.
+     - 13u/2.5u output devices, and the cascode bias from a copy of the
+       output device, because the wider device left the cascode of a
+       load-copy bias in triode (54.5 to 59.5 dB).
+   * - ota2
+     - With the loads near 0.1 V of drain voltage, plain diode copies in the
+       common-mode loop spread the output common mode from 0.28 to 0.33 V.
+     - Cascoded copies.
+   * - ota2
+     - 2 um loads raised the input noise at fast_hot from 18.72 to
+       19.09 uV through their flicker noise.
+     - 3 um loads (18.85 uV).
 
 2. Benches and tools
 ====================
