@@ -2,6 +2,8 @@
 * ota1.sp                  two-stage first-integrator OTA
 * ============================================================================
 * Current sources mirror the 10u/1u diode on IBIAS, in 10 um fingers.
+* The Miller capacitors return to the cascode sources, not to the first-stage
+* outputs, so no zero resistor is needed.
 * Junction areas count ng/2+1 source and ng/2 drain ends of 0.34 um.
 
 .subckt ota1 inp inn outp outn vcm ibias vdd vss
@@ -15,45 +17,50 @@ xpb   ibias ibias vdd   vdd   sg13_lv_pmos w=10u l=1u ng=1
 * First stage
 * ----------------------------------------------------------------------------
 
-* input stage, 40 uA tail
-xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=80u l=1u ng=8
-+ as=17p ad=13.6p ps=103.4u pd=82.72u
-* 400u/4u: 1600 um2 a side for flicker noise, in weak inversion for gm.
-* Its 8.6 pF gate sits against the 15.3 pF of C1 and lowers the loop's
-* bandwidth, which the tone after the trim sees, so it is no larger.
-xpip  xp    inp   tail  tail  sg13_lv_pmos w=400u l=4u ng=40
+* input stage, 60 uA tail
+xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=120u l=1u ng=12
++ as=23.8p ad=20.4p ps=144.8u pd=124.1u
+* 400u/4u: 1600 um2 a side for flicker noise, near weak inversion for gm.
+* Its 9.7 pF gate sits against the 15.3 pF of C1 and sets the feedback factor
+* near 0.6, so a larger pair costs crossover. The wells sit on VDD, because
+* the body effect lifts the tail by about 0.1 V and keeps the pair saturated
+* at fast_hot, where the bias block gives 8.8 uA.
+xpip  xp    inp   tail  vdd   sg13_lv_pmos w=400u l=4u ng=40
 + as=71.4p ad=68p ps=434.3u pd=413.6u
-xpin  xn    inn   tail  tail  sg13_lv_pmos w=400u l=4u ng=40
+xpin  xn    inn   tail  vdd   sg13_lv_pmos w=400u l=4u ng=40
 + as=71.4p ad=68p ps=434.3u pd=413.6u
 
-* Steering devices on VCM carry 0.5 uA in normal operation. When the input
-* common mode follows the output up (a bench inductor across C1 does this),
-* they take the whole tail and lift the first stage, so no operating point
-* with both outputs high exists.
-xpap  xp    vcm   tail  tail  sg13_lv_pmos w=10u l=10u ng=1
+* Steering devices on VCM carry a few percent of the tail in normal
+* operation. When the input common mode follows the output up (a bench
+* inductor across C1 does this), they take the whole tail and lift the first
+* stage, so no operating point with both outputs high exists. At 10u/10u they
+* could not, once part of the loads hangs on the cascode bias.
+xpap  xp    vcm   tail  vdd   sg13_lv_pmos w=10u l=2u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpan  xn    vcm   tail  tail  sg13_lv_pmos w=10u l=10u ng=1
+xpan  xn    vcm   tail  vdd   sg13_lv_pmos w=10u l=2u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* Loads, 20 uA a side, L = 10 um because their flicker current falls with L.
-* Four fifths hang on bg, which follows cmc through 1 Mohm, so the common-mode
-* loop drives only the small part at speed and the full load at DC.
-xnlp  sp    bg    vss   vss   sg13_lv_nmos w=160u l=10u ng=16
-+ as=30.6p ad=27.2p ps=186.1u pd=165.4u
-xnln  sn    bg    vss   vss   sg13_lv_nmos w=160u l=10u ng=16
-+ as=30.6p ad=27.2p ps=186.1u pd=165.4u
-xnkp  sp    cmc   vss   vss   sg13_lv_nmos w=40u l=10u ng=4
-+ as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=40u l=10u ng=4
-+ as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xrbg  cmc   bg    vss   rppd w=0.5u l=1920u b=0
+* Loads, 30 uA a side, L = 10 um because their flicker current falls with L.
+* Nine tenths hang on bg, so the common-mode loop drives only the small part
+* at speed. bg follows cmc through 2 Mohm and the load copy bc through
+* 190 kohm, which brings bg near its final value within a few us of power-up.
+xnlp  sp    bg    vss   vss   sg13_lv_nmos w=260u l=10u ng=26
++ as=47.6p ad=44.2p ps=289.5u pd=268.8u
+xnln  sn    bg    vss   vss   sg13_lv_nmos w=260u l=10u ng=26
++ as=47.6p ad=44.2p ps=289.5u pd=268.8u
+xnkp  sp    cmc   vss   vss   sg13_lv_nmos w=30u l=10u ng=3
++ as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=30u l=10u ng=3
++ as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xrbg  cmc   bg    vss   rppd w=0.5u l=3840u b=0
+xrbc  bc    bg    vss   rppd w=0.5u l=360u b=0
 
-* 80u/2u cascodes: weak inversion, so a 0.37 V first-stage level at
+* 120u/2u cascodes: weak inversion, so a 0.36 V first-stage level at
 * fast_hot still holds both them and the loads in saturation
-xncp  xp    vcas  sp    vss   sg13_lv_nmos w=80u l=2u ng=8
-+ as=17p ad=13.6p ps=103.4u pd=82.72u
-xncn  xn    vcas  sn    vss   sg13_lv_nmos w=80u l=2u ng=8
-+ as=17p ad=13.6p ps=103.4u pd=82.72u
+xncp  xp    vcas  sp    vss   sg13_lv_nmos w=120u l=2u ng=12
++ as=23.8p ad=20.4p ps=144.8u pd=124.1u
+xncn  xn    vcas  sn    vss   sg13_lv_nmos w=120u l=2u ng=12
++ as=23.8p ad=20.4p ps=144.8u pd=124.1u
 
 * cascode bias, 5 uA through copies of a load and of a cascode at twice
 * its current density, so the loads see about their own VGS as VDS
@@ -68,31 +75,24 @@ xnbl  bc    bc    vss   vss   sg13_lv_nmos w=50u l=10u ng=5
 * Output stage
 * ----------------------------------------------------------------------------
 
-* 20 uA a side
-* 12u/4u: gm/gds near 30 at 0.3 V, with a VGS that keeps the first stage
-* above the cascode stack
-xnop  outp  xp    vss   vss   sg13_lv_nmos w=12u l=4u ng=2
-+ as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xnon  outn  xn    vss   vss   sg13_lv_nmos w=12u l=4u ng=2
-+ as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
-+ as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=40u l=1u ng=4
-+ as=10.2p ad=6.8p ps=62.04u pd=41.36u
+* 45 uA a side, for the non-dominant pole against about 6 pF of load
+* 24u/4u: a VGS that keeps the first stage above the cascode stack
+xnop  outp  xp    vss   vss   sg13_lv_nmos w=24u l=4u ng=4
++ as=6.12p ad=4.08p ps=38.04u pd=25.36u
+xnon  outn  xn    vss   vss   sg13_lv_nmos w=24u l=4u ng=4
++ as=6.12p ad=4.08p ps=38.04u pd=25.36u
+* L = 2 um: with 1 um their flicker noise ranked second at 125 C
+xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=160u l=2u ng=16
++ as=30.6p ad=27.2p ps=186.1u pd=165.4u
+xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=160u l=2u ng=16
++ as=30.6p ad=27.2p ps=186.1u pd=165.4u
 
-* Miller compensation, 10.3 pF with an 11 kohm zero resistor
-* Rz is above 1/gm of the output stage, so the zero is left-half-plane and
-* keeps the margin with the 10 pF tester load in hold mode. A larger Rz
-* lets the loop gain hover near 0 dB at slow_cold through the feedforward.
-* 10.3 pF rather than more: the loop's crossover sets how far the tone after
-* the trim reads below the ramp's R1 C1 (-2.2 % at typical with 11.6 pF).
-xrzp  xp    zp    vss   rppd w=1u l=42u b=0
-xrzn  xn    zn    vss   rppd w=1u l=42u b=0
-* two 58.7u units a side, because one MIM device may not exceed 5625 um2
-xccp1 zp    outp  cap_cmim w=58.7u l=58.7u
-xccp2 zp    outp  cap_cmim w=58.7u l=58.7u
-xccn1 zn    outn  cap_cmim w=58.7u l=58.7u
-xccn2 zn    outn  cap_cmim w=58.7u l=58.7u
+* Miller compensation, 5.75 pF into the cascode source
+* 5.75 pF holds the crossover above 8 MHz at ff, wcs and 125 C while the
+* common-mode margin, which the same capacitors set, stays above 55 deg at
+* ss and -40 C.
+xccp1 sp    outp  cap_cmim w=62u l=62u
+xccn1 sn    outn  cap_cmim w=62u l=62u
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
@@ -107,16 +107,16 @@ xcsn  outn  cms   cap_cmim w=11.5u l=11.5u
 * amplifier, 5 uA tail
 xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=10u l=1u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 2u/2u: low gm keeps the crossover near 200 kHz, below the cmc pole
-xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=2u l=2u ng=1
+* 2u/4u: low gm keeps the crossover near 300 kHz, below the cmc pole
+xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=2u l=4u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=2u l=2u ng=1
+xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=2u l=4u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* diodes at the loads' current density, trimmed to 26.5u so that the
-* output common mode lands on 0.3 V
-xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=26.5u l=10u ng=3
-+ as=6.007p ad=6.007p ps=36.69u pd=36.69u
-xnkr  cr    cr    vss   vss   sg13_lv_nmos w=26.5u l=10u ng=3
-+ as=6.007p ad=6.007p ps=36.69u pd=36.69u
+* diodes at the loads' current density, trimmed to 25.8u so that the
+* output common mode lands near 0.29 V
+xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=25.8u l=10u ng=3
++ as=5.848p ad=5.848p ps=35.76u pd=35.76u
+xnkr  cr    cr    vss   vss   sg13_lv_nmos w=25.8u l=10u ng=3
++ as=5.848p ad=5.848p ps=35.76u pd=35.76u
 
 .ends ota1

@@ -241,67 +241,64 @@ proc int1_capacitors {} {
 #   nmos, pmos   fingers, finger width, length, gate, source, drain
 #   res          width, segment length, segments, first end, last end
 #   cap          side, top plate, bottom plate
-# The kit allows at most 5625 um2 of MIM in one device, so each 83u x 83u
-# Miller capacitor is drawn as two 58.7u units in parallel (0.03 % more area).
+# Each Miller capacitor is one 62u unit from its output to the cascode
+# source of its side.
 set ota_rows {
     {nmos vss {
-        xnlp_a  {8 10 10 bg vss sp}
-        xnln_a  {8 10 10 bg vss sn}
+        xnlp_a  {13 10 10 bg vss sp}
+        xnln_a  {13 10 10 bg vss sn}
     }}
     {nmos vss {
-        xnln_b  {8 10 10 bg vss sn}
-        xnlp_b  {8 10 10 bg vss sp}
+        xnln_b  {13 10 10 bg vss sn}
+        xnlp_b  {13 10 10 bg vss sp}
     }}
     {nmos vss {
-        xnkp    {4 10 10 cmc vss sp}
-        xnkn    {4 10 10 cmc vss sn}
+        xnkp    {3 10 10 cmc vss sp}
+        xnkn    {3 10 10 cmc vss sn}
         xnbl    {5 10 10 bc vss bc}
         xnbc    {1 10 2 vcas bc vcas}
     }}
     {nmos vss {
-        xnks    {3 8.835 10 cmc vss cmc}
-        xnkr    {3 8.835 10 cr vss cr}
-        xncp    {8 10 2 vcas sp xp}
-        xncn    {8 10 2 vcas sn xn}
-        xnop    {2 6 4 xp vss outp}
-        xnon    {2 6 4 xn vss outn}
+        xnks    {3 8.6 10 cmc vss cmc}
+        xnkr    {3 8.6 10 cr vss cr}
+        xncp    {12 10 2 vcas sp xp}
+        xncn    {12 10 2 vcas sn xn}
+        xnop    {4 6 4 xp vss outp}
+        xnon    {4 6 4 xn vss outn}
     }}
     {pmos vdd {
         xpb     {1 10 1 ibias vdd ibias}
-        xpt     {8 10 1 ibias vdd tail}
+        xpt     {12 10 1 ibias vdd tail}
         xpbn    {1 10 1 ibias vdd vcas}
-        xpop    {4 10 1 ibias vdd outp}
-        xpon    {4 10 1 ibias vdd outn}
+        xpop    {16 10 2 ibias vdd outp}
+        xpon    {16 10 2 ibias vdd outn}
         xpct    {1 10 1 ibias vdd ctail}
     }}
     {pmos ctail {
-        xpcs    {1 2 2 cms ctail cmc}
-        xpcr    {1 2 2 vcm ctail cr}
+        xpcs    {1 2 4 cms ctail cmc}
+        xpcr    {1 2 4 vcm ctail cr}
     }}
-    {pmos tail {
+    {pmos vdd {
         xpip_a  {20 10 4 inp tail xp}
         xpin_a  {20 10 4 inn tail xn}
     }}
-    {pmos tail {
+    {pmos vdd {
         xpin_b  {20 10 4 inn tail xn}
         xpip_b  {20 10 4 inp tail xp}
     }}
-    {pmos tail {
-        xpap    {1 10 10 vcm tail xp}
-        xpan    {1 10 10 vcm tail xn}
+    {pmos vdd {
+        xpap    {1 10 2 vcm tail xp}
+        xpan    {1 10 2 vcm tail xn}
     }}
     {res vss {
-        xrbg    {0.5 160 12 cmc bg}
+        xrbg    {0.5 160 24 cmc bg}
+        xrbc    {0.5 120 3 bc bg}
         xrsp    {0.5 160 6 outp cms}
         xrsn    {0.5 160 6 outn cms}
-        xrzp    {1 42 1 xp zp}
-        xrzn    {1 42 1 xn zn}
     }}
     {cap {} {
-        xccp_a  {58.7 zp outp}
-        xccn_a  {58.7 zn outn}
-        xccn_b  {58.7 zn outn}
-        xccp_b  {58.7 zp outp}
+        xccp    {62 sp outp}
+        xccn    {62 sn outn}
         xcsp    {11.5 outp cms}
         xcsn    {11.5 outn cms}
     }}
