@@ -82,12 +82,12 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The planted
 faults are a layout fault in the integrator1 configuration (half of an R1
 chain on the wrong summing node), which LVS catches, crossed Miller
-capacitors in ota2, which ota2_phase_margin catches, one of the twelve PMOS
+capacitors in ota1 and in ota2, which ota1_phase_margin and
+ota2_phase_margin catch (the ota1 patch crosses the drawing too, because
+ota1 is simulated extracted), one of the twelve PMOS
 devices of a DAC1 reference switch, which moves the DAC gain and offset that
 the model takes and which dac_switch_ratio catches, and a comb register of
-the decimator one bit short, which logic_bench catches. The crossed Miller
-capacitors on ota1 no longer reach the simulated circuit since ota1 is
-drawn, and that case stays in as a listed miss. The datasheet (`doc/datasheet.rst`) gives the block figures
+the decimator one bit short, which logic_bench catches. The datasheet (`doc/datasheet.rst`) gives the block figures
 at every corner, the crossings record (`doc/crossings.rst`) the runs at the
 crossings of the ranges and with mismatch, and the pending list the open
 items with their best figures, among them the loop's excess delay at each
