@@ -107,16 +107,17 @@ xcsn  outn  cms   cap_cmim w=11.5u l=11.5u
 * amplifier, 5 uA tail
 xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=10u l=1u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 2u/4u: low gm keeps the crossover near 300 kHz, below the cmc pole
-xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=2u l=4u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=2u l=4u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* diodes at the loads' current density, trimmed to 25.8u so that the
-* output common mode lands near 0.29 V
-xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=25.8u l=10u ng=3
-+ as=5.848p ad=5.848p ps=35.76u pd=35.76u
-xnkr  cr    cr    vss   vss   sg13_lv_nmos w=25.8u l=10u ng=3
-+ as=5.848p ad=5.848p ps=35.76u pd=35.76u
+* 4u/4u: low gm keeps the crossover near 300 kHz, below the cmc pole, and a
+* VGS low enough to hold the 5 uA tail in saturation at ss, 1.08 V and 125 C
+xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* diodes at the loads' current density, trimmed to 27.3u so that the
+* output common mode lands between 0.27 and 0.31 V
+xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
++ as=6.188p ad=6.188p ps=37.76u pd=37.76u
+xnkr  cr    cr    vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
++ as=6.188p ad=6.188p ps=37.76u pd=37.76u
 
 .ends ota1

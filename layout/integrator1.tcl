@@ -259,8 +259,8 @@ set ota_rows {
         xnbc    {1 10 2 vcas bc vcas}
     }}
     {nmos vss {
-        xnks    {3 8.6 10 cmc vss cmc}
-        xnkr    {3 8.6 10 cr vss cr}
+        xnks    {3 9.1 10 cmc vss cmc}
+        xnkr    {3 9.1 10 cr vss cr}
         xncp    {12 10 2 vcas sp xp}
         xncn    {12 10 2 vcas sn xn}
         xnop    {4 6 4 xp vss outp}
@@ -275,8 +275,8 @@ set ota_rows {
         xpct    {1 10 1 ibias vdd ctail}
     }}
     {pmos ctail {
-        xpcs    {1 2 4 cms ctail cmc}
-        xpcr    {1 2 4 vcm ctail cr}
+        xpcs    {1 4 4 cms ctail cmc}
+        xpcr    {1 4 4 vcm ctail cr}
     }}
     {pmos vdd {
         xpip_a  {20 10 4 inp tail xp}
