@@ -43,7 +43,8 @@ xpan  xn    vcm   tail  vdd   sg13_lv_pmos w=10u l=2u ng=1
 * Loads, 30 uA a side, L = 10 um because their flicker current falls with L.
 * Nine tenths hang on bg, so the common-mode loop drives only the small part
 * at speed. bg follows cmc through 2 Mohm and the load copy bc through
-* 190 kohm, which brings bg near its final value within a few us of power-up.
+* 190 kohm. After power-up bc charges bg about ten times faster than cmc
+* alone would.
 xnlp  sp    bg    vss   vss   sg13_lv_nmos w=260u l=10u ng=26
 + as=47.6p ad=44.2p ps=289.5u pd=268.8u
 xnln  sn    bg    vss   vss   sg13_lv_nmos w=260u l=10u ng=26
@@ -81,7 +82,7 @@ xnop  outp  xp    vss   vss   sg13_lv_nmos w=24u l=4u ng=4
 + as=6.12p ad=4.08p ps=38.04u pd=25.36u
 xnon  outn  xn    vss   vss   sg13_lv_nmos w=24u l=4u ng=4
 + as=6.12p ad=4.08p ps=38.04u pd=25.36u
-* L = 2 um: with 1 um their flicker noise ranked second at 125 C
+* L = 2 um: with 1 um their flicker noise was among the largest at 125 C
 xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=160u l=2u ng=16
 + as=30.6p ad=27.2p ps=186.1u pd=165.4u
 xpon  outn  ibias vdd   vdd   sg13_lv_pmos w=160u l=2u ng=16
