@@ -173,6 +173,45 @@ The failures met in the circuits are listed in the table below.
      - 2 um loads raised the input noise at fast_hot from 18.72 to
        19.09 uV through their flicker noise.
      - 3 um loads (18.85 uV).
+   * - ota1
+     - The loop in the integrator crossed at only 2.5 to 10 MHz, and at ff,
+       wcs and -40 C its phase margin was 54.4 deg. With the currents
+       doubled and the Miller capacitors still on the first-stage outputs,
+       the crossover spread from 7.3 to 19.6 MHz at 47 deg, because the
+       output stage's gm was small against about 6 pF of load.
+     - 5.75 pF Miller capacitors into the cascode sources, with no zero
+       resistor, a 60 uA tail and 45 uA a side in the output stage. The loop
+       crosses at 8.9 to 11.0 MHz with at least 55.7 deg (extracted).
+   * - ota1
+     - An 800u/2u input pair lowered the tail, the pair ran at 0.16 V of
+       drain-source voltage at fast_hot and the gain fell to 56.8 dB.
+     - The 400u/4u pair is kept.
+   * - ota1
+     - With the bias block's 8.8 uA at fast_hot the input pair entered
+       triode with its wells on the tail.
+     - The input wells sit on VDD, whose body effect lifts the tail by about
+       0.1 V.
+   * - ota1
+     - 80u/1u output current sources raised the input noise at fast_hot to
+       20.9 uV through their flicker noise.
+     - 160u/2u.
+   * - ota1
+     - Loads biased from the cascode-bias copy alone let the loop bench find
+       both outputs high (1.18 V), because the 10u/10u steering devices could
+       not lift the first stage.
+     - A 190 kohm tie from the copy beside the 2 Mohm feed, and 10u/2u
+       steering devices.
+   * - ota1
+     - At ss, 1.08 V and 125 C the 2u/4u common-mode amplifier pair left its
+       tail source in triode, and the noise bench found the output common
+       mode at 0.21 V.
+     - A 4u/4u pair with 27.3u diodes.
+   * - ota1
+     - A smaller load feed resistor (500 or 250 kohm) for a faster start-up
+       brought the load-bias pole up to the common-mode crossover, which fell
+       to 13 to 28 deg of margin and rang at start-up. The common mode still
+       settles only 16 to 20 us after the supply ramp.
+     - Not used. Listed in the pending list.
 
 2. Benches and tools
 ====================
