@@ -73,8 +73,11 @@ xrs_1   tp       vg tn       vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 xrs_2   tp       vg tn       vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
 
-* zero Rz, 38.7 kohm wanted: two units give 37.5 kohm, 3 % low, well inside
-* the 0.4 to 0.6 Ts that the loop delay may take
+* zero Rz, two units, 37.5 kohm
+* The 38.7 kohm of the coefficient set compensates 0.5 Ts of loop delay. The
+* measured paths take 0.55 to 0.61 Ts, and the model's delay sweep gives the
+* best worst case over k near two units, while a larger Rz costs the hot end
+* (make delay-sweep), so the 3 % shortfall stays.
 xrzp_1  sump     vg rzp_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xrzp_2  rzp_1    vg zp       vss sg13_hv_nmos w=1.35u l=3.6u ng=1

@@ -315,3 +315,132 @@ first integrator was drawn. The findings are kept in the table below.
        faster common-mode start-up is open.
      - half_scale, transfer and the model bench print the density of each
        half of the window (covered). Listed in the pending list.
+
+5. Findings on the second transistor design
+===========================================
+
+The second design was read from its netlists, block runs and model records,
+and the model was rerun with the loop's measured delays removed one at a
+time. One more reader then worked concrete cases through the revised plan.
+The table below keeps those findings with the fix in the design and the run
+that covers each one. The figures quoted as covering come from ``signoff
+sim`` runs of the merged design on 2026-12-24, with the first integrator
+extracted and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run, status
+   * - RV12
+     - Rdac2 was a chain of 30 unit devices, a distributed RC line, so a DAC2
+       step reached half of its final current 43 to 100 ns after the DFF
+       edge, against a loop designed for 0.5 Ts.
+     - Degrades model SNDR by up to 8.6 dB at a cold typical part
+     - Rdac2 is a T-network of the unit device (two-unit and three-unit
+       arms, a shunt of two units in parallel), with DAC2 switches of its
+       own.
+     - dac_step: both DAC steps 2.2 to 2.7 ns, dac2_ratio_error -2.1 to
+       -0.4 %, and the one-unit shunt fault (covered).
+   * - RV13
+     - OTA1's loop in its integrator crossed at 2.5 to 10 MHz, and the ff,
+       wcs, -40 C crossing gave 54.4 deg.
+     - Degrades model SNDR, misses a margin at a crossing
+     - Miller capacitors into the cascode sources, 60 uA tail and 45 uA a
+       side in the output stage, 167 uA in all.
+     - ota1_crossover, 8.9 to 11.0 MHz extracted, at least 55.7 deg;
+       ota1_loop at the eight crossings, at least 8.04 MHz and 59.3 deg
+       (covered).
+   * - RV14
+     - No row judged the typical part away from 27 C.
+     - Can hide a part below the SNDR row
+     - Project rows for the model at both ends of the temperature range.
+     - model_temperature: 78.5 dB at -40 C and 73.8 dB at 125 C (covered).
+   * - RV15
+     - The OTAs followed only to 0.62 and 0.76 VFS at fast_hot, and the
+       model gave 58.5 to 67.5 dB at -1 dBFS.
+     - Degrades linearity up to full scale
+     - ota2 with wider output devices and a stiffer cascode bias. The model
+       clips each integrator at its measured linear range.
+     - integrator_range: int2 0.85 to 1.06 VFS (met), int1 0.98 and
+       1.19 VFS but 0.49 VFS at fast_hot, where the bias block gives
+       8.8 uA (open, listed). sndr_m1dbfs 77.3 dB at typical (covered).
+   * - RV16
+     - Both OTAs reached most of their load gates through 1 to 3 Mohm, so
+       the loop started about 28 us after the supply ramp at fast_hot.
+     - Costs CI time, hides a slow start-up
+     - ota2 with short loads behind 6 Mohm (3.0 to 7.5 us). ota1 with a
+       tie from the cascode-bias copy (16 to 20 us).
+     - loop_settling: 16.8 to 20.6 us against 10 us (open, listed). The
+       window stays at clock 192.
+   * - RV17
+     - The bitstream at +0.5 FS held runs of up to 9 ones.
+     - Degrades margin
+     - The timing fixes of RV12, RV13 and RV21.
+     - idle_run_length: 5 at typical and fast_hot, 10 at slow_cold, where
+       the model with that part's block runs gives 8 and the high k sets it
+       (open, listed).
+   * - RV18
+     - A VG rising by 2 mV/K takes a fast, low-capacitance part to 1.84 V
+       at -40 C, outside the k3 window.
+     - Blocks pair_hd3 at a crossing
+     - VG stays flat within 1 % over temperature.
+     - gate_temperature_drift, pair_hd3_fast_cold and model_temperature at
+       fast_hot and -40 C, 73.9 dB (covered).
+   * - RV19
+     - The slow part trimmed to about 2.5 V at -40 C is limited by HD3 to
+       about 72 dB.
+     - Degrades model SNDR at slow_cold
+     - The unit length was swept as the lever. Longer units of the same
+       resistance lower the worst k3 magnitude at the slow end from 0.0165 to 0.0158
+       but raise it at the fast end from 0.0100 to 0.0206 (``make
+       unit-sweep``), so the 3.6 um unit stays.
+     - unit-sweep record and pair_hd3 at every corner (covered).
+   * - RV20
+     - The T-network lowers the resistance behind OTA2's summing node, and
+       its feedback factor falls from 0.75 to 0.53.
+     - Can block ota2_phase_margin
+     - 0.47 pF Miller capacitors, about 0.24 pF on each summing node.
+     - ota2_crossover and the ota2 rows with the network at 125 C: at least
+       8.4 MHz and 64 deg (covered).
+   * - RV21
+     - The measured delays put the paths beyond the 0.4 to 0.6 Ts of the
+       sampled-data run, while Rz compensates 0.5 Ts, and Rz was 3 % short.
+     - Degrades model SNDR
+     - The model takes each DAC's step and each path's delay from dac_step.
+       The delay sweep and the model with the corners' block runs give the
+       best worst case near two units of Rz, so Rz stays at 37.5 kohm.
+     - ``make delay-sweep`` and the model bench (covered).
+   * - RV22
+     - PD stops the analog blocks but not the decimator.
+     - Blocks the PD current row
+     - The logic's clock stops in PD through the kit's clock gate.
+     - Open until the PD mode is built (listed).
+   * - RV23
+     - The DAC2 switch budget was written as 0.1 % of the transresistance.
+     - Minor
+     - The T loads its switch with 41.8 kohm, and dac_switch judges the
+       DAC2 switch against that (0.74 % at slow_cold).
+     - dac_switch and dac_step (covered).
+   * - RV24
+     - Nine whole-modulator runs took 21 to 39 minutes each and CI 4032 s.
+     - Costs CI time
+     - One typical half_scale run was profiled. The window stays at clock
+       192 until the common modes settle in 10 us.
+     - CI wall time in the README; ci_time stays listed.
+   * - RV25
+     - A HOLD routed through the synchroniser would leave a bench source
+       between blocks.
+     - Minor
+     - HOLD goes from its pin to the dac and the test switches.
+     - trim and logic_bench (covered).
+   * - RV26
+     - The fast part with low-capacitance passives at -40 C gave 69.7 dB.
+     - Blocks model SNDR at a crossing
+     - The timing fixes of RV12, RV13 and RV21.
+     - model_temperature_fast_cold, 73.9 dB, and model_temperature_slow_hot,
+       72.7 dB (covered).

@@ -80,7 +80,7 @@ def main():
             f"Each cell gives R1 of one side and k3 in 1/V2 of the differential input at {TEMPERATURE} C, from",
             "a seventh-order fit of a +-0.5 V DC sweep of a pair of four-unit chains (schematic, no",
             f"mismatch). Every unit has the W/L of the drawn {DRAWN[0]}u/{DRAWN[1]}u unit. HD3 at "
-            f"{AMPLITUDE * 1e3:.0f} mV is 20 log(|k3| A^2 / 4).", ""]
+            f"{AMPLITUDE * 1e3:.0f} mV is 20 log(k3 A^2 / 4), k3 taken by magnitude.", ""]
     for corner, gates in ENDS.items():
         text += [f"{corner}, {TEMPERATURE} C", "", ".. list-table::", "   :header-rows: 1", "",
                  "   * - VG (V)"] + [f"     - L = {length:g} um" for length in LENGTHS]
@@ -89,7 +89,7 @@ def main():
             text += [f"     - {results[(corner, length)][gate][0] / 1e3:.1f} k, "
                      f"{results[(corner, length)][gate][1]:+.4f}" for length in LENGTHS]
         text.append("")
-    text += ["The worst |k3| at each end is listed in the table below.", "",
+    text += ["The worst k3 magnitude at each end is listed in the table below.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Unit length"]
     text += [f"     - worst at {corner}" for corner in ENDS]
     for length in LENGTHS:
