@@ -105,6 +105,8 @@ The make targets are listed in the table below.
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make layout` | the drawn first-integrator cells into `build/gds` (every bench target runs it first) |
 | `make layout-png` | the datasheet pictures of the drawn cells |
+| `make delay-sweep` | model SNDR against the loop's total delay at both ends of k, and the choice of Rz, into `doc/records/delay_sweep.txt` |
+| `make unit-sweep` | k3 of the input pair against the unit's length at the cold ends of VG, into `doc/records/unit_sweep.rst` |
 | `make k3-sweep` | k3 of the input pair over VG, corner and temperature, into `doc/records/k3_sweep.rst` |
 | `make crossings` | each block's shortest bench at eight crossings of the ranges, into `doc/records/crossings.txt` |
 | `make mismatch` | half_scale at typical with five mismatch samples, into `doc/records/mismatch.txt` |
