@@ -75,9 +75,10 @@ xrs_2   tp       vg tn       vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 
 * zero Rz, two units, 37.5 kohm
 * The 38.7 kohm of the coefficient set compensates 0.5 Ts of loop delay. The
-* measured paths take 0.55 to 0.61 Ts, and the model's delay sweep gives the
-* best worst case over k near two units, while a larger Rz costs the hot end
-* (make delay-sweep), so the 3 % shortfall stays.
+* measured paths take 0.55 to 0.61 Ts. There the delay sweep (make
+* delay-sweep) gives its best worst case over k between 1.67 and 2 units, the
+* model with the corners' block runs gives both the same worst case within
+* 0.1 dB, and a larger Rz costs the hot end, so the 3 % shortfall stays.
 xrzp_1  sump     vg rzp_1    vss sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xrzp_2  rzp_1    vg zp       vss sg13_hv_nmos w=1.35u l=3.6u ng=1

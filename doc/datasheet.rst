@@ -144,8 +144,8 @@ VG, so every loop ratio is a count ratio.
    C1, "15.3 pF a side, four 50.5 um cap_cmim units", ""
    "f_u1 target, 0.17 fs / 2 pi", 138.5 kHz, ""
    R2, 150 kohm, 8
-   Rdac2, "562 kohm (554 kohm wanted, 1.5 % high)", 30
-   Rz, "37.5 kohm (38.7 kohm wanted, 3 % low)", 2
+   Rdac2, "T-network, 543 kohm by its counts (554 kohm wanted)", "arms of 2 and 3, shunt of 2 in parallel"
+   Rz, "37.5 kohm (38.7 kohm for 0.5 Ts of delay, kept for the measured 0.55 to 0.61 Ts)", 2
    C2, "3.83 pF a side, one unit", ""
    Loop delay, "0.5 Ts, latch on the rising edge and DAC on the falling edge", ""
 
@@ -156,14 +156,14 @@ given beside the devices. The blocks are listed in the table below.
    :header: Block, Contents
 
    int1_resistors, "R1 and Rdac1 chains, drawn"
-   ota1, "two-stage PMOS-input Miller OTA, 400u/4u input pair, cascoded NMOS loads, 40 uA tail, 10.3 pF Miller with 11 kohm zero, drawn"
+   ota1, "two-stage PMOS-input OTA, 400u/4u input pair, cascoded NMOS loads, 60 uA tail, 45 uA a side in the output stage, 5.75 pF compensation into the cascode sources, drawn"
    int1_capacitors, "C1 as two matched cap_cmim arrays, drawn"
    integrator1, "the three drawn cells, the HOLD test switches and the wire loads that join the cells"
-   int2_resistors, "R2, Rdac2 and Rz chains"
-   ota2, "two-stage Miller OTA as ota1, 16u/1.6u input pair on a 10 uA tail, 15 uA output stage, 0.68 pF Miller with 29 kohm zero"
+   int2_resistors, "R2 and Rz chains and the Rdac2 T-network"
+   ota2, "two-stage Miller OTA, 16u/1.6u input pair on a 10 uA tail, 3u/3u loads mostly behind 6 Mohm, 15 uA output stage, 0.47 pF Miller with 29 kohm zero"
    integrator2, "ota2, int2_resistors and C2"
    quantizer, "PMOS StrongArm, NOR SR latch, falling-edge master-slave flip-flop"
-   dac, "reference transmission gates with NOR drivers, HOLD opens every switch"
+   dac, "reference transmission gates with NOR drivers, DAC2 switches of their own for the T, HOLD opens every switch"
    gate_generator, "Brokaw bandgap loop with start-up, 587 kohm rppd string, 5-bit PMOS tree, level shifters, 15.3 pF on VG"
    bias, "beta-multiplier reference with a start-up branch, three 5 uA sinks"
    vcm, "rppd divider between VREFP and VREFN with 3 pF decoupling"
@@ -197,9 +197,15 @@ where the leak is (1 + R2/Rdac2) vc2 k / (A2 R2 C2), and its output is
 v2 = vc2 + (Rz C2 / k) dvc2/dt, clipped and lagged in the same way with
 OTA2's figures. VFS is 0.5 V and g is the DAC-to-input gain
 ratio. The StrongArm takes the sign of v2 at the rising edge. The DAC levels
-d1 and d2 switch half a period later, at the falling edge, plus each DAC's
-own measured delay for a 0-to-1 and a 1-to-0 step. The DAC2 delay includes
-the 30-unit Rdac2 chain, which passes half of a step only after 43 to 100 ns.
+d1 and d2 switch half a period later, at the falling edge, plus a delay
+taken from the dac_step bench. Each DAC keeps its own rise and fall, and the
+rest of its integrator's measured path delay, less the half-time of the
+OTA's lag, ln 2 / (2 pi f), is added to both edges. The step that holds an
+edge takes the old and new levels in proportion, so the delays are not
+rounded to the model's 3 ns steps. Rdac2 is Rdac1 times the T's ratio to
+Rdac1 as dac_step measured it, because each arm next to a switch carries
+about 0.22 V. Each integrator is clipped at its measured linear range, where
+its slope leaves 10 % of its value at zero output.
 Input-referred noise is one seeded Gaussian sample per clock whose power in
 20 Hz to 20 kHz equals the figure of the noise bench. The factor k is 1 at a
 corner's own temperature and scales every triode conductance in the k sweep.

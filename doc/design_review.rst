@@ -412,8 +412,11 @@ extracted and every other block from its schematic.
        sampled-data run, while Rz compensates 0.5 Ts, and Rz was 3 % short.
      - Degrades model SNDR
      - The model takes each DAC's step and each path's delay from dac_step.
-       The delay sweep and the model with the corners' block runs give the
-       best worst case near two units of Rz, so Rz stays at 37.5 kohm.
+       At 0.6 Ts the delay sweep puts the best worst case over k between
+       1.67 and 2 units of Rz (74.0 and 72.1 dB, ideal OTAs), and the model
+       with the block runs of slow_cold at -40 C, typical at 125 C and
+       typical gives 73.2 and 73.3 dB worst case for the two, so Rz stays at
+       37.5 kohm. A larger Rz costs the hot end.
      - ``make delay-sweep`` and the model bench (covered).
    * - RV22
      - PD stops the analog blocks but not the decimator.
