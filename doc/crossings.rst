@@ -95,3 +95,24 @@ given in the table below.
 The density's sigma is close to one count of the 256-clock window (0.0039),
 so the mismatch moves it by about a count. The highest sample lies 1.8
 counts below the upper limit and the lowest 2.8 counts above the lower one.
+
+5. Loop benches on the faster OTAs
+==================================
+
+Sections 2 to 4 describe the design before the Rdac2 T-network and the
+faster OTAs, and ``make crossings`` and ``make mismatch`` have not been
+rerun since. The loop benches of both OTAs were run at all eight crossings
+with ``signoff sim`` on the new cells (ota1 extracted, ota2 schematic, VG
+2.05 V), with the worst figures given in the table below.
+
+.. csv-table::
+   :header: Figure, Worst, Crossing, Limit
+
+   ota1 loop crossover (normal mode), 8.04 MHz, ff_wcs_hot, at least 7.7 MHz (project)
+   "ota1 phase margin, normal and hold", 59.3 deg, "ss_bcs_hot, hold", at least 55 deg
+   "ota1 phase margin, common mode", 56.3 deg, "ss_cold, hold", at least 55 deg
+   "ota1 at ff, wcs, -40 C (54.4 deg before)", "70.0, 65.8 deg", ff_wcs_cold, at least 55 deg
+   ota2 loop crossover, 8.98 MHz, ss_bcs_hot, at least 7.7 MHz (project)
+   ota2 phase margin, 62.6 deg, ss_bcs_hot, at least 55 deg
+   ota2 DC gain, 63.4 dB, ff_hot_low, at least 60 dB
+   "ota2 phase margin, common mode", 63.7 deg, "", at least 55 deg

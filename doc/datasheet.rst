@@ -61,8 +61,8 @@ The table below gives each figure as its lowest, typical and highest value
 over the three corners of the specification: typical (tt, 1.2 V, 27 C, VDDH
 3.3 V), slow_cold (ss, 1.08 V, -40 C, VDDH 3.0 V, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 125 C, VDDH 3.6 V, bcs). Every figure comes
-from the CI run of 2026-12-23 on a clean clone (``make test``, commit
-a137f9d). "Extracted" means that the first integrator's three drawn cells
+from the CI run of 2026-12-24 on a clean clone (``make test``, commit
+694fdc3). "Extracted" means that the first integrator's three drawn cells
 are simulated from their extracted layout and every other block from its
 schematic with junction areas and estimated wire loads. "Model" means the
 real-number model of section 5 with the parameters of that run's block runs.
@@ -71,19 +71,26 @@ Where a row takes mismatch samples, the figure is the worst of ten.
 .. csv-table::
    :header: Parameter, Min, Typ, Max, Limit, Source
 
-   "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 71.1 dB, 77.9 dB, 77.9 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
+   "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 73.26 dB, 77.22 dB, 77.22 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
+   "SNDR at -1 dBFS, 5 kHz", 65.58 dB, 77.20 dB, 79.85 dB, at least 70 dB (project; typical),"model, four seeds pooled"
+   "SNDR of a part trimmed at 27 C, at -40 and 125 C", 72.69 dB, "78.47, 73.82 dB", "", at least 70 dB (project), "model, four seeds pooled"
    "Density at +0.5 FS, clocks 192 to 447", 0.7500, 0.7500, 0.7539, 0.735 to 0.765, "transistors, extracted"
-   "Model density minus transistor density, same clocks", -0.0039, -0.0039, 0, -0.01 to +0.01, "model and transistors, extracted"
-   "Density error at -0.5, -0.25, +0.25 FS", "", "0.0039 (at -0.25 FS)", "", at most 0.015 (typical), "transistors, extracted"
-   "Power from VDD and VDDH, +0.5 FS", 0.129 mW, 0.228 mW, 0.411 mW, at most 0.7 mW (typical), "transistors, extracted"
-   "Input noise at 125 C, 20 Hz to 20 kHz", 15.59 uV, 15.94 uV, 17.66 uV, at most 20 uV, "estimate from .noise, extracted"
-   "HD3 of the R1 pair at 250 mV, 10 samples", -86.1 dBc, -78.1 dBc, -74.0 dBc, at most -72 dBc, "transient sweep, extracted pair"
-   "f_u1 error after the 27 C trim", -2.31 %, -2.22 %, -0.75 %, -3 to +3 %, "tester procedure, extracted"
-   "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0020 %, -0.0005 %, -0.0005 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
-   OTA1 DC gain, 60.8 dB, 68.8 dB, 70.3 dB, at least 60 dB, "extracted ota1"
-   "OTA1 phase margin, differential", 57.0 deg, 76.3 deg, 76.3 deg, at least 55 deg, "extracted ota1"
-   OTA2 DC gain, 63.4 dB, 68.1 dB, 69.2 dB, at least 60 dB, schematic
-   "OTA2 phase margin, differential", 67.5 deg, 80.3 deg, 82.6 deg, at least 55 deg, schematic
+   "Model density minus transistor density, same clocks", 0, 0, 0, -0.01 to +0.01, "model and transistors, extracted"
+   "Density error at -0.5, -0.25, +0.25 FS", "", 0, "", at most 0.015 (typical), "transistors, extracted"
+   "Power from VDD and VDDH, +0.5 FS", 0.177 mW, 0.316 mW, 0.568 mW, at most 0.7 mW (typical), "transistors, extracted"
+   "Input noise at 125 C, 20 Hz to 20 kHz", 16.65 uV, 16.98 uV, 17.58 uV, at most 20 uV, "estimate from .noise, extracted"
+   "HD3 of the R1 pair at 250 mV, 10 samples", -86.1 dBc, -78.1 dBc, -73.95 dBc, at most -72 dBc, "transient sweep, extracted pair"
+   "f_u1 error after the 27 C trim", +0.08 %, +0.66 %, +1.51 %, -3 to +3 %, "tester procedure, extracted"
+   "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0003 %, -0.0003 %, +0.0003 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
+   OTA1 DC gain, 67.8 dB, 71.4 dB, 72.8 dB, at least 60 dB, "extracted ota1"
+   "OTA1 phase margin, differential, worse of normal and hold", 55.7 deg, 63.0 deg, 71.4 deg, at least 55 deg, "extracted ota1"
+   "OTA1 loop crossover in the integrator, normal mode", 8.86 MHz, 10.13 MHz, 11.01 MHz, at least 7.7 MHz (project), "extracted ota1"
+   OTA2 DC gain, 63.6 dB, 69.0 dB, 70.2 dB, at least 60 dB, schematic
+   "OTA2 phase margin, differential", 64.0 deg, 75.6 deg, 75.8 deg, at least 55 deg, schematic
+   "OTA2 loop crossover, also with the network at 125 C", 8.41 MHz, 12.79 MHz, 18.88 MHz, at least 7.7 MHz (project), schematic
+   "DAC1 and DAC2 step, DFF edge to half the current", 2.17 ns, 2.19 ns, 2.68 ns, at most 10 ns (project), "dac_step, extracted"
+   "Linear range of integrator 1 and 2", "0.49, 0.85 VFS", "0.98, 1.00 VFS", "1.19, 1.06 VFS", at least 0.8 VFS (project), "integrator_range, extracted"
+   "Common modes settled after the supply ramp", 16.8 us, 17.5 us, 20.6 us, at most 10 us (project), "transistors, extracted"
    Bias current after a slow ramp, 3.15 uA, 5.23 uA, 8.84 uA, at least 1 uA, schematic
    Quantizer decision at 1 mV, 0.55 ns, 0.79 ns, 1.56 ns, at most 20 ns (project), schematic
    "Largest step of the string in R", 1.67 %, 1.86 %, 2.10 %, at most 2 % (project), schematic
@@ -105,18 +112,25 @@ corner in the table below.
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
    "Trim code of the corner's part (DC search at 27 C)", 18, 28, 5, not 0 or 31
-   "Model SNDR, seeds 1 to 4 alone", "77.4, 77.4, 77.8, 79.0 dB", "70.4, 72.9, 69.7, 72.0 dB", "75.4, 76.4, 75.7, 75.9 dB", ""
-   "Density at +0.5 FS, first and second half of the window", "0.742, 0.758", "0.742, 0.766", "0.750, 0.750", ""
-   "Peaks of integrator 1 and 2 at +0.5 FS, transistors (VFS)", "0.50, 0.42", "0.82, 0.99", "0.33, 0.27", ""
-   "Peaks of integrator 1 and 2 at -6 dBFS, model (VFS)", "0.51, 0.46", "0.98, 1.55", "0.40, 0.32", ""
-   "f_u1 error after trim (tester code)", -2.22 % (18), -2.31 % (29), -0.75 % (6), -3 to +3 %
+   "Model SNDR, seeds 1 to 4 alone", "77.2, 77.4, 77.2, 77.1 dB", "72.8, 73.6, 73.2, 73.6 dB", "75.7, 76.1, 75.5, 76.1 dB", ""
+   "Density at +0.5 FS, first and second half of the window", "0.750, 0.750", "0.750, 0.758", "0.750, 0.750", ""
+   "Peaks of integrator 1 and 2 at +0.5 FS, transistors (VFS)", "0.38, 0.29", "0.70, 0.74", "0.28, 0.23", ""
+   "Peaks of integrator 1 and 2 at -6 dBFS, model (VFS)", "0.38, 0.33", "0.70, 0.78", "0.27, 0.24", ""
+   "Longest run of equal bits at +0.5 FS, transistors and model", "5, 5", "10, 8", "5, 5", at most 6 (project)
+   "HD3 margin of the R1 pair to -72 dBc, 10 samples", 6.1 dB, 1.95 dB, 14.1 dB, ""
+   "f_u1 error after trim (tester code)", +0.66 % (19), +1.51 % (30), +0.08 % (6), -3 to +3 %
    "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.4 dBc (-40 C), at most -72 dBc (project)
-   "OTA1 phase margin, common mode", 65.7 deg, 69.2 deg, 60.3 deg, at least 55 deg
-   OTA1 loop crossover in hold mode, 2.5 MHz, 4.1 MHz, 1.8 MHz, ""
-   "OTA2 phase margin, common mode", 67.4 deg, 64.0 deg, 65.0 deg, at least 55 deg
-   OTA2 loop crossover, 11.1 MHz, 16.8 MHz, 8.0 MHz, ""
+   "Model SNDR, fast part at -40 C and slow part at 125 C", "", 72.69 dB (125 C), 73.90 dB (-40 C), at least 70 dB (project)
+   "OTA1 phase margin, normal and hold mode", "66.6, 63.0 deg", "71.4, 72.2 deg", "59.9, 55.7 deg", at least 55 deg
+   "OTA1 phase margin, common mode", 62.5 deg, 57.8 deg, 61.0 deg, at least 55 deg
+   "OTA1 loop crossover, normal and hold mode", "10.1, 7.8 MHz", "11.0, 9.0 MHz", "8.9, 6.5 MHz", at least 7.7 MHz in normal mode (project)
+   "OTA1 current, 5 uA bench bias", 167 uA, 162 uA, 170 uA, ""
+   "OTA2 phase margin, common mode", 78.0 deg, 82.7 deg, 65.1 deg, at least 55 deg
+   "OTA2 loop crossover, at the corner and with the network at 125 C", "12.8, 9.0 MHz", "18.9, 8.4 MHz", "9.5, 9.5 MHz", at least 7.7 MHz (project)
+   "Path delay, DFF edge to half the change of integrator 1 and 2's slope", "16.0, 9.5 ns", "13.9, 8.8 ns", "20.6, 12.0 ns", ""
+   "T-network against 543/75 Rdac1", -2.07 %, -0.45 %, -0.65 %, -3 to +3 % (project)
    Bias settling, 7.4 us, 8.0 us, 6.5 us, at most 20 us
-   Worst DAC switch as a share of Rdac, 0.23 %, 0.68 %, 0.24 %, at most 1 % (project)
+   Worst DAC switch as a share of its DAC resistor, 0.26 %, 0.74 %, 0.29 %, at most 1 % (project)
    Current from VDDH, 7.6 uA, 6.5 uA, 9.0 uA, at most 15 uA (project)
    VG shift over VDDH 3.0 to 3.6 V, 0.0005 %, 0.0003 %, 0.035 %, at most 0.2 % (project)
    "VG drift, -40 to 125 C", 0.11 %, 0.28 %, 0.15 %, at most 1 % (project)
@@ -215,8 +229,9 @@ corner's own temperature and scales every triode conductance in the k sweep.
 
 The model bench runs the blocks at each corner with the code trimmed at 27 C
 and passes their figures to the model. The table below lists them as the
-model bench printed them (``make model-bench``, doc/records/model_bench.txt;
-first integrator extracted, other blocks schematic, no mismatch).
+model bench of the CI run of 2026-12-24 printed them (doc/records/model_bench.txt,
+written by ``tools/model_records.py from-run``; first integrator extracted,
+other blocks schematic, no mismatch).
 
 .. csv-table::
    :header: Parameter, typical, slow_cold, fast_hot
@@ -226,45 +241,64 @@ first integrator extracted, other blocks schematic, no mismatch).
    "R1 = Rdac1 (kohm)", 74.4, 50.3, 117.3
    "C1 (pF)", 15.35, 16.88, 13.83
    "R2 (kohm)", 148.9, 100.6, 234.5
-   "Rdac2 (kohm)", 558, 377, 879
+   "Rdac2, small-signal T (kohm)", 540, 365, 850
+   "T against 543/75 Rdac1, DAC steps (%)", -2.06, -0.28, -0.86
    "Rz (kohm)", 37.2, 25.2, 58.6
    "C2 (pF)", 3.83, 4.22, 3.45
    "k2 of the pair (1/V)", -6.0e-06, -3.9e-06, -1.1e-05
    "k3 of the pair (1/V2)", -0.0077, -0.0125, -0.0028
-   "Input noise at the corner's temperature (uV)", 11.86, 9.20, 17.66
-   "DAC-to-input gain ratio", 0.9980, 0.9944, 0.9986
-   "OTA1 DC gain (dB)", 69.3, 69.9, 61.9
-   "OTA1 loop unity gain (MHz)", 4.68, 9.20, 2.55
-   "OTA2 DC gain (dB)", 68.1, 69.2, 63.4
-   "OTA2 loop unity gain (MHz)", 11.11, 18.83, 7.68
-   "Integrator 1 limit, + and - (V)", "0.624, -0.627", "0.770, -0.775", "0.312, -0.312"
-   "Integrator 2 limit, + and - (V)", "0.633, -0.634", "0.772, -0.773", "0.379, -0.379"
-   "DAC1 delay, rise and fall (ns)", "2.25, 2.25", "2.55, 2.57", "2.63, 2.60"
-   "DAC2 delay, rise and fall (ns)", "62.7, 62.7", "43.1, 43.1", "99.5, 99.5"
+   "Input noise at the corner's temperature (uV)", 12.44, 9.49, 17.58
+   "DAC-to-input gain ratio", 0.9969, 0.9928, 0.9978
+   "OTA1 DC gain (dB)", 71.7, 72.5, 68.5
+   "OTA1 loop unity gain (MHz)", 10.13, 10.96, 8.89
+   "OTA2 DC gain (dB)", 69.0, 70.2, 63.6
+   "OTA2 loop unity gain (MHz)", 12.80, 20.29, 9.27
+   "Integrator 1 linear range, + and - (V)", "0.493, -0.492", "0.595, -0.594", "0.237, -0.236"
+   "Integrator 2 linear range, + and - (V)", "0.501, -0.502", "0.522, -0.523", "0.429, -0.429"
+   "DAC1 step, rise and fall (ns)", "2.16, 2.16", "2.50, 2.53", "2.51, 2.49"
+   "DAC2 step, rise and fall (ns)", "2.17, 2.18", "2.48, 2.52", "2.51, 2.50"
+   "Integrator 1 path delay, rise and fall (ns)", "15.6, 16.0", "13.6, 13.9", "20.3, 20.8"
+   "Integrator 2 path delay, rise and fall (ns)", "9.5, 9.5", "8.2, 8.2", "13.0, 13.0"
 
 The resistances are small-signal values at the corner's temperature. C1 and
 C2 follow the capacitor corner. k2 and k3 come from a seventh-order fit of a
 transient ramp of the pair on the gate generator, limited to +-0.45 V. The
-clip level is the output at which an overdriven integrator's slope has
-fallen to half. The DAC offset is zero without mismatch.
+linear range is the output at which a DC ramp's slope leaves 10 % of its
+value at zero output. The DAC steps and path delays come from dac_step at
+the trimmed VG, with both integrators closed around their OTAs. The loop's
+total delay is thus 0.5 Ts plus 14 to 21 ns (0.57 to 0.61 Ts) through
+integrator 1 and plus 8 to 13 ns (0.54 to 0.57 Ts) through integrator 2,
+against 43 to 100 ns of DAC2 step alone before the T-network. The DAC offset
+is zero without mismatch.
 
 5.3 Results
 -----------
 
 The model's figures at each corner are given in the table below, from the
-model bench of the CI run of 2026-12-23. The SNDR pools four records of
-32768 clocks (seeds 1 to 4) after 2048 clocks of settling, with a Hann
-window. One record alone can sit 2 to 3 dB from its neighbours, because the
-loop's idle tones move with the noise draw. The density is counted over the
+model bench of the CI run of 2026-12-24 and the model_temperature rows of the
+same run. The SNDR pools four records of 32768 clocks (seeds 1 to 4) after
+2048 clocks of settling, with a Hann window. The density is counted over the
 same clocks 192 to 447 as the transistor run that the bench makes beside it.
 
 .. csv-table::
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
-   "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.9 dB, 71.1 dB, 75.8 dB, at least 70 dB (stretch 76 dB)
-   "Density at +0.5 FS, model", 0.7461, 0.7500, 0.7500, ""
+   "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.22 dB, 73.26 dB, 75.85 dB, at least 70 dB (stretch 76 dB)
+   "SNDR at -1 dBFS and 5 kHz, four seeds pooled", 77.20 dB, 65.58 dB, 79.85 dB, at least 70 dB at typical (project)
+   "SNDR of the part at -40 C and at 125 C", "78.47, 73.82 dB", "-, 72.69 dB", "73.90 dB, -", at least 70 dB (project)
+   "Density at +0.5 FS, model", 0.7500, 0.7539, 0.7500, ""
    "Density at +0.5 FS, transistors (extracted)", 0.7500, 0.7539, 0.7500, 0.735 to 0.765
-   "Model minus transistors", -0.0039, -0.0039, 0, -0.01 to +0.01
+   "Model minus transistors", 0, 0, 0, -0.01 to +0.01
+
+The delay sweep (``make delay-sweep``, doc/records/delay_sweep.txt) runs the
+model at its design values with ideal OTAs and the whole excess delay in
+both DACs. With Rz at two units it gives 70.5 to 75.9 dB at k = 0.69 and
+69.7 to 75.0 dB at k = 1.35 over a total delay of 0.5 to 0.75 Ts. At the
+measured 0.55 to 0.61 Ts it gives 70.9 to 72.1 dB at k = 0.69 and 74.7 to
+74.9 dB at k = 1.35, so the hot end has the least margin and the cold end
+keeps about 0.1 Ts of delay in hand before it falls. The same record gives
+the ideal loop's longest run of equal bits at +0.5 FS, 5, on which the idle
+run row is set.
 
 The plots below come from ``make model-records`` (doc/records/model_records.txt),
 which runs one seed per point with the parameters of section 5.2. The first
@@ -358,6 +392,15 @@ the linear range. A plain AC run cannot be used, because the operating point
 of the full trim circuit does not converge reliably (failure log). The same
 part is then run at VDDH 3.0 and 3.6 V with its code kept, which gives the
 trim_vddh_shift row.
+
+In the CI run of 2026-12-24 the tone read f_u1 0.66, 1.51 and 0.08 % above
+its target at typical, slow_cold and fast_hot (codes 19, 30 and 6). With the
+slow ota1 of the earlier design it read 2.2 % below at typical and slow_cold,
+because the tone sees the whole integrator while the ramp times R1 C1. The
+part of the tone figure beyond the ramp's own residual now spans -0.5 to
++0.9 % over the corners, so the slow_cold figure sits just beyond the half
+step of a search that ends on the nearer code. It is listed in the pending
+list.
 
 The benches of the whole modulator, the noise and the linearity do not run
 the tester's ramp. They find, at 27 C, the code whose R1 is 75 kohm scaled
@@ -465,15 +508,16 @@ OTA1, the first integrator's triode chains and C1 are drawn by
 ``layout/integrator1.tcl`` from the kit's device generators in Magic, and
 ``make layout`` writes their GDS into ``build/gds``. The GDS is never
 committed. The cells are listed in the table below with the outline areas
-that LVS reports in the CI run of 2026-12-23 (signoff run of the integrator1
-configuration) and the wiring capacitance of each extracted cell.
+that LVS reports in the CI run of 2026-12-24 (signoff run of the integrator1
+configuration) and the wiring capacitance of each extracted cell. The
+outline of ota1 is read from its GDS.
 
 .. csv-table::
    :header: Cell, Outline (um), Area (um2), Wiring (fF), Devices matched by LVS
 
    int1_resistors, 84.7 x 14.7, 1248, 51, 16
    int1_capacitors, 114.2 x 213.2, 24347, 256, 8
-   ota1, 310.2 x 434.6, 134797, 2696, 35
+   ota1, 295.2 x 438.2, 129376, 3408, 32
 
 int1_resistors splits every four-unit chain of R1 and Rdac1 into two
 two-unit halves and places the eight halves in one common-centroid row under
@@ -545,19 +589,19 @@ compacted.
 11. Verification status
 =======================
 
-Every bench of both configurations ran in the CI run of 2026-12-23 at the
+Every bench of both configurations ran in the CI run of 2026-12-24 at the
 three corners, as listed in the README. The integrator1 configuration signs
-off with zero DRC errors, an LVS match of all three drawn cells and its
-planted layout fault caught. The modulator configuration meets every binding
-row except the project row gate_step, and its planted faults are caught
-except the crossed Miller capacitors of ota1, which no longer reach the
-extracted ota1 and stay in as a listed miss. The stretch row
-model_sndr_stretch is printed and gates nothing. Each block's shortest bench
-was also run at eight crossings of the ranges, and half_scale at typical
-with five mismatch samples (``make crossings`` and ``make mismatch``), before
-the density window moved to clock 192. Both are summarised in the crossings
-and mismatch record (``crossings.rst``). The model's long sweeps are
-recorded by ``make model-bench`` and ``make model-records``, with no
-mismatch. Only ota1 and the first integrator's passives are drawn, and the
-logic is placed and routed by the flow. The other blocks are simulated from
-their schematics. Every open item is in ``signoff/pending``.
+off with zero DRC errors, an LVS match of all three drawn cells, its pair's
+HD3 met and its planted layout fault caught. The modulator configuration
+meets every binding row. The project rows int1_range, loop_settling,
+idle_run_length and gate_step are missed and listed with their best figures
+and attempts, and all six planted faults are caught. The stretch rows are
+printed and gate nothing. ota1_loop and ota2_loop were run at eight
+crossings of the ranges with ``signoff sim``, but ``make crossings`` and
+``make mismatch`` were not rerun on this design, so the crossings and
+mismatch record (``crossings.rst``) still describes the earlier design. The
+model's long sweeps are recorded by ``make model-records`` with the
+parameters of the CI run's model bench, with no mismatch. Only ota1 and the
+first integrator's passives are drawn, and the logic is placed and routed by
+the flow. The other blocks are simulated from their schematics. Every open
+item is in ``signoff/pending``.

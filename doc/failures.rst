@@ -385,3 +385,48 @@ below.
      - Each DAC current is read across the last unit of its network, and the
        offset of the two summing nodes while the OTAs ramp is added back
        through each network's output resistance in unit counts.
+
+3. Figures that moved the wrong way
+===================================
+
+The figures below met their rows in the CI run of 2026-12-24 but were worse
+than in the CI run of 2026-12-23. Each was read before it was accepted, and
+the reason is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Row
+     - 2026-12-23 to 2026-12-24
+     - Reason
+   * - ota1_phase_margin
+     - 57.0 to 55.7 deg, fast_hot, hold mode (extracted)
+     - The faster ota1 crosses at 6.5 MHz in hold mode with the 10 pF tester
+       load, against 1.8 MHz before, and the Miller capacitors that keep the
+       ff, wcs, 125 C crossover above 8 MHz set this margin. Normal mode
+       gives 59.9 deg.
+   * - ota1_cm_phase_margin
+     - 60.3 deg at fast_hot to 57.8 deg at slow_cold
+     - The same compensation capacitors close the common-mode loop, and the
+       wider 4u/4u amplifier pair that holds the output common mode at ss,
+       1.08 V and 125 C raises its gain.
+   * - ota2_phase_margin
+     - 67.5 to 64.0 deg, fast_hot
+     - The T-network lowers OTA2's feedback factor from about 0.75 to 0.53,
+       and the 0.47 pF Miller capacitors that restore the crossover leave
+       less margin.
+   * - total_power
+     - 0.228 to 0.316 mW, typical
+     - ota1 draws 167 uA for its faster loop, inside the 0.40 mW budget.
+   * - model_sndr
+     - 77.87 to 77.22 dB at typical (71.06 to 73.26 dB at slow_cold)
+     - Both the model and its blocks changed between the runs: the model
+       clips each integrator at its 10 % linear range rather than at half
+       slope and carries each path's measured delay, and the blocks gained
+       the T-network and both new OTAs. The two causes were not separated.
+       The four seeds lie within 0.2 dB of each other.
+   * - dac_switch_ratio
+     - 0.68 to 0.74 %, slow_cold
+     - DAC2 now has switches of its own, judged against the 41.8 kohm that
+       the T presents, and its VREFP switch is now the worst.

@@ -17,7 +17,7 @@ VDDH -- bandgap loop -- rppd string -- 5-bit tree --------------------------- VG
                                            ^ TRIM[4:0] through level shifters
 INP/INN -- R1 chains --+-- OTA1 --+-- R2 chains --+-- OTA2 --+--> StrongArm --> NOR SR --> DFF (fall) --> BS
                        |   C1     |               |  Rz + C2 |     (CLK rise)
-VREFP/N -- Rdac1 ------+          |  Rdac2 -------+          |
+VREFP/N -- Rdac1 ------+          |  Rdac2 T -----+          |
     ^ switches <------------------+--------------------------+-------- Q, HOLD opens every switch
                                   +-- test switches --> ATP/ATN (HOLD = 1)
 bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VREFN
@@ -26,47 +26,61 @@ bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VRE
 ## Results
 
 The table below holds every row of the modulator configuration as the CI run
-of 2026-12-23 on a clean clone of commit a137f9d measured it (`signoff run
-signoff/modulator.toml`). The first integrator's three drawn cells
-(int1_resistors, int1_capacitors, ota1) are simulated from their extracted
-layout in every modulator bench, and the other blocks from their schematics
-with junction areas and estimated wire loads. The rows of the drawn first
-integrator's own configuration come from the same run, on the extracted
-layout. The model rows come from the real-number model with the parameters
-of that run's block runs, and the logic rows from the RTL in Icarus and the
-routed logic. Rows marked open are in `signoff/pending`.
+of 2026-12-24 on a clean clone of commit 694fdc3 measured it (`signoff run
+signoff/modulator.toml`, from `.ci/run` with an empty HOME). The first
+integrator's three drawn cells (int1_resistors, int1_capacitors, ota1) are
+simulated from their extracted layout in every modulator bench, and the other
+blocks from their schematics with junction areas and estimated wire loads.
+The rows of the drawn first integrator's own configuration come from the same
+run, on the extracted layout. The model rows come from the real-number model
+with the parameters of that run's block runs, and the logic rows from the RTL
+in Icarus and the routed logic. Rows marked open are in `signoff/pending`.
 
 | Row (bench) | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | density_half_scale (half_scale, clocks 192 to 447) | 0.735 to 0.765 | 0.7539 (0.7500 typical and fast_hot) | slow_cold | extracted first integrator | met |
-| transfer_typical (transfer) | at most 0.015 | 0.0039 at -0.25 FS (0 at -0.5 and +0.25 FS) | typical | extracted first integrator | met |
-| total_power (half_scale) | at most 0.7 mW | 0.228 mW | typical | extracted first integrator | met |
-| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -74.0 dBc (-78.1 typical, -86.1 fast_hot) | slow_cold | extracted pair | met |
-| ota1_gain (ota1_loop) | at least 60 dB | 60.8 dB (68.8 typical) | fast_hot | extracted ota1 | met |
-| ota1_phase_margin | at least 55 deg | 57.0 deg | fast_hot | extracted ota1 | met |
-| ota1_cm_phase_margin | at least 55 deg | 60.3 deg | fast_hot | extracted ota1 | met |
-| ota2_gain (ota2_loop) | at least 60 dB | 63.4 dB (68.1 typical) | fast_hot | schematic | met |
-| ota2_phase_margin | at least 55 deg | 67.5 deg | fast_hot | schematic | met |
-| ota2_cm_phase_margin | at least 55 deg | 64.0 deg | slow_cold | schematic | met |
+| transfer_typical (transfer) | at most 0.015 | 0 at -0.5, -0.25 and +0.25 FS | typical | extracted first integrator | met |
+| total_power (half_scale) | at most 0.7 mW | 0.316 mW | typical | extracted first integrator | met |
+| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -73.95 dBc (HD3 margin 1.95 dB; -87.2 dBc best) | slow_cold | extracted pair | met |
+| ota1_gain (ota1_loop) | at least 60 dB | 67.8 dB (72.8 slow_cold) | fast_hot | extracted ota1 | met |
+| ota1_phase_margin | at least 55 deg | 55.7 deg (hold mode; 59.9 normal) | fast_hot | extracted ota1 | met |
+| ota1_cm_phase_margin | at least 55 deg | 57.8 deg | slow_cold | extracted ota1 | met |
+| ota2_gain (ota2_loop) | at least 60 dB | 63.6 dB (69.0 typical) | fast_hot | schematic | met |
+| ota2_phase_margin | at least 55 deg | 64.0 deg | fast_hot | schematic | met |
+| ota2_cm_phase_margin | at least 55 deg | 65.1 deg | fast_hot | schematic | met |
 | bias_startup_current | at least 1 uA | 3.15 uA | slow_cold | schematic | met |
 | bias_startup_settle | at most 20 us | 7.99 us | slow_cold | schematic | met |
-| ugf_after_trim (trim) | -3 to +3 % | -2.31 % (-2.22 typical, -0.75 fast_hot) | slow_cold | extracted first integrator | met |
-| input_noise (noise, 125 C) | at most 20 uV | 17.66 uV (15.94 typical, 15.59 slow_cold) | fast_hot | extracted first integrator | met |
-| model_sndr (model, four seeds pooled) | at least 70 dB | 71.06 dB (77.87 typical, 75.83 fast_hot) | slow_cold | model | met |
-| model_sndr_stretch (printed, gates nothing) | at least 76 dB | 71.06 dB | slow_cold | model | missed at slow_cold and fast_hot, listed |
-| model_agreement (model) | -0.01 to +0.01 | -0.0039 (typical and slow_cold, 0 fast_hot) | typical | model against extracted first integrator | met |
+| ugf_after_trim (trim) | -3 to +3 % | +1.51 % (+0.66 typical, +0.08 fast_hot) | slow_cold | extracted first integrator | met |
+| input_noise (noise, 125 C) | at most 20 uV | 17.58 uV (16.65 to 17.58) | fast_hot | extracted first integrator | met |
+| model_sndr (model, four seeds pooled) | at least 70 dB | 73.26 dB (77.22 typical, 75.85 fast_hot) | slow_cold | model | met |
+| model_sndr_stretch (printed, gates nothing) | at least 76 dB | 73.26 dB | slow_cold | model | missed at slow_cold and fast_hot, listed |
+| model_agreement (model) | -0.01 to +0.01 | 0 at every corner | | model against extracted first integrator | met |
 | logic_bench_failures (logic_bench) | 0 | 0 | | RTL and model in Icarus | met |
 | logic_reset_unknowns (logic_reset) | 0 | 0 | | RTL in Icarus | met |
 | logic_setup_slack (logic_flow) | at least 0 | 74.30 ns | slow Liberty, 5 % derate | routed logic | met |
 | logic_hold_slack (logic_flow) | at least 0 | 0.103 ns | fast Liberty, 5 % derate | routed logic | met |
 | logic_derate (logic_flow) | at least 5 % | 5 % | | routed logic | met |
 | logic_route_violations (logic_flow) | 0 | 0 | | routed logic | met |
-| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.4 dBc | fast_hot part at -40 C | extracted pair | met |
-| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.4 dBc | slow_cold part at 125 C | extracted pair | met |
+| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.44 dBc | fast_hot part at -40 C | extracted pair | met |
+| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.43 dBc | slow_cold part at 125 C | extracted pair | met |
+| ota1_crossover (project) | at least 7.7 MHz | 8.86 MHz (10.13 typical, 11.01 slow_cold) | fast_hot | extracted ota1 | met |
+| ota2_crossover (project) | at least 7.7 MHz | 9.55 MHz (12.79 typical, 18.88 slow_cold) | fast_hot | schematic | met |
+| ota2_hot_network_crossover, _phase_margin (project) | at least 7.7 MHz, 55 deg | 8.41 MHz, 64.0 deg | each corner's process at 125 C | schematic | met |
+| dac1_delay, dac2_delay (dac_step, project) | at most 10 ns | 2.68 ns, 2.67 ns | slow_cold | extracted first integrator | met |
+| dac2_ratio_error (dac_step, project) | -3 to +3 % | -2.07 % (-0.45 slow_cold, -0.65 fast_hot) | typical | schematic T | met |
+| int1_range (integrator_range, project) | at least 0.8 VFS | 0.49 VFS (0.98 typical, 1.19 slow_cold) | fast_hot | extracted ota1 | open |
+| int2_range (integrator_range, project) | at least 0.8 VFS | 0.85 VFS (1.00 typical, 1.06 slow_cold) | fast_hot | schematic | met |
+| loop_settling (half_scale, project) | at most 10 us | 20.6 us (17.5 typical, 16.8 slow_cold) | fast_hot | extracted first integrator | open |
+| idle_run_length (half_scale, project) | at most 6 | 10 (5 typical and fast_hot) | slow_cold | extracted first integrator | open |
+| model_temperature_typical (project) | at least 70 dB | 73.82 dB at 125 C (78.47 at -40 C) | typical part | model | met |
+| model_temperature_fast_cold (project) | at least 70 dB | 73.90 dB | fast_hot part at -40 C | model | met |
+| model_temperature_slow_hot (project) | at least 70 dB | 72.69 dB | slow_cold part at 125 C | model | met |
+| model_sndr_m1dbfs (project) | at least 70 dB | 77.20 dB at -1 dBFS | typical | model | met |
+| model_sndr_m1dbfs_stretch (printed, gates nothing) | at least 70 dB | 65.58 dB (79.85 fast_hot) | slow_cold | model | missed at slow_cold |
 | quantizer_decisions (project) | 0 | 0 | every corner | schematic | met |
 | quantizer_delay (project) | at most 20 ns | 1.56 ns | slow_cold | schematic | met |
-| dac_switch_ratio (project) | at most 1 % | 0.68 % | slow_cold | schematic | met |
-| trim_vddh_shift (project) | -1.5 to +1.5 % | -0.002 % | slow_cold | extracted first integrator | met |
+| dac_switch_ratio (project) | at most 1 % | 0.74 % | slow_cold | schematic | met |
+| trim_vddh_shift (project) | -1.5 to +1.5 % | -0.0003 % | typical | extracted first integrator | met |
 | gate_step (project) | at most 2 % | 2.10 % (1.86 typical) | slow_cold | schematic | open, three attempts |
 | gate_monotonic (project) | 1 | 1 | every corner | schematic | met |
 | gate_vddh_current (project) | at most 15 uA | 8.95 uA | fast_hot | schematic | met |
@@ -76,7 +90,7 @@ routed logic. Rows marked open are in `signoff/pending`.
 | gate_startup_settle (project) | at most 20 us | 13.2 us | slow_cold | schematic | met |
 | gate_phase_margin (project) | at least 55 deg | 67.9 deg | slow_cold | schematic | met |
 | integrator1: drc, lvs | 0 errors, match | 0, all three cells match | | layout | met |
-| integrator1: pair_hd3 (pair_linearity, 10 samples) | at most -72 dBc | -73.9 dBc (-78.2 typical, -86.4 fast_hot) | slow_cold | extracted pair | met |
+| integrator1: pair_hd3 (pair_linearity, 10 samples) | at most -72 dBc | -73.86 dBc (-87.3 dBc best) | slow_cold | extracted pair | met |
 
 The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The planted
@@ -84,15 +98,15 @@ faults are a layout fault in the integrator1 configuration (half of an R1
 chain on the wrong summing node), which LVS catches, crossed Miller
 capacitors in ota1 and in ota2, which ota1_phase_margin and
 ota2_phase_margin catch (the ota1 patch crosses the drawing too, because
-ota1 is simulated extracted), one of the twelve PMOS
-devices of a DAC1 reference switch, which moves the DAC gain and offset that
-the model takes and which dac_switch_ratio catches, a shunt of one unit
-where the Rdac2 T-network has two, which dac2_ratio_error catches, and a
-comb register of the decimator one bit short, which logic_bench catches. The datasheet (`doc/datasheet.rst`) gives the block figures
+ota1 is simulated extracted), one of the twelve PMOS devices of a DAC1
+reference switch, which moves the DAC gain and offset that the model takes
+and which dac_switch_ratio catches, a shunt of one unit where the Rdac2
+T-network has two, which dac2_ratio_error catches, and a comb register of
+the decimator one bit short, which logic_bench catches. All six were caught
+in the CI run. The datasheet (`doc/datasheet.rst`) gives the block figures
 at every corner, the crossings record (`doc/crossings.rst`) the runs at the
 crossings of the ranges and with mismatch, and the pending list the open
-items with their best figures, among them the loop's excess delay at each
-DAC edge.
+items with their best figures.
 
 ## Use
 
@@ -128,12 +142,20 @@ matplotlib, and `python3 tools/plots.py records` redraws the plots of the
 records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
-The last CI run of 2026-12-23 on a clean clone took 4032 s on eight cores,
+The last CI run of 2026-12-24 on a clean clone took 3659 s on eight cores,
 against the aim of 30 minutes, and the pending list records it. Its longest
 runs are the nine whole-modulator runs of 88 us (half_scale at three
 corners, transfer at three levels and the model bench's own run at three
-corners), which took about 30 to 35 minutes each against their 45-minute
-limit. The model benches started last, behind the other six.
+corners), whose ngspice analysis took 1604 to 1915 s each against their
+45-minute limit. A typical half_scale run was profiled with `rusage` (run of
+2026-12-24 by `signoff sim` on the T-network and the earlier OTAs, with
+other runs sharing the machine): 144 294 accepted and 18 678 rejected time points, about
+320 accepted steps a clock, three Newton iterations a point, and 83 % of the
+1276 s of analysis spent loading device models. The extracted ota1 brings
+175 of the 451 MOS instances, because each finger is a device of its own. A
+4 ns maximum step in place of 2 ns saved 9 % of that run and was not
+adopted, because the stalls that the clock's breakpoints cured came from
+steps that grew across the edges.
 
 ## Layout of the repository
 
