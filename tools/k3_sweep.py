@@ -30,35 +30,45 @@ AMPLITUDE = 0.25
 WORKERS = 3
 
 
+def sweep_lines(gates, prefix):
+    """Control lines that sweep the pair at each gate voltage into PREFIX_GATE.txt."""
+    lines = []
+    for gate in gates:
+        lines += [f"alter vgate dc = {gate}", "dc vdiff -0.5 0.5 0.01",
+                  "let difference = vsump#branch - vsumn#branch",
+                  f"wrdata {prefix}_{gate}.txt difference"]
+    return lines + ["quit", ".endc", ".end", ""]
+
+
+def simulate(folder, name, text, gates):
+    """Runs one deck in folder and fits each gate's sweep: {gate: (R1 in ohm, k3)}."""
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed at {name}, see {folder / (name + '.log')}")
+    table = {}
+    for gate in gates:
+        data = numpy.loadtxt(folder / f"{name}_{gate}.txt", ndmin=2)
+        coefficients = fit(data[:, 0], data[:, 1])
+        _, k3 = ratios(coefficients)
+        table[gate] = (1 / coefficients[1], k3)
+    return table
+
+
 def deck(corner, temperature):
     lines = [f"k3 sweep at {corner}, {temperature} C",
              f".lib {KIT / 'models' / 'cornerMOShv.lib'} mos_{corner}",
              f".temp {temperature}",
              f".include {DECK}",
              ".control", "set num_threads=1", "set wr_singlescale"]
-    for gate in GATES:
-        lines += [f"alter vgate dc = {gate}", "dc vdiff -0.5 0.5 0.01",
-                  "let difference = vsump#branch - vsumn#branch",
-                  f"wrdata {corner}_{temperature}_{gate}.txt difference"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+    return "\n".join(lines + sweep_lines(GATES, f"{corner}_{temperature}"))
 
 
 def run(corner, temperature):
-    name = f"{corner}_{temperature}"
-    (FOLDER / f"{name}.sp").write_text(deck(corner, temperature))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=FOLDER, env=environment,
-                          capture_output=True, text=True, timeout=600)
-    (FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed at {name}, see {FOLDER / (name + '.log')}")
-    table = {}
-    for gate in GATES:
-        data = numpy.loadtxt(FOLDER / f"{name}_{gate}.txt", ndmin=2)
-        coefficients = fit(data[:, 0], data[:, 1])
-        _, k3 = ratios(coefficients)
-        table[gate] = (1 / coefficients[1], k3)
-    return (corner, temperature), table
+    return (corner, temperature), simulate(FOLDER, f"{corner}_{temperature}", deck(corner, temperature), GATES)
 
 
 def main():

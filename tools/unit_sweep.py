@@ -8,20 +8,17 @@ length keeps the unit's W/L, so the chain's resistance stays that of the
 drawn 1.35u/3.6u unit.
 """
 
-import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from subrail.linearity import fit, hd3_dbc, ratios  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+from k3_sweep import KIT, simulate, sweep_lines  # noqa: E402
+from subrail.linearity import hd3_dbc  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 DECK = ROOT / "benches" / "k3_unit.sp"
 FOLDER = ROOT / "build" / "unit_sweep"
 RECORD = ROOT / "doc" / "records" / "unit_sweep.rst"
@@ -42,29 +39,11 @@ def deck(corner, length):
              f".param width = {width:.5g}u length = {length:.5g}u",
              f".include {DECK}",
              ".control", "set num_threads=1", "set wr_singlescale"]
-    for gate in ENDS[corner]:
-        lines += [f"alter vgate dc = {gate}", "dc vdiff -0.5 0.5 0.01",
-                  "let difference = vsump#branch - vsumn#branch",
-                  f"wrdata {corner}_{length}_{gate}.txt difference"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+    return "\n".join(lines + sweep_lines(ENDS[corner], f"{corner}_{length}"))
 
 
 def run(corner, length):
-    name = f"{corner}_{length}"
-    (FOLDER / f"{name}.sp").write_text(deck(corner, length))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=FOLDER, env=environment,
-                          capture_output=True, text=True, timeout=600)
-    (FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed at {name}, see {FOLDER / (name + '.log')}")
-    table = {}
-    for gate in ENDS[corner]:
-        data = numpy.loadtxt(FOLDER / f"{name}_{gate}.txt", ndmin=2)
-        coefficients = fit(data[:, 0], data[:, 1])
-        _, k3 = ratios(coefficients)
-        table[gate] = (1 / coefficients[1], k3)
-    return (corner, length), table
+    return (corner, length), simulate(FOLDER, f"{corner}_{length}", deck(corner, length), ENDS[corner])
 
 
 def main():
