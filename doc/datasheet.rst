@@ -307,27 +307,27 @@ shows the spectrum at the typical corner at -6 dBFS.
 .. image:: model_spectrum.png
 
 SNDR against input level and against k, at each corner's own parameters, is
-shown below. SNDR is highest between -10 and -5 dBFS (78.6 dB at typical,
-74.1 dB at slow_cold and 78.0 dB at fast_hot in this single-seed record) and falls to
-67.5, 58.5 and 60.7 dB at -1 dBFS, where the second integrator reaches its
-limit (1.26 VFS at typical). The k sweep multiplies every triode conductance
-of the corner's part, as temperature does after a 27 C trim. At the typical
-part SNDR stays at 70.9 dB or more from k = 0.6 to 1.3 and falls to 65.8 dB at
-1.35 and 49.1 dB at 1.6. A typical part at -40 C sits near k = 1.34, at the
-edge of that fall, and no corner row judges it. The slow_cold part already
-sits near k = 1.48 against typical and falls below 70 dB above k = 1.0.
+shown below. SNDR is highest between -10 and -1 dBFS (78.0 dB at typical,
+77.1 dB at slow_cold and 79.1 dB at fast_hot in this single-seed record). At
+-1 dBFS it is 77.3, 64.6 and 79.1 dB, and the slow_cold part loses its
+margin there, where the second integrator reaches 1.05 VFS against its
+1.05 VFS linear range. The k sweep multiplies every triode conductance of the
+corner's part, as temperature does after a 27 C trim. At the typical part
+SNDR stays at 70.8 dB or more from k = 0.65 to 1.5 and falls to 55.8 dB at
+1.6. The slow_cold part, already at -40 C, falls below 70 dB above k = 1.1,
+and the fast_hot part, already at 125 C, below k = 0.85.
 
 .. image:: model_sndr.png
 
-The DC transfer of the model over 8192 clocks stays within 0.0015 of
+The DC transfer of the model over 8192 clocks stays within 0.0022 of
 (1 + x) / 2 from -0.9 to +0.9 FS at every corner, the largest error being
-the 0.56 % gain deficit of the DAC at slow_cold. The transistors' density at
+the 0.72 % gain deficit of the DAC at slow_cold. The transistors' density at
 +0.5 FS is plotted with it.
 
 .. image:: model_transfer.png
 
 After 2048 clocks at 1.25 FS, where both integrators sit at their limits,
-the loop returns within 1.2 times its -5 dBFS swing in 23, 13 and 13 clocks
+the loop returns within 1.2 times its -5 dBFS swing in 20, 5 and 12 clocks
 at typical, slow_cold and fast_hot.
 
 
