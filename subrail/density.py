@@ -8,9 +8,8 @@ from pathlib import Path
 import numpy
 
 FULL_SCALE = 0.5
-# Both OTAs reach most of their load gates through 1 to 3 Mohm from the
-# common-mode loop, so at fast_hot the loop starts only about 28 us (clock
-# 145) after the supply ramp.
+# The window starts at clock 192, because OTA1's common mode still takes
+# 17 to 21 us to settle after the supply ramp.
 FIRST_CLOCK = 192
 CLOCKS = 256
 PERIOD = 1 / 5.12e6
