@@ -14,7 +14,7 @@ vfast vdd_fast 0 pwl(0 0 100n {vdd})
 * References, each loaded like the OTA bias diodes
 * ----------------------------------------------------------------------------
 
-xslow ib1_slow ib2_slow ib3_slow vdd_slow 0 bias
+xslow ib1_slow ib2_slow ib3_slow su_slow 0 vdd_slow 0 bias
 vsense_slow vdd_slow load_slow dc 0
 xload1_slow ib1_slow ib1_slow load_slow load_slow sg13_lv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -23,7 +23,7 @@ xload2_slow ib2_slow ib2_slow vdd_slow vdd_slow sg13_lv_pmos w=4u l=1u ng=1
 xload3_slow ib3_slow ib3_slow vdd_slow vdd_slow sg13_lv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xfast ib1_fast ib2_fast ib3_fast vdd_fast 0 bias
+xfast ib1_fast ib2_fast ib3_fast su_fast 0 vdd_fast 0 bias
 vsense_fast vdd_fast load_fast dc 0
 xload1_fast ib1_fast ib1_fast load_fast load_fast sg13_lv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u

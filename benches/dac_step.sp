@@ -20,7 +20,7 @@ vrp    vrefp_source  0  dc 0.55
 vrn    vrefn_source  0  dc 0.05
 rrp    vrefp_source  vrefp  50
 rrn    vrefn_source  vrefn  50
-xvcm   vrefp vrefn vcm 0 vcm
+xvcm   vrefp vrefn vcm 0 vdd 0 vcm
 
 * input at zero through 100 ohm a side
 vin    in_source     0  dc 0.3
@@ -78,10 +78,10 @@ rqn    qn_source  qinn  1k
 * Loop blocks
 * ----------------------------------------------------------------------------
 
-xquant qinp qinn clkq q qb vdd 0 quantizer
+xquant qinp qinn clkq q qb 0 vdd 0 quantizer
 xdac   q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd 0 dac
-xint1  inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 vdd 0 integrator1
-xint2  o1p o1n dac2p dac2n o2p o2n vg vcm ib2 vdd 0 integrator2
+xint1  inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 0 0 vdd 0 integrator1
+xint2  o1p o1n dac2p dac2n o2p o2n vg vcm ib2 0 0 vdd 0 integrator2
 
 * DC closure across C1 and across Rz plus C2, open over the run
 lc1p   xint1.sump  o1n  1e9

@@ -23,8 +23,8 @@ rtrim0  0          trim0  1k
 * ----------------------------------------------------------------------------
 * Gate generators, each with its own load
 * ----------------------------------------------------------------------------
-xslow trim4 trim3 trim2 trim1 trim0 vg_slow vddh_slow vdd 0 gate_generator
-xfast trim4 trim3 trim2 trim1 trim0 vg_fast vddh_fast vdd 0 gate_generator
+xslow trim4 trim3 trim2 trim1 trim0 vg_slow 0 vddh_slow vdd 0 gate_generator
+xfast trim4 trim3 trim2 trim1 trim0 vg_fast 0 vddh_fast vdd 0 gate_generator
 
 xload1_slow bias vg_slow bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1
 + as=0.459p ad=0.459p ps=3.38u pd=3.38u

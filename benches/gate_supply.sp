@@ -24,7 +24,7 @@ rtrim0  0      trim0  1k
 * ----------------------------------------------------------------------------
 * Gate generator and its load
 * ----------------------------------------------------------------------------
-xgate trim4 trim3 trim2 trim1 trim0 vg vddh vdd 0 gate_generator
+xgate trim4 trim3 trim2 trim1 trim0 vg 0 vddh vdd 0 gate_generator
 
 * gates of the 96 triode units and 100 fF of wire
 xload1 bias vg bias 0 sg13_hv_nmos w=1.35u l=3.6u ng=1

@@ -24,8 +24,8 @@ rrp    vrefp_source  vrefp  50
 rrn    vrefn_source  vrefn  50
 vhold  hold          0  0
 
-xbias  ib1 ib2 ib3 vdd 0 bias
-xvcm   vrefp vrefn vcm 0 vcm
+xbias  ib1 ib2 ib3 su 0 vdd 0 bias
+xvcm   vrefp vrefn vcm 0 vdd 0 vcm
 cw_vcm vcm 0 60f
 
 * DAC inputs held at the common mode
@@ -53,7 +53,7 @@ rin2n  in2n_source in2n 100
 * First integrator, loaded by R2 into a held virtual ground
 * ----------------------------------------------------------------------------
 
-xint1  in1p in1n dac dac o1p o1n atp atn hold vg vcm ib1 vdd 0 integrator1
+xint1  in1p in1n dac dac o1p o1n atp atn hold vg vcm ib1 su 0 vdd 0 integrator1
 catp   atp 0 10p
 catn   atn 0 10p
 cw_o1p o1p 0 40f
@@ -65,7 +65,7 @@ xload  o1p o1n load load load load load load vg 0 int2_resistors
 * Second integrator, loaded by the quantizer's input and its wires
 * ----------------------------------------------------------------------------
 
-xint2  in2p in2n dac dac o2p o2n vg vcm ib2 vdd 0 integrator2
+xint2  in2p in2n dac dac o2p o2n vg vcm ib2 su 0 vdd 0 integrator2
 cq2p   o2p 0 30f
 cq2n   o2n 0 30f
 cw_o2p o2p 0 30f

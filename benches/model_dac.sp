@@ -36,7 +36,7 @@ rhold  hold_source   hold  1k
 * ----------------------------------------------------------------------------
 
 xdac   q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd 0 dac
-xvcm   vrefp vrefn vcm 0 vcm
+xvcm   vrefp vrefn vcm 0 vdd 0 vcm
 xres1  inp inn dac1p dac1n sum1p sum1n vg 0 int1_resistors
 vsum1p sum1p  0  0.3
 vsum1n sum1n  0  0.3

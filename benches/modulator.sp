@@ -2,8 +2,9 @@
 * ============================================================================
 * modulator.sp             whole modulator from a supply ramp
 * ============================================================================
-* Needs .param code, the trim code, and .param dc_fs, the DC input in full
-* scale, ahead of its inclusion (subrail/modulator_bench.py sets both).
+* Needs .param code, the trim code, .param dc_fs, the DC input in full
+* scale, and .param pd_high and pd_low, the times at which PD rises and
+* falls, ahead of its inclusion (subrail/modulator_bench.py sets all four).
 
 .include ../cells/integrator1.sp
 .include ../cells/integrator2.sp
@@ -49,12 +50,16 @@ vt1   trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt0   trim0 0 {vdd * (code - 2 * floor(code / 2))}
 vhold hold  0 0
 
+* PD through 50 ohm with 1 ns edges
+vpd   pd_source 0 pwl(0 0 {pd_high} 0 {pd_high + 1n} {vdd} {pd_low} {vdd} {pd_low + 1n} 0)
+rpd   pd_source pd 50
+
 * tester pins and BS pin load
 catp  atp 0 10p
 catn  atn 0 10p
 cbs   bs  0 200f
 
-xdut vdd 0 vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0 hold atp atn bs modulator
+xdut vdd 0 vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0 hold pd atp atn bs modulator
 
 .control
 set num_threads=1

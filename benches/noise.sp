@@ -59,12 +59,12 @@ rqb     qb_source   qb   1k
 * Blocks and loads
 * ----------------------------------------------------------------------------
 
-xgate   trim4 trim3 trim2 trim1 trim0 vg vddh vdd 0 gate_generator
-xbias   ib1 ib2 ib3 vdd 0 bias
-xvcm    vrefp vrefn vcm_loop 0 vcm
+xgate   trim4 trim3 trim2 trim1 trim0 vg 0 vddh vdd 0 gate_generator
+xbias   ib1 ib2 ib3 su 0 vdd 0 bias
+xvcm    vrefp vrefn vcm_loop 0 vdd 0 vcm
 xdac    q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd 0 dac
-xint1   in_p in_n dac1p dac1n o1p o1n atp atn hold vg vcm_loop ib1 vdd 0 integrator1
-xint2   o1p o1n dac2p dac2n o2p o2n vg vcm_loop ib2 vdd 0 integrator2
+xint1   in_p in_n dac1p dac1n o1p o1n atp atn hold vg vcm_loop ib1 su 0 vdd 0 integrator1
+xint2   o1p o1n dac2p dac2n o2p o2n vg vcm_loop ib2 su 0 vdd 0 integrator2
 
 * tester pins and quantizer input
 catp    atp  0  10p

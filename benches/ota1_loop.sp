@@ -24,7 +24,7 @@ rinn   sign  inn   100
 rdacp  ref   dacp  100
 rdacn  ref   dacn  100
 
-xint   inp inn dacp dacn outp outn atp atn hold vg vcm ibias vdd 0 integrator1
+xint   inp inn dacp dacn outp outn atp atn hold vg vcm ibias 0 0 vdd 0 integrator1
 
 * bias, 5 uA through a kit mirror
 ibref  vdda  bref  dc 5u

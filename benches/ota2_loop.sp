@@ -23,7 +23,7 @@ rinn   sign  inn   100
 rdacp  ref   dacp  100
 rdacn  ref   dacn  100
 
-xint   inp inn dacp dacn outp outn vg vcm ibias vdd 0 integrator2
+xint   inp inn dacp dacn outp outn vg vcm ibias 0 0 vdd 0 integrator2
 
 * bias, 5 uA through a kit mirror
 ibref  vdda  bref  dc 5u

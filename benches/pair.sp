@@ -41,7 +41,7 @@ rtrim2  drive2 trim2 1k
 rtrim1  drive1 trim1 1k
 rtrim0  drive0 trim0 1k
 
-xgate   trim4 trim3 trim2 trim1 trim0 vg vddh vdd 0 gate_generator
+xgate   trim4 trim3 trim2 trim1 trim0 vg 0 vddh vdd 0 gate_generator
 xpair   inp inn dacp dacn sump sumn vg 0 int1_resistors
 
 * ----------------------------------------------------------------------------

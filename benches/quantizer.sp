@@ -55,7 +55,7 @@ rinn innsrc inn 10k
 * Quantizer and its load
 * ----------------------------------------------------------------------------
 
-xdut inp inn clk q qb vdd 0 quantizer
+xdut inp inn clk q qb 0 vdd 0 quantizer
 
 * wire and DAC driver gates
 cq  q  0 55f

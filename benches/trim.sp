@@ -41,11 +41,11 @@ vhold   hold  0 pwl(0 0 {ramp} {vdd})
 vq      q     0 0
 vqb     qb    0 0
 
-xgate   trim4 trim3 trim2 trim1 trim0 vg vddh vdd 0 gate_generator
-xbias   ib1 ib2 ib3 vdd 0 bias
-xvcm    vrefp vrefn vcm 0 vcm
+xgate   trim4 trim3 trim2 trim1 trim0 vg 0 vddh vdd 0 gate_generator
+xbias   ib1 ib2 ib3 su 0 vdd 0 bias
+xvcm    vrefp vrefn vcm 0 vdd 0 vcm
 xdac    q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd 0 dac
-xint1   inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 vdd 0 integrator1
+xint1   inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 su 0 vdd 0 integrator1
 
 * ----------------------------------------------------------------------------
 * Tester pins

@@ -6,7 +6,7 @@
 * still follows absolute temperature, from about 3.2 uA at the slow cold
 * corner to 8.8 uA at the fast hot one.
 
-.subckt bias ib1 ib2 ib3 vdd vss
+.subckt bias ib1 ib2 ib3 su pd vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta multiplier

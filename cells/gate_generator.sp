@@ -5,7 +5,7 @@
 * and stays within 0.3 % from -40 to 125 C. Tap lengths come from
 * tools/gate_taper.py, which makes the steps equal at ss and -40 C.
 
-.subckt gate_generator trim4 trim3 trim2 trim1 trim0 vg vddh vdd vss
+.subckt gate_generator trim4 trim3 trim2 trim1 trim0 vg pd vddh vdd vss
 
 * ----------------------------------------------------------------------------
 * Gate reference

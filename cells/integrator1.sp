@@ -4,10 +4,10 @@
 * outp - outn = (1/(R1 C1)) * integral of (inp - inn) + (dacp - dacn).
 * HOLD closes the test switches onto ATP/ATN for the trim ramp.
 
-.subckt integrator1 inp inn dacp dacn outp outn atp atn hold vg vcm ibias vdd vss
+.subckt integrator1 inp inn dacp dacn outp outn atp atn hold vg vcm ibias su pd vdd vss
 
 xres inp inn dacp dacn sump sumn vg vss int1_resistors
-xota sump sumn outp outn vcm ibias vdd vss ota1
+xota sump sumn outp outn vcm ibias su pd vdd vss ota1
 xcap sump sumn outp outn int1_capacitors
 
 * estimated loads of the wires that join the three cells

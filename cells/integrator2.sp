@@ -4,10 +4,10 @@
 * outp - outn = (Rz/R2) (inp - inn) + integral of the input and DAC terms,
 * so Rz in series with C2 gives the half-period loop delay its direct path.
 
-.subckt integrator2 inp inn dacp dacn outp outn vg vcm ibias vdd vss
+.subckt integrator2 inp inn dacp dacn outp outn vg vcm ibias su pd vdd vss
 
 xres inp inn dacp dacn sump sumn zp zn vg vss int2_resistors
-xota sump sumn outp outn vcm ibias vdd vss ota2
+xota sump sumn outp outn vcm ibias su pd vdd vss ota2
 
 * C2, 3.83 pF a side
 xc2p zp outn cap_cmim w=50.5u l=50.5u

@@ -4,19 +4,19 @@
 * Wire loads are estimates for the planned floorplan (about 0.2 fF/um).
 
 .subckt modulator vdd vss vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0
-+ hold atp atn bs
++ hold pd atp atn bs
 
 * gate voltage, bias and common mode
-xgate trim4 trim3 trim2 trim1 trim0 vg vddh vdd vss gate_generator
-xbias ib1 ib2 ib3 vdd vss bias
-xvcm  vrefp vrefn vcm vss vcm
+xgate trim4 trim3 trim2 trim1 trim0 vg pd vddh vdd vss gate_generator
+xbias ib1 ib2 ib3 su pd vdd vss bias
+xvcm  vrefp vrefn vcm pd vdd vss vcm
 
 * loop filter
-xint1 inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 vdd vss integrator1
-xint2 o1p o1n dac2p dac2n o2p o2n vg vcm ib2 vdd vss integrator2
+xint1 inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 su pd vdd vss integrator1
+xint2 o1p o1n dac2p dac2n o2p o2n vg vcm ib2 su pd vdd vss integrator2
 
 * quantizer and feedback
-xquant o2p o2n clkq q qb vdd vss quantizer
+xquant o2p o2n clkq q qb pd vdd vss quantizer
 xdac   q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd vss dac
 
 * clock buffer, two inverters

@@ -6,7 +6,7 @@
 * outputs, so no zero resistor is needed.
 * Junction areas count ng/2+1 source and ng/2 drain ends of 0.34 um.
 
-.subckt ota1 inp inn outp outn vcm ibias vdd vss
+.subckt ota1 inp inn outp outn vcm ibias su pd vdd vss
 
 * bias reference, 5 uA from the pin
 * 10u/1u: low overdrive leaves the tails 0.2 V at slow, cold and 1.08 V

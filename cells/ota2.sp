@@ -5,7 +5,7 @@
 * less. Junction areas count ng/2+1 source and ng/2 drain ends of 0.34 um,
 * or (ng+1)/2 of each for odd ng.
 
-.subckt ota2 inp inn outp outn vcm ibias vdd vss
+.subckt ota2 inp inn outp outn vcm ibias su pd vdd vss
 
 * bias reference, 5 uA from the pin
 * 10u/1u: low overdrive leaves the tails 0.15 V at slow, cold and 1.08 V

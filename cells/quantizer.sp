@@ -2,7 +2,7 @@
 * quantizer.sp             StrongArm, NOR latch and falling-edge flop
 * ============================================================================
 
-.subckt quantizer inp inn clk q qb vdd vss
+.subckt quantizer inp inn clk q qb pd vdd vss
 
 * ----------------------------------------------------------------------------
 * Clock buffers

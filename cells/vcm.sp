@@ -2,7 +2,7 @@
 * vcm.sp                   common-mode midpoint of the references
 * ============================================================================
 
-.subckt vcm vrefp vrefn vcm vss
+.subckt vcm vrefp vrefn vcm pd vdd vss
 
 * divider, four 115u units: 236 kohm typical, 213 kohm at the low corner
 xrtopa vrefp  topmid vss rppd w=0.5u l=115u b=0

@@ -47,8 +47,14 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def body(code, dc_fs):
-    return f".param code = {code}\n.param dc_fs = {dc_fs}\n.include {DECK}"
+# PD times of a run that stays powered up, past its end
+NO_PD = (1.0, 1.0)
+
+
+def body(code, dc_fs, pd_times=NO_PD):
+    pd_high, pd_low = pd_times
+    return (f".param code = {code}\n.param dc_fs = {dc_fs}\n"
+            f".param pd_high = {pd_high}\n.param pd_low = {pd_low}\n.include {DECK}")
 
 
 def figures(folder):
