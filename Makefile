@@ -40,7 +40,8 @@ logic-png: flow
 	GDS=build/flow/orfs/results/ihp-sg13g2/subrail_logic/base/6_final.gds PNG=doc/logic_layout.png \
 	    klayout -zz -r tools/layout_png.py
 
-# drawn cells of the first integrator into build/gds
+# drawn cells of the first integrator into build/gds, and their merged
+# extraction into build/pex, which every bench simulates
 # Magic exits 0 after a script error, so its log and every GDS are checked.
 layout:
 	rm -rf build/gds && mkdir -p build/gds
@@ -51,6 +52,14 @@ layout:
 	    test -s build/gds/$$cell.gds || { cat build/gds/magic.log; echo "no $$cell.gds"; exit 1; }; \
 	done
 	$(PYTHON) tools/extblock.py $(DRAWN:%=build/gds/%.gds)
+	rm -rf build/pex && mkdir -p build/pex
+	@for cell in $(DRAWN); do \
+	    (cd build/pex && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
+	        < /dev/null > $$cell.log 2>&1); \
+	    grep -q "^EXTRACTED $$cell" build/pex/$$cell.log || { cat build/pex/$$cell.log; exit 1; }; \
+	    $(PYTHON) tools/pex_netlist.py build/pex/$$cell.magic.spice cells/$$cell.sp build/pex/$$cell.spice \
+	        || exit 1; \
+	done
 
 # datasheet pictures of the drawn cells, doc/CELL.png
 layout-png: layout

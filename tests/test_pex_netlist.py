@@ -1,0 +1,68 @@
+# ============================================================================
+# test_pex_netlist.py      merged extraction as a simulation netlist
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases" / "pex"
+SPEC = importlib.util.spec_from_file_location("pex_netlist", Path(__file__).parents[1] / "tools" / "pex_netlist.py")
+pex_netlist = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(pex_netlist)
+
+
+def convert(magic=None, schematic=None):
+    magic = (CASES / "pair.magic.spice").read_text() if magic is None else magic
+    schematic = (CASES / "pair.sp").read_text() if schematic is None else schematic
+    return pex_netlist.convert(magic, schematic).splitlines()
+
+
+def test_takes_the_schematic_name_and_port_order():
+    lines = convert()
+    assert lines[1] == ".subckt pair in out vdd vss"
+    assert lines[-1] == ".ends pair"
+
+
+def test_keeps_merged_devices_and_marks_them_extracted():
+    lines = convert()
+    nmos = next(line for line in lines if line.startswith("X0 "))
+    assert "M=2" in nmos and nmos.endswith("pre_layout=0")
+    assert nmos.split()[1:5] == ["out", "in", "vss", "vss"]
+
+
+def test_renames_internal_nets_and_grounds_the_substrate():
+    lines = convert()
+    assert "X1 out in vdd w_n300_23570_ sg13_lv_pmos" in next(line for line in lines if line.startswith("X1 "))
+    assert "C2 out 0 1.25f" in lines
+    assert "C3 w_n300_23570_ vdd 7.1f" in lines
+
+
+def test_drops_zero_capacitors_only():
+    lines = convert()
+    assert [line.split()[0] for line in lines if line.startswith("C")] == ["C0", "C2", "C3"]
+
+
+def test_port_sets_that_differ_fail():
+    schematic = (CASES / "pair.sp").read_text().replace("in out vdd vss", "in out vdd vss pd")
+    with pytest.raises(pex_netlist.NetlistError, match="ports"):
+        convert(schematic=schematic)
+
+
+def test_another_cell_fails():
+    magic = (CASES / "pair.magic.spice").read_text().replace("pair_flat", "other_flat")
+    with pytest.raises(pex_netlist.NetlistError, match="other_flat"):
+        convert(magic=magic)
+
+
+def test_garbled_or_empty_extraction_fails():
+    magic = (CASES / "pair.magic.spice").read_text()
+    with pytest.raises(pex_netlist.NetlistError, match="unexpected"):
+        convert(magic=magic.replace("C0 out in 0.5f", "R0 out in 5k"))
+    with pytest.raises(pex_netlist.NetlistError, match="capacitor"):
+        convert(magic=magic.replace("C0 out in 0.5f", "C0 out in"))
+    with pytest.raises(pex_netlist.NetlistError, match="no devices"):
+        convert(magic="\n".join(line for line in magic.splitlines() if not line.startswith("X")))
+    with pytest.raises(pex_netlist.NetlistError, match="0 .subckt"):
+        convert(magic="")

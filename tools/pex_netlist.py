@@ -1,0 +1,98 @@
+# ============================================================================
+# pex_netlist.py           Magic's merged extraction as a simulation netlist
+# ============================================================================
+"""Turns Magic's ext2spice output of a flattened cell into the cell's subcircuit.
+
+    python3 tools/pex_netlist.py MAGIC_SPICE SCHEMATIC OUTPUT
+
+The flattened cell is named CELL_flat. The netlist keeps its devices and
+capacitors, takes the schematic's name and port order, and loses the
+characters that Magic puts in internal net names. A cell with no substrate
+tap leaves its wells' and wires' capacitance on a net named sub, which is
+the grounded substrate here. MOS devices get pre_layout=0, because the
+kit's models otherwise add an estimate of the wiring that the extraction
+now holds.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+
+class NetlistError(ValueError):
+    """The extraction cannot stand for the schematic."""
+
+
+def subckt_line(text, source):
+    found = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    if len(found) != 1:
+        raise NetlistError(f"{source}: {len(found)} .subckt lines, one expected")
+    return found[0][1], found[0][2:]
+
+
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
+
+
+def net(word, ports=()):
+    if word == "sub" and word not in ports:
+        return "0"
+    return re.sub(r"[#!]", "_", word)
+
+
+def convert(magic_text, schematic_text, source="extraction"):
+    """The extracted subcircuit under the schematic's name and port order."""
+    cell, ports = subckt_line(schematic_text, "schematic")
+    flat, extracted_ports = subckt_line(magic_text, source)
+    if flat != f"{cell}_flat":
+        raise NetlistError(f"{source}: subcircuit {flat}, expected {cell}_flat")
+    if sorted(extracted_ports) != sorted(ports):
+        raise NetlistError(f"{source}: ports {' '.join(extracted_ports)} differ from the schematic's "
+                           f"{' '.join(ports)}")
+
+    body = []
+    devices = 0
+    for line in magic_text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
+            continue
+        kind = words[0][0].upper()
+        if kind == "C":
+            if len(words) != 4:
+                raise NetlistError(f"{source}: unreadable capacitor line '{line}'")
+            if float(re.sub(r"[a-zA-Z]+$", "", words[3]) or 0) == 0:
+                continue
+            body.append(" ".join([words[0], net(words[1], ports), net(words[2], ports), words[3]]))
+        elif kind == "X":
+            terminals = [word for word in words[1:] if "=" not in word]
+            settings = [word for word in words[1:] if "=" in word]
+            if MOS.match(terminals[-1]):
+                settings.append("pre_layout=0")
+            body.append(" ".join([words[0]] + [net(word, ports) for word in terminals[:-1]] + terminals[-1:]
+                                 + settings))
+            devices += 1
+        else:
+            raise NetlistError(f"{source}: unexpected line '{line}'")
+    if devices == 0:
+        raise NetlistError(f"{source}: no devices")
+
+    header = [f"* {cell}: merged capacitance extraction, written by tools/pex_netlist.py",
+              f".subckt {cell} {' '.join(ports)}"]
+    return "\n".join(header + body + [f".ends {cell}", ""])
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        return 2
+    magic, schematic, output = (Path(argument) for argument in arguments)
+    try:
+        text = convert(magic.read_text(), schematic.read_text(), str(magic))
+    except (OSError, NetlistError) as error:
+        print(f"pex_netlist: {error}", file=sys.stderr)
+        return 1
+    output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
