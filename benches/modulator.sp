@@ -3,8 +3,9 @@
 * modulator.sp             whole modulator from a supply ramp
 * ============================================================================
 * Needs .param code, the trim code, .param dc_fs, the DC input in full
-* scale, and .param pd_high and pd_low, the times at which PD rises and
-* falls, ahead of its inclusion (subrail/modulator_bench.py sets all four).
+* scale, .param pd_high and pd_low, the times at which PD rises and falls,
+* and .csparam stop_time, the end of the run, ahead of its inclusion
+* (subrail/modulator_bench.py sets them all).
 
 .include ../cells/integrator1.sp
 .include ../cells/integrator2.sp
@@ -65,15 +66,15 @@ xdut vdd 0 vddh inp inn vrefp vrefn clk trim4 trim3 trim2 trim1 trim0 hold pd at
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+save v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(pd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 * uic: the run starts from zero, as the supplies do. An operating point at
 * t = 0 failed at slow_cold, where the bandgap's NPNs sit at no current and
 * -40 C.
-tran 1n 88u 0 2n uic
+tran 1n $&stop_time 0 2n uic
 rusage all
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)
 let o2n = v(xdut.o2n)
-wrdata modulator.dat v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) o1p o1n o2p o2n
+wrdata modulator.dat v(clk) v(bs) v(vdd) v(vddh) i(vvdd) i(vvddh) v(dc_fs) v(pd) o1p o1n o2p o2n
 .endc

@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy
 
 FULL_SCALE = 0.5
-# The window starts at clock 192, because OTA1's common mode still takes
-# 17 to 21 us to settle after the supply ramp.
-FIRST_CLOCK = 192
+# A run from power-up counts from clock 128 (25 us). A run with a PD cycle
+# counts from clock 190, which must lie at least 20 us after PD falls.
+FIRST_CLOCK = 128
+RELEASE_FIRST_CLOCK = 190
+RELEASE_WAIT = 20e-6
 CLOCKS = 256
 PERIOD = 1 / 5.12e6
 # common modes settled: within 10 mV of their final values, each averaged
@@ -20,7 +22,7 @@ GRID = 1e-9
 RAMP_DONE = 0.99
 DATA_FILE = "modulator.dat"
 COLUMNS = ("time", "v(clk)", "v(bs)", "v(vdd)", "v(vddh)", "i(vvdd)", "i(vvddh)",
-           "v(dc_fs)", "o1p", "o1n", "o2p", "o2n")
+           "v(dc_fs)", "v(pd)", "o1p", "o1n", "o2p", "o2n")
 
 
 class MeasureError(ValueError):
@@ -121,6 +123,18 @@ def period_mean(times, values, start, stop):
     return grid[width - 1:], (total[width:] - total[:-width]) / width
 
 
+def pd_release(times, pd, supply):
+    """Time at which PD last falls through half the supply, or None if it never rises."""
+    high = pd > supply / 2
+    if not high.any():
+        return None
+    if high[-1]:
+        raise MeasureError("PD is still asserted at the end of the run")
+    index = numpy.flatnonzero(high[:-1] & ~high[1:])[-1]
+    share = (pd[index] - supply / 2) / (pd[index] - pd[index + 1])
+    return float(times[index] + share * (times[index + 1] - times[index]))
+
+
 def settle_time(times, start, final_start, final_stop, *levels):
     """Seconds from start until every level stays within SETTLE_BAND of its mean over the final span.
 
@@ -145,7 +159,11 @@ def figures(table):
     times = table["time"]
     supply = float(numpy.median(table["v(vdd)"][len(times) // 2:]))
     edges = rising_edges(times, table["v(clk)"], supply / 2)
-    counted = window(edges)
+    released = pd_release(times, table["v(pd)"], supply)
+    counted = window(edges, FIRST_CLOCK if released is None else RELEASE_FIRST_CLOCK)
+    if released is not None and counted[0] < released + RELEASE_WAIT:
+        raise MeasureError(f"PD falls at {1e6 * released:.2f} us, less than "
+                           f"{1e6 * RELEASE_WAIT:.0f} us before the window")
     bits = bits_at(times, table["v(bs)"], counted, supply / 2)
     dc_fs = float(table["v(dc_fs)"][-1])
     start, stop = counted[0], counted[-1]
@@ -160,9 +178,12 @@ def figures(table):
         "dc_fs": dc_fs,
         "longest_run": longest_run(bits),
     }
-    ramped = ramp_end(times, table["v(vdd)"], supply)
     common1 = (table["o1p"] + table["o1n"]) / 2
     common2 = (table["o2p"] + table["o2n"]) / 2
-    result["settle_us"] = 1e6 * settle_time(times, ramped, start, stop, common1, common2)
+    if released is None:
+        ramped = ramp_end(times, table["v(vdd)"], supply)
+        result["settle_us"] = 1e6 * settle_time(times, ramped, start, stop, common1, common2)
+    else:
+        result["pd_release_settle_us"] = 1e6 * settle_time(times, released, start, stop, common1, common2)
     result["worst_density_error"] = abs(result["density"] - expected_density(dc_fs))
     return result

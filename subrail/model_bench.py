@@ -15,6 +15,10 @@ import numpy
 from . import characterise, density, model, modulator_bench, spice
 
 DC_FS = 0.5
+# The transistor run carries one PD cycle from a settled state and counts
+# from clock 190, 20 us after PD falls.
+PD_TIMES = (12e-6, 17e-6)
+STOP = 88e-6
 SEED = 1
 SEEDS = (1, 2, 3, 4)
 
@@ -30,7 +34,7 @@ def main():
     # transistors, in the background
     transistor_folder = folder / "transistors"
     transistor_folder.mkdir(exist_ok=True)
-    started = spice.start("modulator run for the model bench", modulator_bench.body(figures["code"], DC_FS),
+    started = spice.start("modulator run for the model bench", modulator_bench.body(figures["code"], DC_FS, PD_TIMES, STOP),
                           transistor_folder, "modulator")
     try:
         characterise.report(figures)
@@ -39,10 +43,10 @@ def main():
         near_full, _, near_full_peaks = tone_sndr(folder, settings, model.NEAR_FULL_FS, "sndr_m1dbfs")
 
         # density over the transistors' window
-        trace = model.run(folder / "density", dict(settings, DC_FS=DC_FS, SEED=SEED),
-                          density.FIRST_CLOCK + density.CLOCKS)
-        model_density = density.density(density.window(trace[:, 0]))
-        model_run = density.longest_run(density.window(trace[:, 0]))
+        first = density.RELEASE_FIRST_CLOCK
+        trace = model.run(folder / "density", dict(settings, DC_FS=DC_FS, SEED=SEED), first + density.CLOCKS)
+        model_density = density.density(density.window(trace[:, 0], first))
+        model_run = density.longest_run(density.window(trace[:, 0], first))
     except (model.ModelError, density.MeasureError) as error:
         started[0].kill()
         raise spice.SimulationError(str(error)) from error
@@ -68,6 +72,7 @@ def main():
     print(f"transistor_density_second_half = {transistors['density_second_half']:.6g}")
     print(f"transistor_int1_peak_vfs = {transistors['int1_peak_vfs']:.4g}")
     print(f"transistor_int2_peak_vfs = {transistors['int2_peak_vfs']:.4g}")
+    print(f"pd_release_settle_us = {transistors['pd_release_settle_us']:.4g}")
 
 
 def tone_sndr(folder, settings, level, name):

@@ -47,14 +47,17 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-# PD times of a run that stays powered up, past its end
+# A run from power-up ends 1 us after clock 383, the last it counts. PD
+# rises and falls after the end, so it stays low.
+STOP = 76e-6
 NO_PD = (1.0, 1.0)
 
 
-def body(code, dc_fs, pd_times=NO_PD):
+def body(code, dc_fs, pd_times=NO_PD, stop=STOP):
     pd_high, pd_low = pd_times
     return (f".param code = {code}\n.param dc_fs = {dc_fs}\n"
-            f".param pd_high = {pd_high}\n.param pd_low = {pd_low}\n.include {DECK}")
+            f".param pd_high = {pd_high}\n.param pd_low = {pd_low}\n"
+            f".csparam stop_time = {stop}\n.include {DECK}")
 
 
 def figures(folder):

@@ -11,8 +11,11 @@ PERIOD = 1 / 5.12e6
 STEP = PERIOD / 40
 
 
-def run(bits, dc_fs=0.5, clocks=470, vdd_current=-100e-6, vddh_current=-10e-6):
-    """A run whose BS holds bits[k] from the falling edge before rising edge k."""
+def run(bits, dc_fs=0.5, clocks=470, vdd_current=-100e-6, vddh_current=-10e-6, pd_span=None):
+    """A run whose BS holds bits[k] from the falling edge before rising edge k.
+
+    pd_span, a (rise, fall) pair in seconds, holds PD high between the two.
+    """
     times = numpy.arange(0, (clocks + 1) * PERIOD, STEP)
     phase = (times % PERIOD) / PERIOD
     clock = numpy.where((phase >= 0.25) & (phase < 0.75), 1.2, 0.0)   # rises at 0.25 T, falls at 0.75 T
@@ -22,15 +25,17 @@ def run(bits, dc_fs=0.5, clocks=470, vdd_current=-100e-6, vddh_current=-10e-6):
         "time": times, "v(clk)": clock, "v(bs)": 1.2 * stream[period_index],
         "v(vdd)": numpy.full_like(times, 1.2), "v(vddh)": numpy.full_like(times, 3.3),
         "i(vvdd)": numpy.full_like(times, vdd_current), "i(vvddh)": numpy.full_like(times, vddh_current),
-        "v(dc_fs)": numpy.full_like(times, dc_fs),
+        "v(dc_fs)": numpy.full_like(times, dc_fs), "v(pd)": numpy.zeros_like(times),
         "o1p": 0.3 + 0.1 * numpy.sin(times * 1e6), "o1n": 0.3 - 0.1 * numpy.sin(times * 1e6),
         "o2p": numpy.full_like(times, 0.35), "o2n": numpy.full_like(times, 0.25),
     }
+    if pd_span is not None:
+        table["v(pd)"] = numpy.where((times >= pd_span[0]) & (times < pd_span[1]), 1.2, 0.0)
     return table
 
 
 def three_quarters(index):
-    return int(192 <= index < 448 and index % 4 != 0)
+    return int(128 <= index < 384 and index % 4 != 0)
 
 
 def write(table, path):
@@ -47,15 +52,17 @@ def test_known_density_in_window(tmp_path):
     assert result["density_first_half"] == pytest.approx(0.75)
 
 
-def test_window_starts_at_clock_192():
-    result = density.figures(run(lambda index: int(index < 192 or index >= 448)))
+def test_window_starts_at_clock_128():
+    result = density.figures(run(lambda index: int(index < 128 or index >= 384)))
     assert result["density"] == 0.0
-    result = density.figures(run(lambda index: int(index == 192)))
+    result = density.figures(run(lambda index: int(index == 128)))
     assert result["density"] == pytest.approx(1 / 256)
+    result = density.figures(run(lambda index: int(index == 127)))
+    assert result["density"] == 0.0
 
 
 def test_halves_are_reported_apart():
-    result = density.figures(run(lambda index: int(index >= 320)))
+    result = density.figures(run(lambda index: int(index >= 256)))
     assert result["density_first_half"] == 0.0
     assert result["density_second_half"] == 1.0
 
@@ -109,7 +116,7 @@ def test_longest_run():
 
 
 def test_longest_run_in_window():
-    # runs of three ones and one zero inside the window, a run of 192 zeros before it
+    # runs of three ones and one zero inside the window, a run of 128 zeros before it
     result = density.figures(run(three_quarters))
     assert result["longest_run"] == 3
 
@@ -152,3 +159,41 @@ def test_settle_fails_without_a_ramp_or_span():
 def test_settled_run_reports_zero_settling():
     result = density.figures(run(three_quarters))
     assert result["settle_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# PD cycle
+# ----------------------------------------------------------------------------
+
+def test_pd_release_is_the_falling_edge():
+    times = numpy.linspace(0, 30e-6, 3001)
+    pd = numpy.where((times >= 12e-6) & (times < 17e-6), 1.2, 0.0)
+    assert density.pd_release(times, pd, 1.2) == pytest.approx(17e-6, abs=1e-8)
+    assert density.pd_release(times, numpy.zeros_like(times), 1.2) is None
+    with pytest.raises(density.MeasureError, match="still asserted"):
+        density.pd_release(times, numpy.where(times >= 12e-6, 1.2, 0.0), 1.2)
+
+
+def test_pd_run_counts_from_clock_190():
+    table = run(lambda index: int(index == 190), pd_span=(12e-6, 17e-6))
+    result = density.figures(table)
+    assert result["density"] == pytest.approx(1 / 256)
+    assert "settle_us" not in result
+    table = run(lambda index: int(index == 189), pd_span=(12e-6, 17e-6))
+    assert density.figures(table)["density"] == 0.0
+
+
+def test_release_settling_counts_from_pd_falling():
+    table = run(lambda index: int(index >= 190), pd_span=(12e-6, 17e-6))
+    times = table["time"]
+    after = numpy.clip(times - 17e-6, 0, None)
+    # the common mode of o1 sits 0.2 V low in PD and recovers with 1 us
+    table["o1p"] = numpy.where(times < 17e-6, 0.1, 0.3 - 0.2 * numpy.exp(-after / 1e-6))
+    table["o1n"] = table["o1p"].copy()
+    expected = 1e-6 * numpy.log(20) + density.PERIOD / 2
+    assert density.figures(table)["pd_release_settle_us"] == pytest.approx(1e6 * expected, rel=0.05)
+
+
+def test_pd_too_close_to_the_window_fails():
+    with pytest.raises(density.MeasureError, match="before the window"):
+        density.figures(run(three_quarters, pd_span=(12e-6, 19e-6)))
