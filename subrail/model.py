@@ -193,6 +193,20 @@ def band_powers(samples, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ, band_hz=BAND_HZ):
     return float(signal), float(rest)
 
 
+def hd3_dbc(samples, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ, band_hz=BAND_HZ):
+    """Third harmonic against the tone, each summed over SIGNAL_BINS either side."""
+    signal, _ = band_powers(samples, tone_hz, clock_hz, band_hz)
+    width = clock_hz / numpy.asarray(samples).size
+    third = int(round(3 * tone_hz / width))
+    if third + SIGNAL_BINS > band_hz / width:
+        raise ModelError("the third harmonic lies outside the band")
+    power = numpy.abs(numpy.fft.rfft(numpy.asarray(samples, dtype=float) * numpy.hanning(len(samples)))) ** 2
+    harmonic = power[third - SIGNAL_BINS:third + SIGNAL_BINS + 1].sum()
+    if not harmonic > 0:
+        raise ModelError("the spectrum holds no power at the third harmonic")
+    return float(10 * math.log10(harmonic / signal))
+
+
 def sndr_db(samples, **band):
     """SNDR of one record."""
     signal, rest = band_powers(samples, **band)

@@ -43,6 +43,20 @@ def test_halving_the_error_gains_six_db():
     assert quiet - loud == pytest.approx(6.02, abs=0.05)
 
 
+def test_third_harmonic_against_the_tone():
+    noise = numpy.random.default_rng(3).normal(0, 1e-6, COUNT)
+    record = tone(0.5) + tone(0.0005, 15e3) + tone(0.005, 10e3) + noise
+    assert model.hd3_dbc(record) == pytest.approx(-60.0, abs=0.05)
+    record = tone(0.5) + tone(0.05, 15e3) + noise
+    assert model.hd3_dbc(record) == pytest.approx(-20.0, abs=0.05)
+
+
+def test_third_harmonic_outside_the_band_fails():
+    record = tone(0.5, 10e3) + tone(0.0005, 30e3)
+    with pytest.raises(model.ModelError, match="outside the band"):
+        model.hd3_dbc(record, tone_hz=10e3 - 10e3 % (model.CLOCK_HZ / COUNT))
+
+
 def test_pooled_records_sum_their_powers():
     # errors of 1 and 2 mV at 15 kHz pool to 5 units of power against 2 of signal
     first = tone(0.5) + tone(0.001, 15e3)

@@ -33,7 +33,9 @@ WORK = ROOT / "build" / "model_records"
 WORKERS = 4
 SEED = 1
 
-LEVELS_DBFS = sorted(set(range(-80, 1, 5)) | {-6, -1})
+NEAR_FULL_DBFS = [-20, -15, -12, -10, -8, -6, -5, -4, -3, -2, -1]
+LEVELS_DBFS = sorted(set(range(-80, 1, 5)) | set(NEAR_FULL_DBFS))
+TRANSFER_SPAN_FS = 0.9
 K_VALUES = [round(0.6 + 0.05 * step, 2) for step in range(21)]
 DC_LEVELS = [round(-1 + 0.1 * step, 1) for step in range(21)]
 DC_CLOCKS = 8192
@@ -96,7 +98,8 @@ def tone_run(job):
     trace = model.run(WORK / name, dict(settings, SEED=SEED), model.SETTLE + model.POINTS)
     counted = trace[model.SETTLE:]
     peaks = numpy.max(numpy.abs(counted[:, 1:]), axis=0) / density.FULL_SCALE
-    return name, model.sndr_db(model.bipolar(counted[:, 0])), peaks[0], peaks[1]
+    samples = model.bipolar(counted[:, 0])
+    return name, model.sndr_db(samples), peaks[0], peaks[1], model.hd3_dbc(samples)
 
 
 def dc_run(job):
@@ -136,12 +139,12 @@ def records():
         # SNDR against level
         jobs = [(f"level_{corner}_{level}", dict(settings[corner], **tone, TONE_FS=10 ** (level / 20)))
                 for corner in CORNERS for level in LEVELS_DBFS]
-        level = {name: (sndr, peak1, peak2) for name, sndr, peak1, peak2 in pool.map(tone_run, jobs)}
+        level = {name: rest for name, *rest in pool.map(tone_run, jobs)}
 
         # SNDR against k, each corner's part scaled
         jobs = [(f"k_{corner}_{k}", dict(settings[corner], **tone, TONE_FS=model.TONE_FS, K=k))
                 for corner in CORNERS for k in K_VALUES]
-        k_sweep = {name: (sndr, peak1, peak2) for name, sndr, peak1, peak2 in pool.map(tone_run, jobs)}
+        k_sweep = {name: rest for name, *rest in pool.map(tone_run, jobs)}
 
         # DC transfer
         jobs = [(f"dc_{corner}_{dc}", dict(settings[corner], DC_FS=dc)) for corner in CORNERS for dc in DC_LEVELS]
@@ -162,6 +165,13 @@ def records():
         lines.append(f"peaks_level {corner}: " + ", ".join(peaks))
     lines.append("")
 
+    lines.append("SNDR and HD3 near full scale (dBFS: SNDR dB / HD3 dBc)")
+    for corner in CORNERS:
+        cells = [f"{lvl}: {level[f'level_{corner}_{lvl}'][0]:.1f} / {level[f'level_{corner}_{lvl}'][3]:.1f}"
+                 for lvl in NEAR_FULL_DBFS]
+        lines.append(f"near_full {corner}: " + ", ".join(cells))
+    lines.append("")
+
     lines.append("SNDR against k at -6 dBFS (every triode conductance scaled by k; k: SNDR dB)")
     for corner in CORNERS:
         cells = [f"{k}: {k_sweep[f'k_{corner}_{k}'][0]:.1f}" for k in K_VALUES]
@@ -177,6 +187,12 @@ def records():
         cells = [f"{dc}: {transfer[f'dc_{corner}_{dc}']:.5f} "
                  f"({transfer[f'dc_{corner}_{dc}'] - density.expected_density(dc):+.5f})" for dc in DC_LEVELS]
         lines.append(f"transfer {corner}: " + ", ".join(cells))
+    for corner in CORNERS:
+        inside = [dc for dc in DC_LEVELS if abs(dc) <= TRANSFER_SPAN_FS + 1e-9]
+        worst = max(inside, key=lambda dc: abs(transfer[f"dc_{corner}_{dc}"] - density.expected_density(dc)))
+        error = transfer[f"dc_{corner}_{worst}"] - density.expected_density(worst)
+        lines.append(f"transfer_span {corner}: from -{TRANSFER_SPAN_FS} to +{TRANSFER_SPAN_FS} FS: worst error "
+                     f"{error:+.5f} at {worst} FS")
     lines.append("")
 
     lines.append(f"Overload: {OVERLOAD_FS} FS DC for {OVERLOAD_CLOCKS} clocks, then the -6 dBFS tone")

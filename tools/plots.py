@@ -107,6 +107,30 @@ def model_sndr():
     figure.savefig(DOC / "model_sndr.png", dpi=90)
 
 
+def model_near_full():
+    """SNDR and HD3 from -20 to -1 dBFS, each value written as 'SNDR / HD3' in the record."""
+    text = (RECORDS / "model_records.txt").read_text()
+    figure, (sndr_axis, hd3_axis) = plt.subplots(1, 2, figsize=(8, 3))
+    for corner in CORNERS:
+        match = re.search(rf"^near_full {corner}: (.*)$", text, re.M)
+        if not match:
+            sys.exit(f"plots: the model record has no near_full line for {corner}")
+        rows = numpy.array([[float(value) for value in triple]
+                            for triple in re.findall(r"([-+0-9.]+): ([-+0-9.]+) / ([-+0-9.]+)", match[1])])
+        sndr_axis.plot(rows[:, 0], rows[:, 1], "o-", markersize=3, label=corner)
+        hd3_axis.plot(rows[:, 0], rows[:, 2], "o-", markersize=3, label=corner)
+    sndr_axis.axhline(70, color="grey", linestyle="--", linewidth=0.8)
+    sndr_axis.set_ylabel("SNDR (dB)")
+    hd3_axis.set_ylabel("HD3 (dBc)")
+    for axis in (sndr_axis, hd3_axis):
+        axis.set_xlabel("input level (dBFS)")
+        axis.grid(alpha=0.3)
+    sndr_axis.legend(fontsize=7)
+    figure.suptitle("model SNDR and HD3 near full scale, 5 kHz (make model-records)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "model_near_full.png", dpi=90)
+
+
 def model_transfer():
     text = (RECORDS / "model_records.txt").read_text()
     bench = (RECORDS / "model_bench.txt").read_text()
@@ -171,6 +195,7 @@ def main():
     if sys.argv[1] == "records":
         model_spectrum()
         model_sndr()
+        model_near_full()
         model_transfer()
         triode_temperature()
         return
