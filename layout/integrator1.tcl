@@ -140,6 +140,10 @@ proc int1_resistors {} {
             set track_x1($net) [expr {min($track_x1($net), $contact_x - 0.3)}]
             set track_x2($net) [expr {max($track_x2($net), $contact_x + 0.3)}]
         }
+        # The middle contact is labelled, not a port, so the extraction keeps
+        # the schematic's name for the node that dac_step probes.
+        place_box [expr {$x - 0.1}] [expr {$lift - 0.1}] [expr {$x + 0.1}] [expr {$lift + 0.1}]
+        label ${chain}_[expr {$half eq "a" ? 1 : 3}] c m1
         foreach finger {-1 1} {
             set gate_x [expr {$x + $finger * $contact_pitch / 2.0}]
             set reach  [expr {$unit_length / 2.0 - 0.11}]
@@ -580,7 +584,9 @@ proc ota1 {} {
         }
     }
 
-    # Metal4 trunks, port labels at their tops
+    # Metal4 trunks, labels at their tops
+    # Internal nets are labelled too, not as ports, so the extraction keeps
+    # their schematic names (ota1_loop injects at cms).
     foreach net $trunk_nets {
         if {$trunk_y1($net) > $trunk_y2($net)} continue
         set x $trunk_x($net)
@@ -589,6 +595,9 @@ proc ota1 {} {
         rectangle m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
         if {$net in $ota_ports} {
             pin $net m4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+        } else {
+            place_box [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+            label $net c m4
         }
     }
 

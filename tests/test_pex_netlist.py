@@ -39,15 +39,28 @@ def test_renames_internal_nets_and_grounds_the_substrate():
     assert "C3 w_n300_23570_ vdd 7.1f" in lines
 
 
+def test_nets_of_capacitors_alone_get_a_path_to_ground():
+    # the well net is a device's bulk, so nothing floats here
+    assert not [line for line in convert() if line.startswith("Rfloat")]
+    magic = (CASES / "pair.magic.spice").read_text().replace("C0 out in 0.5f", "C0 out strap 0.5f")
+    assert "Rfloat0 strap 0 1e12" in convert(magic=magic)
+
+
 def test_drops_zero_capacitors_only():
     lines = convert()
     assert [line.split()[0] for line in lines if line.startswith("C")] == ["C0", "C2", "C3"]
 
 
-def test_port_sets_that_differ_fail():
+def test_a_schematic_port_with_no_net_fails():
     schematic = (CASES / "pair.sp").read_text().replace("in out vdd vss", "in out vdd vss pd")
-    with pytest.raises(pex_netlist.NetlistError, match="ports"):
+    with pytest.raises(pex_netlist.NetlistError, match="ports pd"):
         convert(schematic=schematic)
+
+
+def test_labelled_internal_nets_are_not_ports():
+    magic = (CASES / "pair.magic.spice").read_text().replace("pair_flat vss out vdd in", "pair_flat out mid in")
+    lines = convert(magic=magic)
+    assert lines[1] == ".subckt pair in out vdd vss"
 
 
 def test_another_cell_fails():

@@ -7,7 +7,8 @@
 
 The flattened cell is named CELL_flat. The netlist keeps its devices and
 capacitors, takes the schematic's name and port order, and loses the
-characters that Magic puts in internal net names. A cell with no substrate
+characters that Magic puts in internal net names. Internal nets keep the
+names of the labels that the layout script puts on them. A cell with no substrate
 tap leaves its wells' and wires' capacitance on a net named sub, which is
 the grounded substrate here. MOS devices get pre_layout=0, because the
 kit's models otherwise add an estimate of the wiring that the extraction
@@ -39,15 +40,35 @@ def net(word, ports=()):
     return re.sub(r"[#!]", "_", word)
 
 
+def joined(text):
+    """Lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def convert(magic_text, schematic_text, source="extraction"):
     """The extracted subcircuit under the schematic's name and port order."""
+    magic_text = joined(magic_text)
     cell, ports = subckt_line(schematic_text, "schematic")
     flat, extracted_ports = subckt_line(magic_text, source)
     if flat != f"{cell}_flat":
         raise NetlistError(f"{source}: subcircuit {flat}, expected {cell}_flat")
-    if sorted(extracted_ports) != sorted(ports):
-        raise NetlistError(f"{source}: ports {' '.join(extracted_ports)} differ from the schematic's "
-                           f"{' '.join(ports)}")
+    # Magic makes a port of every label it reads from GDS, internal nets'
+    # names included, so the port list is the schematic's and each of its
+    # ports must be a net of the extraction.
+    nets = set(extracted_ports)
+    for line in magic_text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0].upper() in "XC":
+            nets.update(word for word in words[1:] if "=" not in word)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise NetlistError(f"{source}: no net for the schematic's ports {' '.join(missing)}")
 
     body = []
     devices = 0
@@ -74,6 +95,17 @@ def convert(magic_text, schematic_text, source="extraction"):
             raise NetlistError(f"{source}: unexpected line '{line}'")
     if devices == 0:
         raise NetlistError(f"{source}: no devices")
+
+    # Metal that touches no device (a dummy's strap, an unused tab) leaves
+    # a net of capacitors alone, which has no DC path. Each gets 1 Tohm.
+    device_nets, capacitor_nets = set(ports) | {"0"}, set()
+    for line in body:
+        words = line.split()
+        terminals = [word for word in words[1:] if "=" not in word]
+        (capacitor_nets if words[0][0] == "C" else device_nets).update(terminals[:2] if words[0][0] == "C"
+                                                                      else terminals[:-1])
+    for index, floating in enumerate(sorted(capacitor_nets - device_nets)):
+        body.append(f"Rfloat{index} {floating} 0 1e12")
 
     header = [f"* {cell}: merged capacitance extraction, written by tools/pex_netlist.py",
               f".subckt {cell} {' '.join(ports)}"]
