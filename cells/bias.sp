@@ -44,7 +44,7 @@ xrset2    rmid   vss    vss rppd w=1u l=74.3u b=0
 * ----------------------------------------------------------------------------
 * Each sink is 10/3 of the diode. L = 2 um keeps the drain-voltage error
 * near 1 % per 0.1 V, which leaves no room for a cascode at slow_cold, where
-* the OTA diodes sit only 0.5 V above VSS.
+* the OTA diodes sit only about 0.55 V above VSS.
 
 xnout1    ib1    ngate  vss    vss sg13_hv_nmos w=500u l=2u ng=50
 + as=88.4p ad=85p ps=537.68u pd=517u
