@@ -212,6 +212,41 @@ The failures met in the circuits are listed in the table below.
        to 13 to 28 deg of margin and rang at start-up. The common mode still
        settles only 16 to 20 us after the supply ramp.
      - Not used. Listed in the pending list.
+   * - bias
+     - A thin-oxide pair in weak inversion with stacked-diode cascodes gave
+       9.78 uA at fast_hot (+36 %). The diode ran at 41 mV, near 1.2 VT, so
+       it was not saturated, and the cascodes did not match the drain
+       voltages.
+     - A thick-oxide pair and thick-oxide output sinks.
+   * - bias
+     - Long thin-oxide NMOS devices leaked 0.1 uA in PD at typical.
+     - Footer switches, then the thick-oxide devices (3 nA).
+   * - bias
+     - A single 0.3u/1u kick device, its gate about 10 mV up, added 2 % to
+       the current at fast_hot.
+     - A 0.13 um device in series.
+   * - bias
+     - With a thick-oxide kick and pull-up the reference started 4.4 us
+       after the ramp at slow_cold.
+     - A thin-oxide kick and pull-up, a larger release device and a 1.5 uA
+       core (2.3 us).
+   * - bias
+     - The start-up pulse fell at 2.9 us at slow_cold while the current
+       settled at 4.4 us, because its timer charged during the kick.
+     - The kick holds the timer empty.
+   * - bias
+     - A timer tripped by an inverter threshold gave pulses of 2.2 to 4.7 us
+       over the corners.
+     - A PMOS comparator against a reference trips 0.3 to 0.45 V below VDD.
+   * - bias
+     - Units of 40 and 60 squares left the pair at an inversion coefficient
+       of 0.12 to 0.15 at slow_cold.
+     - 75 squares a unit.
+   * - bias
+     - An rppd between the diode's gate and the output gates sped the
+       release, but at the cold corners the slow ramp's current ran 2 % high
+       until the ramp ended, and settle_us read 10 us.
+     - Not used.
 
 2. Benches and tools
 ====================
