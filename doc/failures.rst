@@ -465,3 +465,41 @@ the reason is given in the table below.
      - 0.68 to 0.74 %, slow_cold
      - DAC2 now has switches of its own, judged against the 41.8 kohm that
        the T presents, and its VREFP switch is now the worst.
+
+4. Merged extraction against one device a finger
+================================================
+
+The landed design (commit 4fae596) was run by ``signoff sim`` on 2026-12-24
+with its drawn cells from the merged extraction of ``make layout``, and every
+figure was compared with the CI run of the same commit, which simulated
+signoff's own extraction with one device a finger. The benches run were
+half_scale at typical, and ota1_loop, dac_step, integrator_range, linearity,
+noise, trim and model_temperature at the three corners. transfer and the
+model bench were not run on the merged netlist. Every other figure agreed
+to its last printed digit. The figures that moved further are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Row
+     - One device a finger, merged
+     - Reason
+   * - idle_run_length, and the integrator peaks of half_scale
+     - 5 to 6 (limit 6), 0.378 to 0.414 VFS and 0.288 to 0.307 VFS, typical
+     - The bitstream is chaotic, so a netlist with other time steps gives
+       another bit pattern with the same density (0.750 in both). The peaks
+       and the longest run follow the pattern.
+   * - pair_hd3, pair_hd3_fast_cold, pair_hd3_slow_hot
+     - -73.95 to -73.94, -74.44 to -74.46 and -78.43 to -78.47 dBc
+     - The two dummies of int1_resistors merge into one device with M = 2,
+       so the mismatch samples draw their numbers in another order.
+   * - model_temperature
+     - 78.47 to 78.07 and 73.82 to 73.43 dB (typical part at -40 and
+       125 C), 73.90 to 73.41 dB (fast part at -40 C), 72.69 to 72.83 dB
+       (slow part at 125 C)
+     - The block runs that feed the model moved in their last digits (for
+       example the OTA1 crossover from 8.86 to 8.85 MHz and the path delays
+       by up to 0.2 ns). The model's SNDR moves by up to 0.5 dB for such
+       changes, as it does between seeds (0.5 to 1.5 dB).

@@ -142,18 +142,25 @@ matplotlib, and `python3 tools/plots.py records` redraws the plots of the
 records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
-The last CI run of 2026-12-24 on a clean clone took 3659 s on eight cores,
-against the aim of 30 minutes, and the pending list records it. Its longest
-runs are the nine whole-modulator runs of 88 us (half_scale at three
-corners, transfer at three levels and the model bench's own run at three
-corners), whose ngspice analysis took 1604 to 1915 s each against their
-45-minute limit. A typical half_scale run was profiled with `rusage` (run of
-2026-12-24 by `signoff sim` on the T-network and the earlier OTAs, with
-other runs sharing the machine): 144 294 accepted and 18 678 rejected time points, about
-320 accepted steps a clock, three Newton iterations a point, and 83 % of the
-1276 s of analysis spent loading device models. The extracted ota1 brings
-175 of the 451 MOS instances, because each finger is a device of its own. A
-4 ns maximum step in place of 2 ns saved 9 % of that run and was not
+CI_TIME_PARAGRAPH
+
+Each drawn cell is simulated from the project's own extraction. `make
+layout` reads each cell's GDS into Magic, flattens it, extracts
+capacitance only and writes it with parallel fingers of equal length
+merged into one device (`tools/pex_netlist.py` gives the netlist the
+schematic's name and port order). The layout script labels internal nets,
+so the benches' probes keep their names. A typical half_scale run of the
+landed design (commit 4fae596) was profiled with `tools/profile_run.py` on
+both netlists, with other runs sharing the machine. The results are given
+in the table below, and `doc/records/profile.txt` holds them.
+
+| Netlist of the drawn cells | Device instances (MOS) | Accepted steps a clock | Rejected steps a clock | Seconds a clock | Share loading models |
+|---|---|---|---|---|---|
+| one device a finger, as signoff extracts | 728 (524) | 330.7 | 44.3 | 3.77 | 83 % |
+| merged fingers, as `make layout` extracts | 518 (314) | 330.3 | 44.1 | 2.32 | 80 % |
+
+The time steps are the same, and each step costs 38 % less. A 4 ns
+maximum step in place of 2 ns saved 9 % of an earlier run and was not
 adopted, because the stalls that the clock's breakpoints cured came from
 steps that grew across the edges.
 
