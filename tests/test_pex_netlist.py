@@ -46,6 +46,11 @@ def test_nets_of_capacitors_alone_get_a_path_to_ground():
     assert "Rfloat0 strap 0 1e12" in convert(magic=magic)
 
 
+def test_a_schematic_net_named_sub_is_kept():
+    schematic = (CASES / "pair.sp").read_text().replace("xp out in vdd vdd", "xp out sub vdd vdd")
+    assert "C2 out sub 1.25f" in convert(schematic=schematic)
+
+
 def test_drops_zero_capacitors_only():
     lines = convert()
     assert [line.split()[0] for line in lines if line.startswith("C")] == ["C0", "C2", "C3"]

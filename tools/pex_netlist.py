@@ -8,11 +8,11 @@
 The flattened cell is named CELL_flat. The netlist keeps its devices and
 capacitors, takes the schematic's name and port order, and loses the
 characters that Magic puts in internal net names. Internal nets keep the
-names of the labels that the layout script puts on them. A cell with no substrate
-tap leaves its wells' and wires' capacitance on a net named sub, which is
-the grounded substrate here. MOS devices get pre_layout=0, because the
-kit's models otherwise add an estimate of the wiring that the extraction
-now holds.
+names of the labels that the layout script puts on them. A cell with no
+substrate tap leaves its wells' and wires' capacitance on Magic's net sub,
+which is the grounded substrate here, unless the schematic has a net of
+that name. MOS devices get pre_layout=0, because the kit's models otherwise
+add an estimate of the wiring that the extraction now holds.
 """
 
 import re
@@ -34,8 +34,8 @@ def subckt_line(text, source):
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
 
 
-def net(word, ports=()):
-    if word == "sub" and word not in ports:
+def net(word, schematic_nets=()):
+    if word == "sub" and word not in schematic_nets:
         return "0"
     return re.sub(r"[#!]", "_", word)
 
@@ -55,6 +55,8 @@ def convert(magic_text, schematic_text, source="extraction"):
     """The extracted subcircuit under the schematic's name and port order."""
     magic_text = joined(magic_text)
     cell, ports = subckt_line(schematic_text, "schematic")
+    schematic_nets = {word for line in joined(schematic_text).splitlines()
+                      if line.strip() and not line.startswith("*") for word in line.split() if "=" not in word}
     flat, extracted_ports = subckt_line(magic_text, source)
     if flat != f"{cell}_flat":
         raise NetlistError(f"{source}: subcircuit {flat}, expected {cell}_flat")
@@ -82,13 +84,13 @@ def convert(magic_text, schematic_text, source="extraction"):
                 raise NetlistError(f"{source}: unreadable capacitor line '{line}'")
             if float(re.sub(r"[a-zA-Z]+$", "", words[3]) or 0) == 0:
                 continue
-            body.append(" ".join([words[0], net(words[1], ports), net(words[2], ports), words[3]]))
+            body.append(" ".join([words[0], net(words[1], schematic_nets), net(words[2], schematic_nets), words[3]]))
         elif kind == "X":
             terminals = [word for word in words[1:] if "=" not in word]
             settings = [word for word in words[1:] if "=" in word]
             if MOS.match(terminals[-1]):
                 settings.append("pre_layout=0")
-            body.append(" ".join([words[0]] + [net(word, ports) for word in terminals[:-1]] + terminals[-1:]
+            body.append(" ".join([words[0]] + [net(word, schematic_nets) for word in terminals[:-1]] + terminals[-1:]
                                  + settings))
             devices += 1
         else:
