@@ -10,7 +10,7 @@ create_clock -name CLK -period $period [get_ports CLK]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {RESET_N HOLD BS}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {RESET_N PD HOLD BS}]
 set_load 0.01 [all_outputs]
 
 # ----------------------------------------------------------------------------
@@ -28,9 +28,9 @@ set outside [at_mean_arrival CLK]
 set_input_delay {*}$outside -min [expr {0.5 * $period}] [get_ports BS]
 set_input_delay {*}$outside -max [expr {0.6 * $period}] [get_ports BS]
 
-# RESET_N and HOLD are asynchronous and only reach the synchronisers
-set_input_delay {*}$outside -min 0 [get_ports {RESET_N HOLD}]
-set_input_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {RESET_N HOLD}]
+# RESET_N, PD and HOLD are asynchronous and only reach the synchronisers
+set_input_delay {*}$outside -min 0 [get_ports {RESET_N PD HOLD}]
+set_input_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {RESET_N PD HOLD}]
 
 # the reading logic keeps half the period for its wiring and setup
 set_output_delay {*}$outside -min 0 [all_outputs]

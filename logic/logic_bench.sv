@@ -15,8 +15,9 @@ module logic_bench;
     localparam int SPAN    = 3 * RATIO;
     localparam int HISTORY = 1024;
 
-    // A bit is taken at a rising edge once RESET_N has been high at the four
-    // edges before it and HOLD was low at the second edge before it.
+    // A bit is taken at a rising edge once RESET_N has been high and PD low
+    // at the four edges before it and HOLD was low at the second edge before
+    // it.
     localparam int RESET_EDGES = 4;
     localparam int HOLD_EDGES  = 2;
 
@@ -24,6 +25,7 @@ module logic_bench;
 
     logic        clk       = 1'b0;
     logic        reset_n   = 1'b0;
+    logic        pd        = 1'b0;
     logic        hold      = 1'b0;
     logic        alternate = 1'b0;
     source_t     source    = ONES;
@@ -64,6 +66,7 @@ module logic_bench;
     subrail_logic dut (
         .CLK     (clk),
         .RESET_N (reset_n),
+        .PD      (pd),
         .HOLD    (hold),
         .BS      (bs),
         .DOUT    (dout),
@@ -125,12 +128,12 @@ module logic_bench;
             expect_word = 1'b0;
         end
         hold_seen = {hold_seen[HOLD_EDGES-2:0], hold};
-        if (reset_n === 1'b1 && released < RESET_EDGES)
+        if (reset_n === 1'b1 && pd === 1'b0 && released < RESET_EDGES)
             released++;
     end
 
-    // reset acts at once
-    always @(negedge reset_n) begin
+    // reset and PD act at once
+    always @(negedge reset_n or posedge pd) begin
         released    = 0;
         taken       = 0;
         expect_word = 1'b0;
@@ -146,6 +149,8 @@ module logic_bench;
     int missing    = 0;
     int extra      = 0;
     int unknown    = 0;
+    int pd_outputs = 0;
+    int pd_edges   = 0;
 
     always @(negedge clk)
         if ($isunknown(dvalid) || $isunknown(dout)) begin
@@ -163,6 +168,19 @@ module logic_bench;
         end else if (expect_word) begin
             missing++;
             $display("%t: no DVALID for the word of %0d", $realtime, expected);
+        end
+
+    // in PD the outputs stay cleared and the decimator's clock stays still
+    always @(negedge clk)
+        if (pd === 1'b1 && (dout !== '0 || dvalid !== 1'b0)) begin
+            pd_outputs++;
+            $display("%t: in PD, DVALID %b DOUT %b", $realtime, dvalid, dout);
+        end
+
+    always @(posedge dut.gated_clock)
+        if (pd === 1'b1) begin
+            pd_edges++;
+            $display("%t: decimator clock edge in PD", $realtime);
         end
 
     // ------------------------------------------------------------------------
@@ -215,9 +233,20 @@ module logic_bench;
         #50 hold = 1'b0;
         clocks(1500);
 
-        failures = mismatches + missing + extra + unknown;
+        // PD in the middle of a word, then a pulse between two edges
+        clocks(45);
+        #25 pd = 1'b1;
+        clocks(700);
+        #35 pd = 1'b0;
+        clocks(1500);
+        #60 pd = 1'b1;
+        #20 pd = 1'b0;
+        clocks(1500);
+
+        failures = mismatches + missing + extra + unknown + pd_outputs + pd_edges;
         $display("words = %0d, mismatches = %0d, missing = %0d, extra = %0d, unknown = %0d",
                  words, mismatches, missing, extra, unknown);
+        $display("outputs set in PD = %0d, clock edges in PD = %0d", pd_outputs, pd_edges);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -12,6 +12,7 @@ module logic_reset;
     // Every input starts unknown, and Icarus starts every flop unknown.
     logic        clk     = 1'bx;
     logic        reset_n = 1'bx;
+    logic        pd      = 1'bx;
     logic        hold    = 1'bx;
     logic        bs      = 1'bx;
     logic        running = 1'b0;
@@ -26,6 +27,7 @@ module logic_reset;
     subrail_logic dut (
         .CLK     (clk),
         .RESET_N (reset_n),
+        .PD      (pd),
         .HOLD    (hold),
         .BS      (bs),
         .DOUT    (dout),
@@ -65,9 +67,15 @@ module logic_reset;
         running = 1'b1;
         repeat (5) @(negedge clk);
 
-        // assertion away from a clock edge
+        // PD alone, with RESET_N still unknown
+        #40 pd = 1'b1;
+        #1 check("just after PD rose");
+        check_clocks(8, "in PD with RESET_N, HOLD and BS unknown");
+
+        // assertion away from a clock edge, then PD released in reset
         #40 reset_n = 1'b0;
         #1 check("just after RESET_N fell");
+        #30 pd = 1'b0;
         check_clocks(8, "in reset with HOLD and BS unknown");
 
         // release while HOLD is high, so BS means nothing

@@ -7,6 +7,7 @@
 module subrail_logic (
     input  logic        CLK,
     input  logic        RESET_N,
+    input  logic        PD,
     input  logic        HOLD,
     input  logic        BS,
     output logic [21:0] DOUT,
@@ -15,26 +16,36 @@ module subrail_logic (
 
     logic reset_sync_n;
     logic hold_sync;
+    logic gated_clock;
 
-    // reset asserted at once, released on the clock
+    // reset asserted at once by RESET_N or PD, released on the free clock
     synchroniser #(.RESET_VALUE(1'b0)) reset_synchroniser (
         .clock   (CLK),
-        .reset_n (RESET_N),
+        .reset_n (RESET_N && !PD),
         .d       (1'b1),
         .q       (reset_sync_n)
+    );
+
+    // The kit's latch-based gate opens on the released reset. Its latch
+    // follows GATE only while CLK is low, so the first gated edge is the one
+    // after the release and the gate never cuts a clock pulse short.
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (gated_clock),
+        .CLK  (CLK),
+        .GATE (reset_sync_n)
     );
 
     // HOLD comes out of reset high, so the decimator starts only once HOLD
     // has been seen low through both flops.
     synchroniser #(.RESET_VALUE(1'b1)) hold_synchroniser (
-        .clock   (CLK),
+        .clock   (gated_clock),
         .reset_n (reset_sync_n),
         .d       (HOLD),
         .q       (hold_sync)
     );
 
     decimator decimator (
-        .clock     (CLK),
+        .clock     (gated_clock),
         .reset_n   (reset_sync_n),
         .clear     (hold_sync),
         .bitstream (BS),

@@ -4,6 +4,7 @@
 """Runs logic/logic_reset.sv and prints its count of unknown output bits."""
 
 from . import icarus, spice
+from .logic_bench import kit_cells
 
 BENCH = icarus.ROOT / "logic" / "logic_reset.sv"
 MINUTES = 5
@@ -11,7 +12,7 @@ MINUTES = 5
 
 def main():
     work = icarus.folder()
-    log = icarus.simulate("logic_reset", [*icarus.RTL, BENCH], work, MINUTES)
+    log = icarus.simulate("logic_reset", [*icarus.RTL, *kit_cells(), BENCH], work, MINUTES)
     print(f"unknown_outputs = {icarus.final_count(log, 'unknown_outputs')}")
 
 
