@@ -1,7 +1,7 @@
 # ============================================================================
 # logic_flow.py            stock OpenROAD flow run of the logic
 # ============================================================================
-"""Places and routes the logic with the stock flow in $SIGNOFF_DIR and prints its slack and violations."""
+"""Places and routes the logic with the stock flow in $SIGNOFF_DIR and prints its slack, violations and leakage."""
 
 import json
 import os
@@ -22,9 +22,17 @@ CORES = 2
 MINUTES = 25
 # the flow rounds its metrics, the corner report gives four digits
 AGREEMENT_NS = 1e-3
+# In PD the logic's clock is stopped, so its supply carries leakage alone,
+# taken at the nominal supply.
+SUPPLY_V = 1.2
 
 CORNER_LINE = re.compile(r"^(\w+)\s+(setup|hold)\s+([-+]?\d+\.\d+)\s+ns$")
 DERATE_LINE = re.compile(r"^set_timing_derate((?:\s+-[a-z_]+)+)\s+(\d+\.\d+)$")
+POWER_CORNER = re.compile(r"^Corner: (\w+)$")
+POWER_HEADER = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")
+POWER_UNIT = re.compile(r"^Power\s+Power\s+Power\s+Power \(Watts\)$")
+NUMBER = r"(\d+\.\d+e[-+]\d+)"
+POWER_TOTAL = re.compile(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+\d+\.\d+%$")
 
 
 class FlowError(RuntimeError):
@@ -85,6 +93,39 @@ def derate_percent(text):
     return min(early + late)
 
 
+def leakage_watts(text, corners=CORNERS):
+    """{corner: leakage in W} from the power tables of the flow's finish report, one for each corner."""
+    leakage = {}
+    corner, stage = None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        title = POWER_CORNER.match(line)
+        if title:
+            corner, stage = title[1], "title"
+        elif corner is None or not line:
+            continue
+        elif stage == "title" and POWER_HEADER.match(line):
+            stage = "header"
+        elif stage == "header":
+            if not POWER_UNIT.match(line):
+                raise FlowError(f"power report line {number} gives no power in watts: {line!r}")
+            stage = "table"
+        elif stage == "table" and line.startswith("Total"):
+            match = POWER_TOTAL.match(line)
+            if not match:
+                raise FlowError(f"power report line {number} not understood: {line!r}")
+            if corner in leakage:
+                raise FlowError(f"power report gives {corner} twice")
+            leakage[corner] = float(match[3])
+            corner, stage = None, None
+        elif stage == "title":
+            raise FlowError(f"power report line {number} is no power table under corner {corner}: {line!r}")
+    missing = [corner for corner in corners if corner not in leakage]
+    if missing:
+        raise FlowError(f"power report lacks the total at {', '.join(missing)}")
+    return {corner: leakage[corner] for corner in corners}
+
+
 def metrics(text, source):
     """A metrics JSON that the flow wrote, as {key: [values]}."""
     # The flow writes some keys twice, such as the instance count with and
@@ -133,6 +174,9 @@ def figures(work):
         if abs(worst - flow) > AGREEMENT_NS:
             raise FlowError(f"worst {name} slack {worst} ns from the corners, {flow} ns in the flow's metrics")
 
+    leakage = leakage_watts(read(Path(work) / "reports" / tail / "6_finish.rpt"))
+    worst_leakage = max(leakage.values())
+
     violations = metric(route, "detailedroute__route__drc_errors", "5_2_route.json")
     if violations != int(violations) or violations < 0:
         raise FlowError(f"route violations read as {violations}")
@@ -143,6 +187,9 @@ def figures(work):
         "route_violations": int(violations),
         "cell_count": int(metric(final, "finish__design__instance__count__stdcell", "6_report.json")),
         "core_area_um2": metric(final, "finish__design__core__area", "6_report.json"),
+        **{f"logic_leakage_{corner}_uw": 1e6 * watts for corner, watts in leakage.items()},
+        "logic_leakage_uw": 1e6 * worst_leakage,
+        "logic_pd_current_ua": 1e6 * worst_leakage / SUPPLY_V,
     }
 
 

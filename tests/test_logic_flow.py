@@ -12,6 +12,7 @@ from subrail import logic_flow
 
 CASES = Path(__file__).parent / "cases" / "logic_flow"
 TAIL = Path("ihp-sg13g2") / "subrail_logic" / "base"
+FINISH = CASES / "work" / "reports" / TAIL / "6_finish.rpt"
 
 
 @pytest.fixture
@@ -34,6 +35,10 @@ def test_figures_of_a_clean_run():
     assert figures["route_violations"] == 0
     assert figures["cell_count"] == 1679
     assert figures["core_area_um2"] == pytest.approx(54121.7)
+    assert figures["logic_leakage_slow_uw"] == pytest.approx(1.21)
+    assert figures["logic_leakage_fast_uw"] == pytest.approx(0.34)
+    assert figures["logic_leakage_uw"] == pytest.approx(1.21)
+    assert figures["logic_pd_current_ua"] == pytest.approx(1.21 / 1.2)
 
 
 def test_route_violations_are_counted(work):
@@ -86,6 +91,52 @@ def test_garbled_derate_fails():
 
 
 # ----------------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------------
+
+def test_leakage_of_each_corner():
+    assert logic_flow.leakage_watts(FINISH.read_text()) == {"slow": 1.21e-06, "fast": 3.40e-07}
+
+
+def test_larger_leakage_is_taken_at_fast(work):
+    path = work / "reports" / TAIL / "6_finish.rpt"
+    path.write_text(path.read_text().replace("1.21e-06", "2.00e-07").replace("3.40e-07", "4.80e-06"))
+    figures = logic_flow.figures(work)
+    assert figures["logic_leakage_uw"] == pytest.approx(4.8)
+    assert figures["logic_pd_current_ua"] == pytest.approx(4.0)
+
+
+def test_garbled_power_total_fails():
+    text = FINISH.read_text().replace("1.21e-06", "1.21e-O6")
+    with pytest.raises(logic_flow.FlowError, match="line 30 not understood"):
+        logic_flow.leakage_watts(text)
+
+
+def test_power_in_other_unit_fails():
+    text = FINISH.read_text().replace("(Watts)", "(mW)", 1)
+    with pytest.raises(logic_flow.FlowError, match="watts"):
+        logic_flow.leakage_watts(text)
+
+
+def test_missing_power_corner_fails():
+    text = FINISH.read_text().split("Corner: fast")[0]
+    with pytest.raises(logic_flow.FlowError, match="total at fast"):
+        logic_flow.leakage_watts(text)
+
+
+def test_repeated_power_corner_fails():
+    text = FINISH.read_text().replace("Corner: fast", "Corner: slow")
+    with pytest.raises(logic_flow.FlowError, match="slow twice"):
+        logic_flow.leakage_watts(text)
+
+
+def test_corner_without_power_table_fails():
+    text = FINISH.read_text().replace("Corner: fast\n", "Corner: fast\nno power data\n")
+    with pytest.raises(logic_flow.FlowError, match="no power table under corner fast"):
+        logic_flow.leakage_watts(text)
+
+
+# ----------------------------------------------------------------------------
 # Missing and garbled reports
 # ----------------------------------------------------------------------------
 
@@ -111,7 +162,8 @@ def test_repeated_corner_fails():
 
 
 @pytest.mark.parametrize("name", ["logs/{}/6_report.json", "logs/{}/5_2_route.json",
-                                  "reports/{}/6_corner_slack.rpt", "results/{}/6_final.sdc"])
+                                  "reports/{}/6_corner_slack.rpt", "reports/{}/6_finish.rpt",
+                                  "results/{}/6_final.sdc"])
 def test_missing_report_fails(work, name):
     (work / name.format(TAIL)).unlink()
     with pytest.raises(logic_flow.FlowError, match="was not written"):
