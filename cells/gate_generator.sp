@@ -114,8 +114,9 @@ xnc2     d2        cascode   c2      vss  sg13_hv_nmos w=2u l=1u ng=1
 xnc1     d1        cascode   c1      vss  sg13_hv_nmos w=2u l=1u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* cascode bias, about 0.3 uA from a weak chain into two long diodes
-xpb1     bias1     vss       vddh    vddh sg13_hv_pmos w=0.3u l=10u ng=1
+* cascode bias, about 0.3 uA from a weak chain into two long diodes. The top
+* device's gate is pdh, so PD opens the chain.
+xpb1     bias1     pdh       vddh    vddh sg13_hv_pmos w=0.3u l=10u ng=1
 + as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xpb2     bias2     vss       bias1   vddh sg13_hv_pmos w=0.3u l=10u ng=1
 + as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -135,8 +136,21 @@ xpm1     d1        d2        vddh    vddh sg13_hv_pmos w=2u l=2u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output stage, 4 uA into the string with 0.6 V across it at VDDH 3.0 V
-xpo      tap31     d1        vddh    vddh sg13_hv_pmos w=4u l=1u ng=1
+xpo      tap31     d1        top     vddh sg13_hv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* PD opens the output stage at its source and holds d1 low, which is where
+* the kick leaves it at power-up. A d1 pulled to VDDH in PD stepped down on
+* release, and the Miller capacitor took the empty string to -1.2 V.
+* The 2u/0.5u switch drops about 10 mV at 4 uA.
+xpsw     top       pdh       vddh    vddh sg13_hv_pmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnoff1   d1        pd        vss     vss  sg13_hv_nmos w=0.5u l=1u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PD pulls the mirror's gates to VDDH
+xpoff2   d2        pdh_n     vddh    vddh sg13_hv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Miller compensation, 1 pF
 xcc      tap31     d1        cap_cmim w=25.8u l=25.8u
@@ -150,11 +164,11 @@ xrprobe  sense     base      vss     rppd w=1u l=20u b=0
 * ----------------------------------------------------------------------------
 * With no current the string and the core sit at zero. The weak chain then
 * holds kick high, and the kick device pulls d1 down, which turns the output
-* stage on. Once
-* the base rises the release device pulls kick low.
+* stage on. Once the base rises the release device pulls kick low. PD holds
+* kick low and opens the chain, so the same start-up runs again on release.
 
-* weak pull-up, four 0.3u/10u in series for about 0.3 uA
-xps1     kick1     vss       vddh    vddh sg13_hv_pmos w=0.3u l=10u ng=1
+* weak pull-up, four 0.3u/10u in series for about 0.3 uA, opened by PD
+xps1     kick1     pdh       vddh    vddh sg13_hv_pmos w=0.3u l=10u ng=1
 + as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xps2     kick2     vss       kick1   vddh sg13_hv_pmos w=0.3u l=10u ng=1
 + as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -165,6 +179,10 @@ xps4     kick      vss       kick3   vddh sg13_hv_pmos w=0.3u l=10u ng=1
 xnrel    kick      base      vss     vss  sg13_hv_nmos w=1u l=1u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnkick   d1        kick      vss     vss  sg13_hv_nmos w=0.5u l=1u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PD holds kick low, so the kick is re-armed by the weak pull-up on release
+xnkoff   kick      pd        vss     vss  sg13_hv_nmos w=0.5u l=1u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
@@ -239,7 +257,23 @@ xrs30 tap30    tap31    vss rppd w=1u l=26.39u b=0
 * VDDH, so the pull-downs are hv devices driven straight from the VDD-level
 * inputs. No static current flows once a shifter has flipped. The 2u/0.5u
 * pull-downs overpower the 0.5u/2u latch loads from a 1.08 V input, and the
-* VDD inverters are minimum size because they only drive two gates.
+* VDD inverters are minimum size because they only drive two gates. PD has a
+* shifter of the same kind, whose pdh opens the weak chains and the output
+* stage and whose pdh_n pulls the mirror's gates to VDDH.
+
+* PD, pdh follows pd
+xinnpd   pd_n      pd        vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinppd   pd_n      pd        vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdpd    pdh_n     pd        vss   vss   sg13_hv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpdnpd   pdh       pd_n      vss   vss   sg13_hv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpupd    pdh_n     pdh       vddh  vddh  sg13_hv_pmos w=0.5u l=2u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpunpd   pdh       pdh_n     vddh  vddh  sg13_hv_pmos w=0.5u l=2u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 4
 xinn4    trim4_n   trim4     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -453,6 +487,11 @@ xs4_0    vg        shift4    mux4_0 vddh  sg13_hv_pmos w=1u l=0.6u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4_1    vg        shift4_n  mux4_1 vddh  sg13_hv_pmos w=1u l=0.6u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PD pulls vg to VSS. The tree alone would leave it near 1.4 V, because a
+* switch turns off once its tap falls near its body-raised threshold.
+xnvgoff  vg       pd       vss   vss   sg13_hv_nmos w=0.5u l=1u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
 * Decoupling, 15.3 pF
