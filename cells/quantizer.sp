@@ -7,11 +7,23 @@
 * ----------------------------------------------------------------------------
 * Clock buffers
 * ----------------------------------------------------------------------------
+* The first stage is a NAND with the inverse of PD, so PD holds clkb high,
+* which keeps the StrongArm in precharge and the master latch closed.
 
-xnclkb clkb clk  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnpdb  pdb  pd   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xppdb  pdb  pd   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* series pair at twice the old inverter's 1u
+xnclkb clkb clk  clkpd vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnclke clkpd pdb vss   vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpclkb clkb clk  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpclke clkb pdb  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnclki clki clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpclki clki clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -103,6 +115,10 @@ xpsb1 sbmid set vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpsb2 srqb srq  sbmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* PD clears the latch. It outdrives the series pull-up until srqb rises.
+xnsqpd srq pd   vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * ----------------------------------------------------------------------------
 * Falling-edge flip-flop
 * ----------------------------------------------------------------------------
@@ -125,6 +141,11 @@ xnmfb master1 clkb masterf vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpmfb master1 clki masterf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PD clears the master, which is closed then, and the open slave gives q low.
+* It outdrives the feedback inverter until master2 rises.
+xnmpd master1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * slave
 xnsin slave1 clkb master2  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
