@@ -7,21 +7,30 @@
 + hold pd atp atn bs
 
 * gate voltage, bias and common mode
-xgate trim4 trim3 trim2 trim1 trim0 vg pd vddh vdd vss gate_generator
-xbias ib1 ib2 ib3 su pd vdd vss bias
-xvcm  vrefp vrefn vcm pd vdd vss vcm
+xgate trim4 trim3 trim2 trim1 trim0 vg pdi vddh vdd vss gate_generator
+xbias ib1 ib2 ib3 su pdi vdd vss bias
+xvcm  vrefp vrefn vcm pdi vdd vss vcm
 
 * loop filter
-xint1 inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 su pd vdd vss integrator1
-xint2 o1p o1n dac2p dac2n o2p o2n vg vcm ib2 su pd vdd vss integrator2
+xint1 inp inn dac1p dac1n o1p o1n atp atn hold vg vcm ib1 su pdi vdd vss integrator1
+xint2 o1p o1n dac2p dac2n o2p o2n vg vcm ib2 su pdi vdd vss integrator2
 
 * quantizer and feedback
-xquant o2p o2n clkq q qb pd vdd vss quantizer
+xquant o2p o2n clkq q qb pdi vdd vss quantizer
 xdac   q qb hold vrefp vrefn dac1p dac1n dac2p dac2n vdd vss dac
 
-* clock buffer, two inverters
-xck1n clkb clk  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PD buffer, two inverters, so the pin sees one small gate
+xpd1n pdb pd  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd1p pdb pd  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd2n pdi pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd2p pdi pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* clock buffer, a NAND with the inverse of PD and an inverter, so PD stops clkq
+* low. The series pair is twice the old inverter's 1u.
+xck1n clkb clk  ckpd vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xck1e ckpd pdb  vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xck1p clkb clk  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xck1f clkb pdb  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xck2n clkq clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xck2p clkq clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
