@@ -28,6 +28,7 @@ SUPPLY_V = 1.2
 
 CORNER_LINE = re.compile(r"^(\w+)\s+(setup|hold)\s+([-+]?\d+\.\d+)\s+ns$")
 DERATE_LINE = re.compile(r"^set_timing_derate((?:\s+-[a-z_]+)+)\s+(\d+\.\d+)$")
+POWER_SECTION = re.compile(r"^\w+ report_power$")
 POWER_CORNER = re.compile(r"^Corner: (\w+)$")
 POWER_HEADER = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")
 POWER_UNIT = re.compile(r"^Power\s+Power\s+Power\s+Power \(Watts\)$")
@@ -95,14 +96,22 @@ def derate_percent(text):
 
 def leakage_watts(text, corners=CORNERS):
     """{corner: leakage in W} from the power tables of the flow's finish report, one for each corner."""
+    # Timing paths in the same report carry "Corner:" lines too, so only the
+    # report_power section is read.
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if POWER_SECTION.match(line.strip())]
+    if len(starts) != 1:
+        raise FlowError(f"finish report holds {len(starts)} report_power sections, not one")
     leakage = {}
     corner, stage = None, None
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(lines[starts[0] + 1:], starts[0] + 2):
         line = line.strip()
+        if line.startswith("====="):
+            break
         title = POWER_CORNER.match(line)
         if title:
             corner, stage = title[1], "title"
-        elif corner is None or not line:
+        elif corner is None or not line or line.startswith("-----"):
             continue
         elif stage == "title" and POWER_HEADER.match(line):
             stage = "header"

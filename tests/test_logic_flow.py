@@ -108,7 +108,7 @@ def test_larger_leakage_is_taken_at_fast(work):
 
 def test_garbled_power_total_fails():
     text = FINISH.read_text().replace("1.21e-06", "1.21e-O6")
-    with pytest.raises(logic_flow.FlowError, match="line 30 not understood"):
+    with pytest.raises(logic_flow.FlowError, match="line 85 not understood"):
         logic_flow.leakage_watts(text)
 
 
@@ -119,7 +119,8 @@ def test_power_in_other_unit_fails():
 
 
 def test_missing_power_corner_fails():
-    text = FINISH.read_text().split("Corner: fast")[0]
+    text = FINISH.read_text()
+    text = text[:text.rindex("Corner: fast")]
     with pytest.raises(logic_flow.FlowError, match="total at fast"):
         logic_flow.leakage_watts(text)
 
@@ -127,6 +128,18 @@ def test_missing_power_corner_fails():
 def test_repeated_power_corner_fails():
     text = FINISH.read_text().replace("Corner: fast", "Corner: slow")
     with pytest.raises(logic_flow.FlowError, match="slow twice"):
+        logic_flow.leakage_watts(text)
+
+
+def test_timing_corners_are_not_power_tables():
+    # the report's timing paths carry "Corner: fast" lines ahead of the power section
+    assert "Corner: fast" in FINISH.read_text().split("report_power")[0]
+    assert logic_flow.leakage_watts(FINISH.read_text())["fast"] == 3.40e-07
+
+
+def test_missing_power_section_fails():
+    text = FINISH.read_text().replace("finish report_power", "finish report_energy")
+    with pytest.raises(logic_flow.FlowError, match="0 report_power sections"):
         logic_flow.leakage_watts(text)
 
 
