@@ -142,9 +142,10 @@ xpo      tap31     d1        top     vddh sg13_hv_pmos w=4u l=1u ng=1
 * PD opens the output stage at its source and holds d1 low, which is where
 * the kick leaves it at power-up. A d1 pulled to VDDH in PD stepped down on
 * release, and the Miller capacitor took the empty string to -1.2 V.
-* The 2u/0.5u switch drops about 10 mV at 4 uA.
-xpsw     top       pdh       vddh    vddh sg13_hv_pmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The switch is 8u/0.4u because it carries the start-up current too. At
+* 2u/0.5u it held back the string, and VG settled 1.3 us later.
+xpsw     top       pdh       vddh    vddh sg13_hv_pmos w=8u l=0.4u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xnoff1   d1        pd        vss     vss  sg13_hv_nmos w=0.5u l=1u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
