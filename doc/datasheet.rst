@@ -46,6 +46,7 @@ The pins of the hard macro are listed in the table below.
    TRIM[4:0], digital in, VDD, "time-constant code, static"
    HOLD, digital in, VDD, "opens every DAC switch, connects OTA1's outputs to ATP and ATN, and clears the decimator"
    RESET_N, digital in, VDD, "clears the logic, asserted asynchronously, released through two flops"
+   PD, digital in, VDD, "power-down, high = off; stops every bias, opens every branch from VDDH and the vcm divider, holds the quantizer and the decimator in reset and gates the logic's clock"
    "ATP, ATN", analog out, 0.1 to 0.5 V, "first-integrator outputs in hold, open otherwise"
    BS, digital out, VDD, "bitstream, 1 = positive, updated on the falling CLK edge"
    DOUT[21:0], digital out, VDD, "unsigned word: 0 for all zeros, 2^20 at zero input, 2^21 for all ones"
