@@ -130,4 +130,31 @@ xnks  ds    cmc   vss   vss   sg13_lv_nmos w=3.61u l=3u  ng=1
 xnkr  dr    cr    vss   vss   sg13_lv_nmos w=3.61u l=3u  ng=1
 + as=1.227p ad=1.227p ps=7.9u   pd=7.9u
 
+* ----------------------------------------------------------------------------
+* Start-up and power-down
+* ----------------------------------------------------------------------------
+
+* SU shorts rbg, so bg charges with cmc. At DC bg equals cmc, so nothing
+* moves when SU falls.
+xnsu  bg    su    cmc   vss   sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PD inverter
+xnpi  pdb   pd    vss   vss   sg13_lv_nmos w=1u   l=0.5u ng=1
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xppi  pdb   pd    vdd   vdd   sg13_lv_pmos w=2u   l=0.5u ng=1
++ as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* PMOS gates to VDD, NMOS bias gates to VSS
+* bg follows cmc through rbg, because the leakage of a pull-down of its own
+* across 6 Mohm cost 45 mV of output common mode at fast, hot.
+xppd  ibias pdb   vdd   vdd   sg13_lv_pmos w=1u   l=0.5u ng=1
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xndv  vcas  pd    vss   vss   sg13_lv_nmos w=0.5u  l=10u ng=1
++ as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xndk  cmc   pd    vss   vss   sg13_lv_nmos w=0.5u  l=10u ng=1
++ as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xndr  cr    pd    vss   vss   sg13_lv_nmos w=0.5u  l=10u ng=1
++ as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
 .ends ota2
