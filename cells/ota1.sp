@@ -1,7 +1,8 @@
 * ============================================================================
 * ota1.sp                  two-stage first-integrator OTA
 * ============================================================================
-* Current sources mirror the 10u/1u diode on IBIAS, in 10 um fingers.
+* Current sources mirror the 10u/1u diode on IBIAS, in fingers of 10 um or
+* less.
 * The Miller capacitors return to the cascode sources, not to the first-stage
 * outputs, so no zero resistor is needed.
 * Junction areas count ng/2+1 source and ng/2 drain ends of 0.34 um.
@@ -43,8 +44,7 @@ xpan  xn    vcm   tail  vdd   sg13_lv_pmos w=10u l=2u ng=1
 * Loads, 30 uA a side, L = 10 um because their flicker current falls with L.
 * Nine tenths hang on bg, so the common-mode loop drives only the small part
 * at speed. bg follows cmc through 2 Mohm and the load copy bc through
-* 190 kohm. After power-up bc charges bg about ten times faster than cmc
-* alone would.
+* 190 kohm, which alone would take about 15 us to charge its 50 to 70 pF.
 xnlp  sp    bg    vss   vss   sg13_lv_nmos w=260u l=10u ng=26
 + as=47.6p ad=44.2p ps=289.5u pd=268.8u
 xnln  sn    bg    vss   vss   sg13_lv_nmos w=260u l=10u ng=26
@@ -77,10 +77,12 @@ xnbl  bc    bc    vss   vss   sg13_lv_nmos w=50u l=10u ng=5
 * ----------------------------------------------------------------------------
 
 * 45 uA a side, for the non-dominant pole against about 6 pF of load
-* 24u/4u: a VGS that keeps the first stage above the cascode stack
-xnop  outp  xp    vss   vss   sg13_lv_nmos w=24u l=4u ng=4
+* 24u/3u: low enough a saturation voltage to follow the integrator to 0.1 V
+* with 71 uA at fast, hot, and a VGS that keeps the first stage above the
+* cascode stack. At 2 um the loop gain rose to 0 dB near 50 MHz at slow, cold.
+xnop  outp  xp    vss   vss   sg13_lv_nmos w=24u l=3u ng=4
 + as=6.12p ad=4.08p ps=38.04u pd=25.36u
-xnon  outn  xn    vss   vss   sg13_lv_nmos w=24u l=4u ng=4
+xnon  outn  xn    vss   vss   sg13_lv_nmos w=24u l=3u ng=4
 + as=6.12p ad=4.08p ps=38.04u pd=25.36u
 * L = 2 um: with 1 um their flicker noise was among the largest at 125 C
 xpop  outp  ibias vdd   vdd   sg13_lv_pmos w=160u l=2u ng=16
@@ -105,20 +107,92 @@ xrsn  outn  cms   vss   rppd w=0.5u l=960u b=0
 xcsp  outp  cms   cap_cmim w=11.5u l=11.5u
 xcsn  outn  cms   cap_cmim w=11.5u l=11.5u
 
-* amplifier, 5 uA tail
-xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=10u l=1u ng=1
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* amplifier, 5.5 uA tail
+* The tail runs 10 % above twice a diode's current, so the output common
+* mode sits about 30 mV above VCM. That lifts it to 0.3 V at fast, hot,
+* where the low side of the swing is the tighter one.
+xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=11u l=1u ng=2
++ as=3.74p ad=1.87p ps=23.36u pd=11.68u
 * 4u/4u: low gm keeps the crossover near 300 kHz, below the cmc pole, and a
-* VGS low enough to hold the 5 uA tail in saturation at ss, 1.08 V and 125 C
+* VGS low enough to hold the tail in saturation at ss, 1.08 V and 125 C
 xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* diodes at the loads' current density, trimmed to 27.3u so that the
-* output common mode lands between 0.27 and 0.31 V
+* diodes at the loads' current density
 xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
 + as=6.188p ad=6.188p ps=37.76u pd=37.76u
 xnkr  cr    cr    vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
 + as=6.188p ad=6.188p ps=37.76u pd=37.76u
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+
+* While SU is high, second copies of the cascode bias branch at three times
+* its current and width feed bc, and bg is joined to bc, so bg reaches its
+* final level within about 2 us at 3.6 uA. The copies let go of bc with a
+* step of a few mV, so bg stays joined to bc through xnsu until bc has
+* settled again, and the 190 kohm tie holds bg from then on. With xnsu
+* opening together with the copies, bg kept 0.5 mV of the step, which held
+* the output common mode 15 mV off for 10 us.
+xpsu  sufeed ibias vdd  vdd   sg13_lv_pmos w=30u l=1u ng=3
++ as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xpsw  vcas  sub   sufeed vdd  sg13_lv_pmos w=8u l=0.5u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xncx  cx    vcas  bc    vss   sg13_lv_nmos w=30u l=2u ng=3
++ as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xnsc  vcas  su    cx    vss   sg13_lv_nmos w=4u l=0.5u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* switched in its drain, so that it leaks nothing into bc at 125 C
+xnbx  bx    bc    vss   vss   sg13_lv_nmos w=150u l=10u ng=15
++ as=27.2p ad=27.2p ps=165.44u pd=165.44u
+xnsx  bc    su    bx    vss   sg13_lv_nmos w=4u l=0.5u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnsu  bg    sul   bc    vss   sg13_lv_nmos w=4u l=0.5u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* SU inverter
+xnsi  sub   su    vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsi  sub   su    vdd   vdd   sg13_lv_pmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* sul follows SU up at once and falls over a few microseconds, as about
+* 50 nA at the loads' density discharges 300 fF. A MOS capacitor in place of
+* xcul drew 120 nA of gate current.
+xpul  sul   sub   vdd   vdd   sg13_lv_pmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnue  sul   sub   dl    vss   sg13_lv_nmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnul  dl    bc    vss   vss   sg13_lv_nmos w=0.5u l=10u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcul  sul   vss   cap_cmim w=14u l=14u
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* PD inverter
+xnpi  pdb   pd    vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xppi  pdb   pd    vdd   vdd   sg13_lv_pmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS gates to VDD, NMOS bias gates to VSS
+* Long pull-downs, because a few nA of leakage into a bias node shifts the
+* output common mode at 125 C. bg has none of its own and follows bc and cmc
+* through its resistors, since 1 nA through 190 kohm moved the output common
+* mode by 5 mV at fast, hot.
+xppd  ibias pdb   vdd   vdd   sg13_lv_pmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xndc  bc    pd    vss   vss   sg13_lv_nmos w=0.5u l=10u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xndv  vcas  pd    vss   vss   sg13_lv_nmos w=0.5u l=10u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xndk  cmc   pd    vss   vss   sg13_lv_nmos w=0.5u l=10u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xndr  cr    pd    vss   vss   sg13_lv_nmos w=0.5u l=10u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends ota1

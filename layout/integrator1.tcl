@@ -263,8 +263,25 @@ set ota_rows {
         xnkr    {3 9.1 10 cr vss cr}
         xncp    {12 10 2 vcas sp xp}
         xncn    {12 10 2 vcas sn xn}
-        xnop    {4 6 4 xp vss outp}
-        xnon    {4 6 4 xn vss outn}
+        xnop    {4 6 3 xp vss outp}
+        xnon    {4 6 3 xn vss outn}
+    }}
+    {nmos vss {
+        xnbx    {15 10 10 bc vss bx}
+        xncx    {3 10 2 vcas bc cx}
+    }}
+    {nmos vss {
+        xnsc    {1 4 0.5 su cx vcas}
+        xnsx    {1 4 0.5 su bx bc}
+        xnsu    {1 4 0.5 sul bc bg}
+        xnsi    {1 1 0.5 su vss sub}
+        xnue    {1 1 0.5 sub dl sul}
+        xnul    {1 0.5 10 bc vss dl}
+        xnpi    {1 1 0.5 pd vss pdb}
+        xndc    {1 0.5 10 pd vss bc}
+        xndv    {1 0.5 10 pd vss vcas}
+        xndk    {1 0.5 10 pd vss cmc}
+        xndr    {1 0.5 10 pd vss cr}
     }}
     {pmos vdd {
         xpb     {1 10 1 ibias vdd ibias}
@@ -272,7 +289,15 @@ set ota_rows {
         xpbn    {1 10 1 ibias vdd vcas}
         xpop    {16 10 2 ibias vdd outp}
         xpon    {16 10 2 ibias vdd outn}
-        xpct    {1 10 1 ibias vdd ctail}
+        xpct    {2 5.5 1 ibias vdd ctail}
+    }}
+    {pmos vdd {
+        xpsu    {3 10 1 ibias vdd sufeed}
+        xpsw    {1 8 0.5 sub sufeed vcas}
+        xpsi    {1 2 0.5 su vdd sub}
+        xpul    {1 1 0.5 sub vdd sul}
+        xppi    {1 2 0.5 pd vdd pdb}
+        xppd    {1 1 0.5 pdb vdd ibias}
     }}
     {pmos ctail {
         xpcs    {1 4 4 cms ctail cmc}
@@ -301,10 +326,11 @@ set ota_rows {
         xccn    {62 sn outn}
         xcsp    {11.5 outp cms}
         xcsn    {11.5 outn cms}
+        xcul    {14 sul vss}
     }}
 }
 
-set ota_ports     {inp inn outp outn vcm ibias vdd vss}
+set ota_ports     {inp inn outp outn vcm ibias su pd vdd vss}
 set track_step    0.8
 set trunk_step    1.0
 set device_space  2.0
