@@ -136,19 +136,25 @@ xnkr  cr    cr    vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
 * settled again, and the 190 kohm tie holds bg from then on. With xnsu
 * opening together with the copies, bg kept 0.5 mV of the step, which held
 * the output common mode 15 mV off for 10 us.
+* The PMOS and the load copies are switched in their drains, so that they
+* leak nothing into bc at 125 C. The cascode copy is switched at its gate,
+* which then sits below its source.
 xpsu  sufeed ibias vdd  vdd   sg13_lv_pmos w=30u l=1u ng=3
 + as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xpsw  vcas  sub   sufeed vdd  sg13_lv_pmos w=8u l=0.5u ng=1
 + as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xncx  cx    vcas  bc    vss   sg13_lv_nmos w=30u l=2u ng=3
+xncx  vcas  gc    bc    vss   sg13_lv_nmos w=30u l=2u ng=3
 + as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xnsc  vcas  su    cx    vss   sg13_lv_nmos w=4u l=0.5u ng=1
+xnsc  vcas  su    gc    vss   sg13_lv_nmos w=4u l=0.5u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* switched in its drain, so that it leaks nothing into bc at 125 C
+xnpc  gc    sub   vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnbx  bx    bc    vss   vss   sg13_lv_nmos w=150u l=10u ng=15
 + as=27.2p ad=27.2p ps=165.44u pd=165.44u
 xnsx  bc    su    bx    vss   sg13_lv_nmos w=4u l=0.5u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnpx  bx    sub   vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnsu  bg    sul   bc    vss   sg13_lv_nmos w=4u l=0.5u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -182,8 +188,8 @@ xppi  pdb   pd    vdd   vdd   sg13_lv_pmos w=2u l=0.5u ng=1
 * PMOS gates to VDD, NMOS bias gates to VSS
 * Long pull-downs, because a few nA of leakage into a bias node shifts the
 * output common mode at 125 C. bg has none of its own and follows bc and cmc
-* through its resistors, since 1 nA through 190 kohm moved the output common
-* mode by 5 mV at fast, hot.
+* through its resistors. A 1u/0.5u pull-down on bg leaked about 10 nA at
+* fast, hot, which moved bg by 2 mV and the output common mode by 70 mV.
 xppd  ibias pdb   vdd   vdd   sg13_lv_pmos w=1u l=0.5u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndc  bc    pd    vss   vss   sg13_lv_nmos w=0.5u l=10u ng=1

@@ -268,11 +268,13 @@ set ota_rows {
     }}
     {nmos vss {
         xnbx    {15 10 10 bc vss bx}
-        xncx    {3 10 2 vcas bc cx}
+        xncx    {3 10 2 gc bc vcas}
     }}
     {nmos vss {
-        xnsc    {1 4 0.5 su cx vcas}
+        xnsc    {1 4 0.5 su gc vcas}
+        xnpc    {1 1 0.5 sub vss gc}
         xnsx    {1 4 0.5 su bx bc}
+        xnpx    {1 1 0.5 sub vss bx}
         xnsu    {1 4 0.5 sul bc bg}
         xnsi    {1 1 0.5 su vss sub}
         xnue    {1 1 0.5 sub dl sul}
