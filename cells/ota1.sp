@@ -136,22 +136,23 @@ xnkr  cr    cr    vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
 * settled again, and the 190 kohm tie holds bg from then on. With xnsu
 * opening together with the copies, bg kept 0.5 mV of the step, which held
 * the output common mode 15 mV off for 10 us.
-* The PMOS and the load copies are switched in their drains, so that they
-* leak nothing into bc at 125 C. The cascode copy is switched at its gate,
-* which then sits below its source.
+* The PMOS and the load copies are switched in their drains, and the cascode
+* copy at its gate, which then sits below its source. The switches are long,
+* because 4u/0.5u ones leaked enough at fast, hot to pull the output common
+* mode down by 40 mV.
 xpsu  sufeed ibias vdd  vdd   sg13_lv_pmos w=30u l=1u ng=3
 + as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xpsw  vcas  sub   sufeed vdd  sg13_lv_pmos w=8u l=0.5u ng=1
+xpsw  vcas  sub   sufeed vdd  sg13_lv_pmos w=8u l=1u ng=1
 + as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xncx  vcas  gc    bc    vss   sg13_lv_nmos w=30u l=2u ng=3
 + as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xnsc  vcas  su    gc    vss   sg13_lv_nmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnsc  vcas  su    gc    vss   sg13_lv_nmos w=1u l=2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnpc  gc    sub   vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnbx  bx    bc    vss   vss   sg13_lv_nmos w=150u l=10u ng=15
 + as=27.2p ad=27.2p ps=165.44u pd=165.44u
-xnsx  bc    su    bx    vss   sg13_lv_nmos w=4u l=0.5u ng=1
+xnsx  bc    su    bx    vss   sg13_lv_nmos w=4u l=2u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnpx  bx    sub   vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u

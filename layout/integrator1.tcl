@@ -271,9 +271,9 @@ set ota_rows {
         xncx    {3 10 2 gc bc vcas}
     }}
     {nmos vss {
-        xnsc    {1 4 0.5 su gc vcas}
+        xnsc    {1 1 2 su gc vcas}
         xnpc    {1 1 0.5 sub vss gc}
-        xnsx    {1 4 0.5 su bx bc}
+        xnsx    {1 4 2 su bx bc}
         xnpx    {1 1 0.5 sub vss bx}
         xnsu    {1 4 0.5 sul bc bg}
         xnsi    {1 1 0.5 su vss sub}
@@ -295,7 +295,7 @@ set ota_rows {
     }}
     {pmos vdd {
         xpsu    {3 10 1 ibias vdd sufeed}
-        xpsw    {1 8 0.5 sub sufeed vcas}
+        xpsw    {1 8 1 sub sufeed vcas}
         xpsi    {1 2 0.5 su vdd sub}
         xpul    {1 1 0.5 sub vdd sul}
         xppi    {1 2 0.5 pd vdd pdb}
