@@ -129,33 +129,29 @@ xnkr  cr    cr    vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
 * Start-up
 * ----------------------------------------------------------------------------
 
-* While SU is high, second copies of the cascode bias branch at three times
-* its current and width feed bc, and bg is joined to bc, so bg reaches its
-* final level within about 2 us at 3.6 uA. The copies let go of bc with a
-* step of a few mV, so bg stays joined to bc through xnsu until bc has
-* settled again, and the 190 kohm tie holds bg from then on. With xnsu
-* opening together with the copies, bg kept 0.5 mV of the step, which held
-* the output common mode 15 mV off for 10 us.
-* The PMOS and the load copies are switched in their drains, and the cascode
-* copy at its gate, which then sits below its source. The switches are long,
-* because 4u/0.5u ones leaked enough at fast, hot to pull the output common
-* mode down by 40 mV.
+* While SU is high, a replica of the cascode bias branch at three times its
+* current and width is joined to bc, and bg is joined to bc, so bg reaches
+* its final level within about 2 us at 3.6 uA. The replica runs at the
+* density of the original, so the switch between them carries no current
+* when SU falls, and the replica is turned off behind it. Copies that were
+* switched out of the original branch itself left a step of 8 mV on bc.
+* bg stays joined to bc through xnsu for a few microseconds more, and the
+* 190 kohm tie holds it from then on. With xnsu opening together with the
+* copies, bg kept 0.5 mV of their step, which held the output common mode
+* 15 mV off for 10 us.
 xpsu  sufeed ibias vdd  vdd   sg13_lv_pmos w=30u l=1u ng=3
 + as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xpsw  vcas  sub   sufeed vdd  sg13_lv_pmos w=8u l=1u ng=1
+* in the drain, where its drop moves no current
+xpsw  vx    sub   sufeed vdd  sg13_lv_pmos w=8u l=1u ng=1
 + as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xncx  vcas  gc    bc    vss   sg13_lv_nmos w=30u l=2u ng=3
+xncx  vx    vx    bx    vss   sg13_lv_nmos w=30u l=2u ng=3
 + as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xnsc  vcas  su    gc    vss   sg13_lv_nmos w=1u l=2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnpc  gc    sub   vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnbx  bx    bc    vss   vss   sg13_lv_nmos w=150u l=10u ng=15
+xnbx  bx    bx    vss   vss   sg13_lv_nmos w=150u l=10u ng=15
 + as=27.2p ad=27.2p ps=165.44u pd=165.44u
+* 4u/2u: a shorter switch leaked enough at fast, hot to pull the output
+* common mode down by 40 mV
 xnsx  bc    su    bx    vss   sg13_lv_nmos w=4u l=2u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnpx  bx    sub   vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnsu  bg    sul   bc    vss   sg13_lv_nmos w=4u l=0.5u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -136,8 +136,19 @@ xnkr  dr    cr    vss   vss   sg13_lv_nmos w=3.61u l=3u  ng=1
 
 * SU shorts rbg, so bg charges with cmc. At DC bg equals cmc, so nothing
 * moves when SU falls.
-xnsu  bg    su    cmc   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsu  bg    su    cmc   vss   sg13_lv_nmos w=1u   l=0.13u ng=1
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* Half-size dummy on the inverted pulse: it takes back the channel charge
+* that xnsu leaves on bg as SU falls, which cost 2 mV there and 36 mV of
+* output common mode for 1 us.
+xnsm  bg    sub   bg    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* SU inverter
+xnsi  sub   su    vss   vss   sg13_lv_nmos w=1u   l=0.5u ng=1
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xpsi  sub   su    vdd   vdd   sg13_lv_pmos w=2u   l=0.5u ng=1
++ as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * PD inverter
 xnpi  pdb   pd    vss   vss   sg13_lv_nmos w=1u   l=0.5u ng=1

@@ -267,14 +267,11 @@ set ota_rows {
         xnon    {4 6 3 xn vss outn}
     }}
     {nmos vss {
-        xnbx    {15 10 10 bc vss bx}
-        xncx    {3 10 2 gc bc vcas}
+        xnbx    {15 10 10 bx vss bx}
+        xncx    {3 10 2 vx bx vx}
     }}
     {nmos vss {
-        xnsc    {1 1 2 su gc vcas}
-        xnpc    {1 1 0.5 sub vss gc}
         xnsx    {1 4 2 su bx bc}
-        xnpx    {1 1 0.5 sub vss bx}
         xnsu    {1 4 0.5 sul bc bg}
         xnsi    {1 1 0.5 su vss sub}
         xnue    {1 1 0.5 sub dl sul}
@@ -295,7 +292,7 @@ set ota_rows {
     }}
     {pmos vdd {
         xpsu    {3 10 1 ibias vdd sufeed}
-        xpsw    {1 8 1 sub sufeed vcas}
+        xpsw    {1 8 1 sub sufeed vx}
         xpsi    {1 2 0.5 su vdd sub}
         xpul    {1 1 0.5 sub vdd sul}
         xppi    {1 2 0.5 pd vdd pdb}
