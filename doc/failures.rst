@@ -247,6 +247,60 @@ The failures met in the circuits are listed in the table below.
        release, but at the cold corners the slow ramp's current ran 2 % high
        until the ramp ended, and settle_us read 10 us.
      - Not used.
+   * - ota1
+     - A 48u/4u output device reached 0.91 VFS at fast_hot, but its gate
+       capacitance on the first-stage outputs left 49.3 deg of hold-mode
+       phase margin. At 24u/2u and 30u/2.5u the slow_cold loop gain rose to
+       0 dB near 50 MHz (13 to 14 deg).
+     - 24u/3u.
+   * - ota1
+     - A lower cascode bias took the loads out of saturation at fast_hot,
+       and the output common mode fell to 0.1 V. Cascodes of 240u/2u left
+       6 deg at slow_cold, and 120u/1u crossed at 7.8 MHz at fast_hot.
+     - Cascodes and their bias kept.
+   * - ota1
+     - A 24 to 25u sense diode, to lift the output common mode, left 52.9
+       to 54.8 deg of common-mode margin at slow_cold.
+     - A 5.5 uA common-mode amplifier tail instead.
+   * - ota1, ota2
+     - A PD pull-down on bg leaked 2 to 10 nA at fast_hot, which moved the
+       output common mode by 45 to 70 mV through the 190 kohm tie.
+     - bg has no pull-down and follows bc and cmc to VSS.
+   * - ota1
+     - Start-up copies switched at their drains stepped bc by 8 to 18 mV
+       through their channel charge, a copy switched in its PMOS source
+       left a 25 mV common-mode tail over 10 us, and a load copy switched
+       at its gate leaked 0.5 uA at fast_hot.
+     - A replica of the cascode-bias branch at the same current density,
+       switched at its gate, joins bc while SU is high, and bg stays joined
+       to bc until a delayed copy of SU falls.
+   * - ota1
+     - A MOS capacitor in the start-up delay drew 120 nA of gate current,
+       and 4u/0.5u start-up switches leaked enough at fast_hot to pull the
+       output common mode down by 40 mV.
+     - A 300 fF cap_cmim, and 4u/2u switches.
+   * - ota1
+     - Internal start-up nodes that floated while SU was low stopped the
+       extracted integrator_range operating point at typical.
+     - Every start-up node is held by a device in both states.
+   * - ota2
+     - The switch that shorts rbg during start-up moved the output common
+       mode by 36 mV for about 1 us as SU fell, through its channel charge.
+     - A half-size dummy switch on the inverted pulse (1.5 mV left).
+   * - gate_generator
+     - VG stayed at 1.37 V after 30 us of PD, because the tree's PMOS
+       switches turn off as the taps fall and leave VG floating.
+     - An hv NMOS pulls VG to VSS in PD.
+   * - gate_generator
+     - A PD release stopped ngspice with "timestep too small". With d1 held
+       at VDDH in PD, it stepped down on release and the 1 pF Miller
+       capacitor drove the empty string top to -1.2 V.
+     - PD opens the output stage at its source and holds d1 low, as at
+       power-up.
+   * - gate_generator
+     - A 2u/0.5u PD switch in the output stage slowed the start-up at
+       slow_cold from 13.2 to 14.5 us.
+     - 8u/0.4u (13.2 us, release 14.2 us).
 
 2. Benches and tools
 ====================
@@ -420,6 +474,24 @@ below.
      - Each DAC current is read across the last unit of its network, and the
        offset of the two summing nodes while the OTAs ramp is added back
        through each network's output resistance in unit counts.
+   * - bias_startup
+     - A mean of the PD current over an untimed span reached the PD edge and
+       read 0.35 uA for a block that draws 3 nA.
+     - A time-weighted mean over 50 to 90 % of the PD interval.
+   * - logic_flow
+     - The first leakage parser read "Corner:" lines of the timing paths in
+       the finish report as well as the power report's.
+     - Only the report_power section is read.
+   * - modulator benches
+     - The first merged extraction lost every internal net name, because
+       only ports were labelled, so ota1_loop injected into a new node
+       (ngspice exit -11) and dac_step lost its probe. Metal left touching
+       no device made nets of capacitors alone, and the operating point
+       was singular. An OTA net named sub was taken for Magic's substrate
+       and grounded.
+     - The layout script labels internal nets (not as ports), nets of
+       capacitors alone get 1 Tohm to ground, and only a sub net that the
+       schematic lacks is grounded.
 
 3. Figures that moved the wrong way
 ===================================
