@@ -84,6 +84,9 @@ rc1n   o1p xint1.sumn 1g
 rc2p   o2n xint2.sump 1g
 rc2n   o2p xint2.sumn 1g
 .nodeset v(o1p)=0.3 v(o1n)=0.3 v(o2p)=0.3 v(o2n)=0.3
+* The start-up pulse is over in the steady state. Without SU set low the
+* operating point search failed at typical.
+.nodeset v(su)=0
 
 .tran 5n {park + 2 * ramp + 50n} 0 10n
 

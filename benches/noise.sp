@@ -80,6 +80,9 @@ lb2n    o2p  xint2.sumn  1g
 
 * Start from the intended common mode.
 .nodeset v(o1p)=0.3 v(o1n)=0.3 v(o2p)=0.3 v(o2n)=0.3
+* The start-up pulse is over in the steady state. Without SU set low the
+* operating point search failed at typical.
+.nodeset v(su)=0
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -55,5 +55,9 @@ catn    atn 0 10p
 ratp    atp vcm 1meg
 ratn    atn vcm 1meg
 
+* The start-up pulse is over in the steady state. Without SU set low the
+* operating point search failed at typical.
+.nodeset v(su)=0
+
 .tran 5n 38u 0 10n
 .end
