@@ -142,7 +142,10 @@ matplotlib, and `python3 tools/plots.py records` redraws the plots of the
 records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
-CI_TIME_PARAGRAPH
+The last CI run whose time was recorded, on a clean clone of commit 694fdc3
+of 2026-12-24, took 3659 s on eight cores against the aim of 30 minutes,
+before the merged extraction and the window from clock 128. The pending
+list records the time.
 
 Each drawn cell is simulated from the project's own extraction. `make
 layout` reads each cell's GDS into Magic, flattens it, extracts
