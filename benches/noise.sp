@@ -15,8 +15,10 @@
 * Supplies and trim
 * ----------------------------------------------------------------------------
 
-vvddh   vddh   0  {vddh}
-vvdd    vdd    0  {vdd}
+* DC for the operating point; the ramp is for the power-up transient from
+* which the noise bench takes the nodesets of that operating point
+vvddh   vddh   0  dc {vddh} pwl(0 0 2u {vddh})
+vvdd    vdd    0  dc {vdd}  pwl(0 0 2u {vdd})
 
 * trim code through 1 kohm, bit k of code at VDD
 vtrim4  drive4 0  {vdd * (floor(code / 16) - 2 * floor(code / 32))}

@@ -107,12 +107,13 @@ xrsn  outn  cms   vss   rppd w=0.5u l=960u b=0
 xcsp  outp  cms   cap_cmim w=11.5u l=11.5u
 xcsn  outn  cms   cap_cmim w=11.5u l=11.5u
 
-* amplifier, 5.5 uA tail
-* The tail runs 10 % above twice a diode's current, so the output common
-* mode sits about 30 mV above VCM. That lifts it to 0.3 V at fast, hot,
-* where the low side of the swing is the tighter one.
-xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=11u l=1u ng=2
-+ as=3.74p ad=1.87p ps=23.36u pd=11.68u
+* amplifier, 5.25 uA tail
+* The tail runs 5 % above twice a diode's current, so the output common
+* mode sits about 15 mV above VCM, which lifts the low side of the swing at
+* fast, hot. A 10 % lift (11u) also raised R2's and the T-network's common
+* mode at slow, cold and moved the DAC2 ratio to +3.1 %.
+xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=10.5u l=1u ng=2
++ as=3.57p ad=1.785p ps=22.36u pd=11.18u
 * 4u/4u: low gm keeps the crossover near 300 kHz, below the cmc pole, and a
 * VGS low enough to hold the tail in saturation at ss, 1.08 V and 125 C
 xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=4u l=4u ng=1

@@ -301,6 +301,14 @@ The failures met in the circuits are listed in the table below.
      - A 2u/0.5u PD switch in the output stage slowed the start-up at
        slow_cold from 13.2 to 14.5 us.
      - 8u/0.4u (13.2 us, release 14.2 us).
+   * - ota1
+     - dac2_ratio_error read 3.07 % at slow_cold in the CI run of commit
+       d654261, against 3 %. The 5.5 uA common-mode tail of the 11u
+       device raised the output common mode there, and with it the bias of
+       the T-network's units, whose resistance follows their common mode.
+     - A 10.5u tail for 5.25 uA, redrawn: -0.52 to +1.73 % over the three
+       corners on the merged extraction, with int1_range 0.82 VFS and the
+       OTA1 rows met at fast_hot (signoff sim).
 
 2. Benches and tools
 ====================
@@ -492,6 +500,24 @@ below.
      - The layout script labels internal nets (not as ports), nets of
        capacitors alone get 1 Tohm to ground, and only a sub net that the
        schematic lacks is grounded.
+   * - noise (and the model benches that run it)
+     - In the CI run of commit d654261 every operating point of the noise
+       deck at -40 C ended in NaN, so the model at slow_cold and
+       model_temperature at -40 C gave no figure. Newton from zero on both
+       loops, the gate reference and the bias with its PD and start-up
+       devices fails at 27 C and 125 C too, and each failed solver path
+       took about 5 minutes, so a path stepping the temperature from 27 C
+       was not reached within the bench's 20 minutes.
+     - The deck first runs a 30 us power-up transient with the supplies
+       ramped, and every node voltage of its last point seeds the operating
+       point as a nodeset. Newton then converges in about 3 s, and the
+       operating point is checked as before. 15 us was too short at
+       slow_cold, where the gate reference settles 13.2 us after the ramp.
+   * - gate_startup
+     - signoff read pd_vddh_ua, 4.1e-5 uA at slow_cold, as a figure in
+       the wrong unit and failed gate_pd_current in the CI run of commit
+       d654261.
+     - The bench lists pd_vddh_ua as printed in uA.
 
 3. Figures that moved the wrong way
 ===================================

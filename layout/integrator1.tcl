@@ -292,7 +292,7 @@ set ota_rows {
         xpbn    {1 10 1 ibias vdd vcas}
         xpop    {16 10 2 ibias vdd outp}
         xpon    {16 10 2 ibias vdd outn}
-        xpct    {2 5.5 1 ibias vdd ctail}
+        xpct    {2 5.25 1 ibias vdd ctail}
     }}
     {pmos vdd {
         xpsu    {3 10 1 ibias vdd sufeed}

@@ -65,6 +65,21 @@ def read_raw(path):
     return names, values[:, 1:]
 
 
+def nodesets(path):
+    """.nodeset lines of every node voltage at the last point of an ASCII transient raw file."""
+    names, values = read_raw(path)
+    if not len(values):
+        raise NoiseError(f"{path}: no points")
+    # names with '#' are the models' internal nodes, which a nodeset cannot name
+    nodes = [(name, value) for name, value in zip(names, values[-1]) if name.startswith("v(") and "#" not in name]
+    if not nodes:
+        raise NoiseError(f"{path}: no node voltages")
+    broken = [name for name, value in nodes if not numpy.isfinite(value)]
+    if broken:
+        raise NoiseError(f"{path}: {', '.join(broken[:3])} not finite")
+    return [f".nodeset {name}={value:.9g}" for name, value in nodes]
+
+
 def device_names(names):
     """Output vectors that total one device, i.e. those that have per-source children."""
     devices = [name for name in names if name.startswith(OUTPUT_PREFIX) and name != OUTPUT_TOTAL]

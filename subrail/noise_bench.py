@@ -22,8 +22,28 @@ CONTRIBUTORS = 5
 # the operating point, so a run that took it counts as a failed solver path
 TRANSIENT_FALLBACK = re.compile(r"(?i)transient op")
 
+# The power-up transient of the same deck, from zero with the supplies
+# ramped; its last point gives every node a nodeset for the operating point.
+SETTLE = """\
+.include {deck}
+.control
+set num_threads=1
+alterparam code = {code}
+reset
+option temp={temperature}
+tran 10n {stop} {last} uic
+set filetype=ascii
+write {state}
+echo "settle_done = 1"
+.endc
+"""
+SETTLE_STOP_US = 30
+STATE = "noise_settle.raw"
+NODESETS = "noise_nodesets.sp"
+
 NOISE = """\
 .include {deck}
+.include {nodesets}
 .control
 set num_threads=1
 alterparam code = {code}
@@ -47,9 +67,12 @@ echo "noise_done = 1"
 .endc
 """
 
-# A fresh operating point of both loops, the string's level shifters and the
-# bias reference does not always converge, so a failed one is tried again
-# with another solver path. The result is checked either way.
+# Newton from zero on both loops, the string's level shifters and the bias
+# reference ended in NaN at -40 C and at 27 C once the blocks had their PD
+# and start-up devices, so the operating point starts from the state that
+# a power-up transient reaches after SETTLE_STOP_US. The nodesets only seed
+# Newton; the operating point is solved and checked as before. A failed one
+# is tried again with another solver path.
 SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
 
 
@@ -65,12 +88,24 @@ def measure(folder, code, temperature):
     """Input-referred noise over the band of both integrators at one trim code."""
     spectrum = Path(folder) / SPECTRUM
     devices = Path(folder) / DEVICES
+    state = Path(folder) / STATE
+    state.unlink(missing_ok=True)
+    control = SETTLE.format(deck=DECK, code=code, temperature=temperature, stop=f"{SETTLE_STOP_US}u",
+                            last=f"{SETTLE_STOP_US - 0.1:.6g}u", state=STATE)
+    figures, _ = spice.run("noise_bench.sp power-up ahead of the operating point", control, folder,
+                           "noise_settle", minutes=10)
+    spice.need(figures, "settle_done")
+    try:
+        lines = noise.nodesets(state)
+    except (noise.NoiseError, OSError) as error:
+        raise spice.SimulationError(f"{folder}: {error}") from error
+    (Path(folder) / NODESETS).write_text("\n".join(lines) + "\n")
     failures = []
     for attempt, options in enumerate(SOLVER_PATHS):
         spectrum.unlink(missing_ok=True)
         devices.unlink(missing_ok=True)
-        control = NOISE.format(deck=DECK, code=code, options=options, temperature=temperature,
-                               spectrum=SPECTRUM, devices=DEVICES)
+        control = NOISE.format(deck=DECK, nodesets=NODESETS, code=code, options=options,
+                               temperature=temperature, spectrum=SPECTRUM, devices=DEVICES)
         try:
             figures, log = spice.run("noise_bench.sp trimmed integrators under .noise", control, folder,
                                      f"noise_{attempt}", minutes=10)

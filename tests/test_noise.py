@@ -151,3 +151,41 @@ def test_raw_garbled_fails(tmp_path):
         noise.raw_contributors(path)
     with pytest.raises(OSError):
         noise.read_raw(tmp_path / "missing.raw")
+
+
+def settle_text(names, rows):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    values = []
+    for point, row in enumerate(rows):
+        values.append(f" {point}\t{row[0]:.15e}")
+        values += [f"\t{value:.15e}" for value in row[1:]]
+        values.append("")
+    return "\n".join(header + ["Values:"] + values) + "\n"
+
+
+SETTLE_NAMES = ["time", "v(o1p)", "i(vvdd)", "v(xint1.xota.tail)", "v(n.xbias.m1.nsg13_lv_nmos#gp)"]
+
+
+def test_nodesets_take_the_last_point_of_each_node(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(settle_text(SETTLE_NAMES, [[0, 0.0, -1e-3, 0.0, 0.0], [1e-6, 0.3, -2e-4, 0.15, 0.6]]))
+    assert noise.nodesets(path) == [".nodeset v(o1p)=0.3", ".nodeset v(xint1.xota.tail)=0.15"]
+
+
+def test_nodesets_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "nan.raw"
+    path.write_text(settle_text(SETTLE_NAMES, [[0, 0.0, 0.0, 0.0, 0.0], [1e-6, math.nan, 0.0, 0.1, 0.0]]))
+    with pytest.raises(noise.NoiseError):
+        noise.nodesets(path)
+    path = tmp_path / "currents.raw"
+    path.write_text(settle_text(["time", "i(vvdd)"], [[0, 1e-3]]))
+    with pytest.raises(noise.NoiseError):
+        noise.nodesets(path)
+    path = tmp_path / "short.raw"
+    path.write_text(settle_text(SETTLE_NAMES, [[0, 0.3, 0.0, 0.1, 0.0]]).rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.nodesets(path)
+    with pytest.raises(OSError):
+        noise.nodesets(tmp_path / "missing.raw")
