@@ -513,6 +513,15 @@ below.
        point as a nodeset. Newton then converges in about 3 s, and the
        operating point is checked as before. 15 us was too short at
        slow_cold, where the gate reference settles 13.2 us after the ramp.
+   * - model (its DAC-step block run)
+     - In the CI run of commit ef9473a the fast_hot part's DAC-step
+       transient stopped at its first step ("timestep too small" at vg) at
+       the trimmed VG of 1.837743909671953 V, so the model at fast_hot gave
+       no figure. The same deck ran at 1.8391 V, at 1.8377439097331933 V
+       (a later run's VG) and with any other solver path.
+     - The loop-bench decks that the model runs at the trimmed VG are tried
+       again with option noopiter, then with rshunt, when ngspice fails;
+       noopiter ran the failing deck.
    * - gate_startup
      - signoff read pd_vddh_ua, 4.1e-5 uA at slow_cold, as a figure in
        the wrong unit and failed gate_pd_current in the CI run of commit

@@ -238,7 +238,7 @@ def dac(folder, gate):
     return {"dac_gain": gain, "dac_offset_mv": offset}
 
 
-def loop_deck(deck, gate):
+def loop_deck(deck, gate, options=""):
     """A loop bench's deck with VG set to the trimmed value and its cells found from anywhere."""
     lines = deck.read_text().splitlines()
     text = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
@@ -246,7 +246,28 @@ def loop_deck(deck, gate):
     if local not in text or "\nvgate " not in text:
         raise spice.SimulationError(f"{deck.name} no longer includes its cells or sets VG as expected")
     text = text.replace(local, f".include {spice.ROOT / 'cells'}/")
-    return f".control\nalter vgate dc = {gate}\n.endc\n{text}"
+    control = f"alter vgate dc = {gate}\n" + (f"{options}\n" if options else "")
+    return f".control\n{control}.endc\n{text}"
+
+
+# At the fast_hot part's trimmed VG of 1.8377 V the DAC-step transient
+# stopped at its first step ("timestep too small" at vg) after a plain
+# operating point, and ran at 1.8391 V and with any of the other paths. A
+# run that fails is tried again on the next path; each path solves the same
+# circuit, and the figures are checked either way.
+SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
+
+
+def run_loop_deck(title, deck, gate, folder, name, minutes):
+    """Runs a loop bench's deck at the trimmed VG on the first solver path that finishes."""
+    failures = []
+    for attempt, options in enumerate(SOLVER_PATHS):
+        try:
+            return spice.run(title, loop_deck(deck, gate, options), folder,
+                             name if attempt == 0 else f"{name}_{attempt}", minutes=minutes)
+        except spice.SimulationError as error:
+            failures.append(str(error))
+    raise spice.SimulationError("; ".join(failures))
 
 
 def loops(folder, gate):
@@ -256,7 +277,7 @@ def loops(folder, gate):
         run_folder.mkdir(exist_ok=True)
         table = run_folder / "loop_normal.dat"
         table.unlink(missing_ok=True)
-        spice.run(f"{name} loop at the trimmed VG", loop_deck(deck, gate), run_folder, f"{name}_loop", minutes=5)
+        run_loop_deck(f"{name} loop at the trimmed VG", deck, gate, run_folder, f"{name}_loop", 5)
         try:
             figures = loopgain.mode_figures(*loopgain.read_table(table))
         except loopgain.LoopGainError as error:
@@ -271,7 +292,7 @@ def steps(folder, gate):
     run_folder = folder / "dac_step"
     run_folder.mkdir(exist_ok=True)
     (run_folder / dac_step.DATA_FILE).unlink(missing_ok=True)
-    spice.run("DAC steps at the trimmed VG", loop_deck(DAC_STEP, gate), run_folder, "dac_step", minutes=10)
+    run_loop_deck("DAC steps at the trimmed VG", DAC_STEP, gate, run_folder, "dac_step", 10)
     try:
         figures = dac_step.figures(run_folder)
     except dac_step.StepError as error:

@@ -200,6 +200,35 @@ def test_loop_deck_without_its_gate_source_fails(tmp_path):
         characterise.loop_deck(deck, 2.0)
 
 
+def test_loop_deck_carries_a_solver_path():
+    body = characterise.loop_deck(characterise.LOOPS["ota1"], 1.9, "option noopiter")
+    assert body.startswith(".control\nalter vgate dc = 1.9\noption noopiter\n.endc\n")
+
+
+def test_loop_deck_run_takes_the_next_path_after_a_failure(monkeypatch, tmp_path):
+    calls = []
+
+    def run(title, body, folder, name, minutes):
+        calls.append(name)
+        if "noopiter" not in body:
+            raise spice.SimulationError(f"{name}: ngspice failed")
+        return {"done": 1.0}, "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    figures, _ = characterise.run_loop_deck("t", characterise.DAC_STEP, 1.84, tmp_path, "dac_step", 10)
+    assert figures == {"done": 1.0}
+    assert calls == ["dac_step", "dac_step_1"]
+
+
+def test_loop_deck_run_fails_when_every_path_fails(monkeypatch, tmp_path):
+    def run(title, body, folder, name, minutes):
+        raise spice.SimulationError(f"{name}: ngspice failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="dac_step_2"):
+        characterise.run_loop_deck("t", characterise.DAC_STEP, 1.84, tmp_path, "dac_step", 10)
+
+
 def figures():
     return {name: 0.5 for name in characterise.FIGURES} | {"code": 18}
 
