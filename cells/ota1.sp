@@ -25,7 +25,7 @@ xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=120u l=1u ng=12
 * Its 9.7 pF gate sits against the 15.3 pF of C1 and sets the feedback factor
 * near 0.6, so a larger pair costs crossover. The wells sit on VDD, because
 * the body effect lifts the tail by about 0.1 V and keeps the pair saturated
-* at fast_hot, where the bias block gives 8.8 uA.
+* at fast_hot, where the bias block gives 7.4 uA.
 xpip  xp    inp   tail  vdd   sg13_lv_pmos w=400u l=4u ng=40
 + as=71.4p ad=68p ps=434.3u pd=413.6u
 xpin  xn    inn   tail  vdd   sg13_lv_pmos w=400u l=4u ng=40

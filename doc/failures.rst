@@ -522,6 +522,17 @@ below.
      - The loop-bench decks that the model runs at the trimmed VG are tried
        again with option noopiter, then with rshunt, when ngspice fails;
        noopiter ran the failing deck.
+   * - half_scale and the model bench at slow_cold
+     - In the CI run of commit 55127cd both whole-modulator runs at
+       slow_cold stopped at 1.86 us, during the supply ramp, with "timestep
+       too small" in the gate reference's NPN. The CI run before it had run
+       the same circuit, which Magic had written in another element order,
+       and the stopped deck ran with rshunt, gmin, abstol or chgtol set.
+       The figures of the other runs moved in their last digits between
+       the two CI runs for the same reason.
+     - tools/pex_netlist.py sorts and numbers each kind of element, so one
+       layout gives one netlist. A whole-modulator run that stops is run
+       once more with 1 Tohm from every node to ground.
    * - gate_startup
      - signoff read pd_vddh_ua, 4.1e-5 uA at slow_cold, as a figure in
        the wrong unit and failed gate_pd_current in the CI run of commit
@@ -610,3 +621,67 @@ table below.
        example the OTA1 crossover from 8.86 to 8.85 MHz and the path delays
        by up to 0.2 ns). The model's SNDR moves by up to 0.5 dB for such
        changes, as it does between seeds (0.5 to 1.5 dB).
+
+5. Figures that moved the wrong way with PD and the fast start
+==============================================================
+
+The figures below met their rows in the CI run of 2026-12-24 on commit
+COMMIT but were worse than in the CI run of commit 694fdc3, before PD, the
+start-up pulse, the exact bias law and the merged extraction. Each was read
+before it was accepted, and each reason is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Row
+     - 694fdc3 to COMMIT, where
+     - Reason
+   * - ota1_cm_phase_margin
+     - 57.8 to 56.56 deg, slow_cold
+     - OTA1's output devices grew to 24u/3u for its range at fast_hot (RV28)
+       and its common-mode tail moved to its own ibias branch (RV33). The
+       CI run of commit d654261 gave 55.66 deg with the 5.5 uA tail, and
+       the 5.25 uA tail of the ratio fix gave back 0.9 deg.
+   * - model_sndr at typical, model_temperature_typical at -40 C
+     - 77.22 to 76.94 dB, and 78.47 to 77.24 dB
+     - The block runs moved the right way at -40 C (int1's range 0.57 to
+       0.61 V, its path delay 13.3 to 11.8 ns, OTA1's gain 72.9 to 73.9 dB),
+       and the seeds moved both ways: 77.95 to 76.05 dB for seed 1 and
+       77.55 to 78.21 dB for seed 4 against the merged run of the landed
+       design. The pooled figure lies inside the four seeds' spread of 2.2
+       dB.
+   * - model_temperature_fast_cold, model_sndr_m1dbfs, and its stretch at slow_cold
+     - 73.90 to 73.81 dB, 77.20 to 77.17 dB, 65.58 to 65.36 dB
+     - The same seed spread, at less than a quarter of its size.
+   * - transfer_typical
+     - 0 to 0.0039 at -0.5 FS
+     - One count of 256. The bit pattern is chaotic, and another netlist's
+       time steps give another pattern with the same mean.
+   * - pair_hd3, pair_hd3_fast_cold, pair_hd3_slow_hot, and the integrator1 pair
+     - -73.95 to -73.88, -74.44 to -74.27, -78.43 to -78.39 and -73.86 to
+       -73.85 dBc
+     - The merged extraction draws the mismatch samples in another order
+       (section 4), and the pair now sits on the VG of the new bias and
+       OTA1. Ten samples give the worst of ten draws, which moves by about
+       0.2 dB between draws.
+   * - dac1_delay, dac2_delay
+     - 2.68 to 2.71 ns, 2.67 to 2.69 ns, slow_cold
+     - The DAC and its drivers are unchanged, while OTA1's new output stage
+       and tail moved both integrators' operating points. The 0.03 ns was
+       not traced further.
+   * - quantizer_delay
+     - 1.56 to 1.60 ns, slow_cold
+     - PD puts a series NMOS in the quantizer's clock inverter and reset
+       devices on its SR latch and master latch.
+   * - logic_setup_slack
+     - 74.30 to 74.24 ns
+     - The kit's clock gate now sits in the clock path, and the flow placed
+       and routed the changed logic anew.
+   * - input_noise
+     - 16.79 to 16.83, 16.55 to 16.57 and 17.19 to 17.26 uV (typical,
+       slow_cold, fast_hot), CI runs of d654261 and COMMIT
+     - OTA1's common-mode tail went from 5.5 to 5.25 uA in the same change
+       as the noise deck's operating point from a power-up transient, and
+       the two were not separated. The figure stays below the 17.58 uV of
+       694fdc3.

@@ -34,8 +34,8 @@ def main():
     # transistors, in the background
     transistor_folder = folder / "transistors"
     transistor_folder.mkdir(exist_ok=True)
-    started = spice.start("modulator run for the model bench", modulator_bench.body(figures["code"], DC_FS, PD_TIMES, STOP),
-                          transistor_folder, "modulator")
+    transistor_deck = modulator_bench.body(figures["code"], DC_FS, PD_TIMES, STOP)
+    started = spice.start("modulator run for the model bench", transistor_deck, transistor_folder, "modulator")
     try:
         characterise.report(figures)
         settings = model.parameters(figures)
@@ -54,7 +54,10 @@ def main():
         started[0].kill()
         raise
 
-    spice.finish(started, minutes=40)
+    try:
+        spice.finish(started, minutes=40)
+    except spice.SimulationError as error:
+        modulator_bench.run_again("modulator run for the model bench", transistor_deck, transistor_folder, error)
     transistors = modulator_bench.figures(transistor_folder)
     print(f"sndr_db = {sndr:.4g}")
     for seed, value in zip(SEEDS, single):

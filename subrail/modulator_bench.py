@@ -42,7 +42,11 @@ def main():
     code_search.report(trimmed)
 
     (folder / density.DATA_FILE).unlink(missing_ok=True)
-    spice.run("modulator run on the trimmed part", body(trimmed.code, dc_fs), folder, "modulator", minutes=40)
+    text = body(trimmed.code, dc_fs)
+    try:
+        spice.run("modulator run on the trimmed part", text, folder, "modulator", minutes=40)
+    except spice.SimulationError as error:
+        run_again("modulator run on the trimmed part", text, folder, error)
     for name, value in figures(folder).items():
         print(f"{name} = {value:.6g}")
 
@@ -51,6 +55,22 @@ def main():
 # rises and falls after the end, so it stays low.
 STOP = 76e-6
 NO_PD = (1.0, 1.0)
+
+
+# One slow_cold run stopped with "timestep too small" in the gate reference's
+# NPN during the supply ramp, and the same circuit ran when written in
+# another element order or with any of several options. A run that stops
+# is run once more with 1 Tohm from every node to ground; its figures are
+# checked as any run's.
+RETRY_OPTION = ".option rshunt=1e12"
+
+
+def run_again(title, text, folder, first_error):
+    """The second run of a whole-modulator deck that stopped, or SimulationError naming both."""
+    try:
+        return spice.run(title, f"{text}\n{RETRY_OPTION}", folder, "modulator_1", minutes=40)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{first_error}; again with {RETRY_OPTION}: {error}") from error
 
 
 def body(code, dc_fs, pd_times=NO_PD, stop=STOP):

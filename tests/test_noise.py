@@ -109,10 +109,10 @@ def test_device_names_and_readable_paths():
     assert [noise.readable(name) for name in devices] == ["xint1.xota.xpip", "rinp", "xvcm.xrtopa"]
 
 
-def raw_text(names, rows):
-    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+def raw_text(names, rows, plot="Noise Spectral Density Curves", kind="voltage-density"):
+    header = ["Title: test", f"Plotname: {plot}", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    header += [f"\t{index}\t{name}\t{kind}" for index, name in enumerate(names)]
     values = []
     for point, row in enumerate(rows):
         values.append(f" {point}\t{row[0]:.15e}")
@@ -154,15 +154,7 @@ def test_raw_garbled_fails(tmp_path):
 
 
 def settle_text(names, rows):
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-              f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    values = []
-    for point, row in enumerate(rows):
-        values.append(f" {point}\t{row[0]:.15e}")
-        values += [f"\t{value:.15e}" for value in row[1:]]
-        values.append("")
-    return "\n".join(header + ["Values:"] + values) + "\n"
+    return raw_text(names, rows, "Transient Analysis", "voltage")
 
 
 SETTLE_NAMES = ["time", "v(o1p)", "i(vvdd)", "v(xint1.xota.tail)", "v(n.xbias.m1.nsg13_lv_nmos#gp)"]

@@ -27,16 +27,16 @@ def test_takes_the_schematic_name_and_port_order():
 
 def test_keeps_merged_devices_and_marks_them_extracted():
     lines = convert()
-    nmos = next(line for line in lines if line.startswith("X0 "))
+    nmos = next(line for line in lines if "sg13_lv_nmos" in line)
     assert "M=2" in nmos and nmos.endswith("pre_layout=0")
     assert nmos.split()[1:5] == ["out", "in", "vss", "vss"]
 
 
 def test_renames_internal_nets_and_grounds_the_substrate():
     lines = convert()
-    assert "X1 out in vdd w_n300_23570_ sg13_lv_pmos" in next(line for line in lines if line.startswith("X1 "))
-    assert "C2 out 0 1.25f" in lines
-    assert "C3 w_n300_23570_ vdd 7.1f" in lines
+    assert "X0 out in vdd w_n300_23570_ sg13_lv_pmos" in next(line for line in lines if line.startswith("X0 "))
+    assert "C0 out 0 1.25f" in lines
+    assert "C2 w_n300_23570_ vdd 7.1f" in lines
 
 
 def test_nets_of_capacitors_alone_get_a_path_to_ground():
@@ -48,12 +48,32 @@ def test_nets_of_capacitors_alone_get_a_path_to_ground():
 
 def test_a_schematic_net_named_sub_is_kept():
     schematic = (CASES / "pair.sp").read_text().replace("xp out in vdd vdd", "xp out sub vdd vdd")
-    assert "C2 out sub 1.25f" in convert(schematic=schematic)
+    assert "C1 out sub 1.25f" in convert(schematic=schematic)
 
 
 def test_drops_zero_capacitors_only():
     lines = convert()
-    assert [line.split()[0] for line in lines if line.startswith("C")] == ["C0", "C2", "C3"]
+    assert [line for line in lines if line.startswith("C")] == ["C0 out 0 1.25f", "C1 out in 0.5f",
+                                                                "C2 w_n300_23570_ vdd 7.1f"]
+
+
+def test_any_order_of_the_extraction_gives_one_netlist():
+    magic = (CASES / "pair.magic.spice").read_text()
+    lines = magic.splitlines()
+    elements = [index for index, line in enumerate(lines) if line[:1] in "XC"]
+    shuffled = list(lines)
+    for index, source in zip(elements, reversed(elements)):
+        shuffled[index] = lines[source]
+    assert shuffled != lines
+    renamed = "\n".join(shuffled).replace("X0 ", "X7 ").replace("C2 ", "C9 ")
+    assert convert(magic=renamed) == convert()
+
+
+def test_canonical_numbers_each_kind_apart_and_rejects_unknown_lines():
+    assert pex_netlist.canonical(["C5 b 0 2f", "X3 d g s b nmos", "C1 a 0 1f", "Rfloat2 n 0 1e12"]) == [
+        "X0 d g s b nmos", "C0 a 0 1f", "C1 b 0 2f", "Rfloat0 n 0 1e12"]
+    with pytest.raises(pex_netlist.NetlistError):
+        pex_netlist.canonical(["C0 a 0 1f", "L1 a b 1n"])
 
 
 def test_a_schematic_port_with_no_net_fails():

@@ -51,6 +51,18 @@ def joined(text):
     return "\n".join(lines)
 
 
+def canonical(lines):
+    """Element lines sorted by all but their names within each kind, and numbered in that order."""
+    result = []
+    for kind in ("X", "C", "Rfloat"):
+        members = sorted((line.split(None, 1)[1] for line in lines
+                          if line.startswith(kind) and not (kind != "Rfloat" and line.startswith("Rfloat"))))
+        result += [f"{kind}{index} {rest}" for index, rest in enumerate(members)]
+    if len(result) != len(lines):
+        raise NetlistError(f"{len(lines) - len(result)} element lines of no known kind")
+    return result
+
+
 def convert(magic_text, schematic_text, source="extraction"):
     """The extracted subcircuit under the schematic's name and port order."""
     magic_text = joined(magic_text)
@@ -108,6 +120,13 @@ def convert(magic_text, schematic_text, source="extraction"):
                                                                       else terminals[:-1])
     for index, floating in enumerate(sorted(capacitor_nets - device_nets)):
         body.append(f"Rfloat{index} {floating} 0 1e12")
+
+    # Magic writes the same devices and capacitors in an order and under
+    # numbers that change from run to run, and ngspice's time steps follow
+    # the order of the elements, so two runs of one layout gave a
+    # transistor run that stopped and one that did not. Each kind is sorted
+    # by its nets and values and numbered in that order.
+    body = canonical(body)
 
     header = [f"* {cell}: merged capacitance extraction, written by tools/pex_netlist.py",
               f".subckt {cell} {' '.join(ports)}"]
