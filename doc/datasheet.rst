@@ -63,45 +63,54 @@ over the three corners of the specification: typical (tt, 1.2 V, 27 C, VDDH
 3.3 V), slow_cold (ss, 1.08 V, -40 C, VDDH 3.0 V, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 125 C, VDDH 3.6 V, bcs). Every figure comes
 from the CI run of 2026-12-24 on a clean clone (``make test``, commit
-694fdc3). "Extracted" means that the first integrator's three drawn cells
-are simulated from their extracted layout and every other block from its
-schematic with junction areas and estimated wire loads. "Model" means the
+be8ce83). "Extracted" means that the first integrator's three drawn cells
+are simulated from the merged extraction of ``make layout`` and every other
+block from its schematic with junction areas and estimated wire loads. "Model" means the
 real-number model of section 5 with the parameters of that run's block runs.
-Where a row takes mismatch samples, the figure is the worst of ten.
+Where a row takes mismatch samples, the figure is the worst of ten. In that
+run the operating points of integrator_range at typical and slow_cold and
+of the model's clip run for the fast part at -40 C failed (listed), so those
+figures come from the CI run of commit ef9473a, on the same circuits with
+the extraction in Magic's element order.
 
 .. csv-table::
    :header: Parameter, Min, Typ, Max, Limit, Source
 
-   "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 73.26 dB, 77.22 dB, 77.22 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
-   "SNDR at -1 dBFS, 5 kHz", 65.58 dB, 77.20 dB, 79.85 dB, at least 70 dB (project; typical),"model, four seeds pooled"
-   "SNDR of a part trimmed at 27 C, at -40 and 125 C", 72.69 dB, "78.47, 73.82 dB", "", at least 70 dB (project), "model, four seeds pooled"
-   "Density at +0.5 FS, clocks 192 to 447", 0.7500, 0.7500, 0.7539, 0.735 to 0.765, "transistors, extracted"
-   "Model density minus transistor density, same clocks", 0, 0, 0, -0.01 to +0.01, "model and transistors, extracted"
-   "Density error at -0.5, -0.25, +0.25 FS", "", 0, "", at most 0.015 (typical), "transistors, extracted"
-   "Power from VDD and VDDH, +0.5 FS", 0.177 mW, 0.316 mW, 0.568 mW, at most 0.7 mW (typical), "transistors, extracted"
-   "Input noise at 125 C, 20 Hz to 20 kHz", 16.65 uV, 16.98 uV, 17.58 uV, at most 20 uV, "estimate from .noise, extracted"
-   "HD3 of the R1 pair at 250 mV, 10 samples", -86.1 dBc, -78.1 dBc, -73.95 dBc, at most -72 dBc, "transient sweep, extracted pair"
-   "f_u1 error after the 27 C trim", +0.08 %, +0.66 %, +1.51 %, -3 to +3 %, "tester procedure, extracted"
-   "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0003 %, -0.0003 %, +0.0003 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
-   OTA1 DC gain, 67.8 dB, 71.4 dB, 72.8 dB, at least 60 dB, "extracted ota1"
-   "OTA1 phase margin, differential, worse of normal and hold", 55.7 deg, 63.0 deg, 71.4 deg, at least 55 deg, "extracted ota1"
-   "OTA1 loop crossover in the integrator, normal mode", 8.86 MHz, 10.13 MHz, 11.01 MHz, at least 7.7 MHz (project), "extracted ota1"
-   OTA2 DC gain, 63.6 dB, 69.0 dB, 70.2 dB, at least 60 dB, schematic
+   "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 73.16 dB, 77.09 dB, 77.09 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
+   "SNDR at -1 dBFS, 5 kHz", 64.41 dB, 77.11 dB, 79.82 dB, at least 70 dB (project; typical),"model, four seeds pooled"
+   "SNDR of a part trimmed at 27 C, at -40 and 125 C", 73.08 dB, "77.87, 73.73 dB", 73.81 dB (ef9473a), at least 70 dB (project), "model, four seeds pooled"
+   "Density at +0.5 FS, clocks 128 to 383", 0.7500, 0.7500, 0.7539, 0.735 to 0.765, "transistors, extracted"
+   "Model density minus transistor density, same clocks", -0.0039, +0.0039, +0.0039, -0.01 to +0.01, "model and transistors, extracted"
+   "Density error at -0.5, -0.25, +0.25 FS", 0, 0, 0.0039, at most 0.015 (typical), "transistors, extracted"
+   "Power from VDD and VDDH, +0.5 FS", 0.182 mW, 0.291 mW, 0.464 mW, at most 0.7 mW (typical), "transistors, extracted"
+   "Current in PD from VDD, VDDH, VREFP and VREFN", 0.0017 uA, 0.036 uA, 1.76 uA, at most 1 uA (project; typical), "transistors, extracted"
+   "Input noise at 125 C, 20 Hz to 20 kHz", 16.57 uV, 16.83 uV, 17.26 uV, at most 20 uV, "estimate from .noise, extracted"
+   "HD3 of the R1 pair at 250 mV, 10 samples", -87.14 dBc, -77.92 dBc, -73.88 dBc, at most -72 dBc, "transient sweep, extracted pair"
+   "f_u1 error after the 27 C trim", +0.46 %, +0.84 %, +1.43 %, -3 to +3 %, "tester procedure, extracted"
+   "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0008 %, -0.0006 %, +0.0003 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
+   OTA1 DC gain, 68.48 dB, 72.68 dB, 73.73 dB, at least 60 dB, "extracted ota1"
+   "OTA1 phase margin, differential, worse of normal and hold", 60.0 deg, 68.3 deg, 76.9 deg, at least 55 deg, "extracted ota1"
+   "OTA1 loop crossover in the integrator, normal mode", 8.99 MHz, 10.24 MHz, 11.03 MHz, at least 7.7 MHz (project), "extracted ota1"
+   OTA2 DC gain, 63.57 dB, 68.96 dB, 70.23 dB, at least 60 dB, schematic
    "OTA2 phase margin, differential", 64.0 deg, 75.6 deg, 75.8 deg, at least 55 deg, schematic
    "OTA2 loop crossover, also with the network at 125 C", 8.41 MHz, 12.79 MHz, 18.88 MHz, at least 7.7 MHz (project), schematic
-   "DAC1 and DAC2 step, DFF edge to half the current", 2.17 ns, 2.19 ns, 2.68 ns, at most 10 ns (project), "dac_step, extracted"
-   "Linear range of integrator 1 and 2", "0.49, 0.85 VFS", "0.98, 1.00 VFS", "1.19, 1.06 VFS", at least 0.8 VFS (project), "integrator_range, extracted"
-   "Common modes settled after the supply ramp", 16.8 us, 17.5 us, 20.6 us, at most 10 us (project), "transistors, extracted"
-   Bias current after a slow ramp, 3.15 uA, 5.23 uA, 8.84 uA, at least 1 uA, schematic
-   Quantizer decision at 1 mV, 0.55 ns, 0.79 ns, 1.56 ns, at most 20 ns (project), schematic
+   "DAC1 and DAC2 step, DFF edge to half the current", 2.19 ns, 2.19 ns, 2.71 ns, at most 10 ns (project), "dac_step, extracted"
+   "Linear range of integrator 1 and 2", "0.82, 0.90 VFS", "1.12, 1.01 VFS", "1.23, 1.05 VFS", at least 0.8 VFS (project), "integrator_range, extracted, typical and slow_cold from ef9473a"
+   "Common modes settled after the supply ramp", 3.41 us, 3.55 us, 7.34 us, at most 10 us (project), "transistors, extracted"
+   "Common modes settled after a PD release", 3.91 us, 4.02 us, 6.94 us, at most 10 us (project), "transistors, extracted"
+   "Bias current after a slow ramp, -40 to 125 C", 3.43 uA, 5.00 uA, 7.38 uA, "3.3 to 7.9 uA (project), at least 1 uA", schematic
+   "Bias settled within 2 % after the ramp and after a PD release", 1.70 us, 2.00 us, 2.32 us, "at most 3 us (project), 20 us", schematic
+   Quantizer decision at 1 mV, 0.57 ns, 0.82 ns, 1.60 ns, at most 20 ns (project), schematic
    "Largest step of the string in R", 1.67 %, 1.86 %, 2.10 %, at most 2 % (project), schematic
-   "Logic setup and hold slack, slow and fast Liberty, 5 % derate", "", "74.30 ns, 0.103 ns", "", at least 0, "routed logic, stock OpenROAD flow"
+   "Logic setup and hold slack, slow and fast Liberty, 5 % derate", "", "74.24 ns, 0.120 ns", "", at least 0, "routed logic, stock OpenROAD flow"
    Logic route violations, "", 0, "", 0, "routed logic"
 
 The density over 256 clocks moves in counts of 0.0039. The noise figure is
 an estimate from ``.noise``, because ngspice has no periodic noise analysis
 and its devices are silent in transient. Its largest contributors at every
-corner are units of the extracted R1 chains, at 3.3 to 3.7 uV each.
+corner are the two halves of OTA1's input pair (40 merged fingers each in
+the extraction), at 4.4 to 4.6 uV each, and then units of the extracted R1
+chains, at 3.3 to 3.7 uV each.
 
 3.2 Per corner
 --------------
@@ -113,37 +122,82 @@ corner in the table below.
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
    "Trim code of the corner's part (DC search at 27 C)", 18, 28, 5, not 0 or 31
-   "Model SNDR, seeds 1 to 4 alone", "77.2, 77.4, 77.2, 77.1 dB", "72.8, 73.6, 73.2, 73.6 dB", "75.7, 76.1, 75.5, 76.1 dB", ""
-   "Density at +0.5 FS, first and second half of the window", "0.750, 0.750", "0.750, 0.758", "0.750, 0.750", ""
-   "Peaks of integrator 1 and 2 at +0.5 FS, transistors (VFS)", "0.38, 0.29", "0.70, 0.74", "0.28, 0.23", ""
-   "Peaks of integrator 1 and 2 at -6 dBFS, model (VFS)", "0.38, 0.33", "0.70, 0.78", "0.27, 0.24", ""
-   "Longest run of equal bits at +0.5 FS, transistors and model", "5, 5", "10, 8", "5, 5", at most 6 (project)
-   "HD3 margin of the R1 pair to -72 dBc, 10 samples", 6.1 dB, 1.95 dB, 14.1 dB, ""
-   "f_u1 error after trim (tester code)", +0.66 % (19), +1.51 % (30), +0.08 % (6), -3 to +3 %
-   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.4 dBc (-40 C), at most -72 dBc (project)
-   "Model SNDR, fast part at -40 C and slow part at 125 C", "", 72.69 dB (125 C), 73.90 dB (-40 C), at least 70 dB (project)
-   "OTA1 phase margin, normal and hold mode", "66.6, 63.0 deg", "71.4, 72.2 deg", "59.9, 55.7 deg", at least 55 deg
-   "OTA1 phase margin, common mode", 62.5 deg, 57.8 deg, 61.0 deg, at least 55 deg
-   "OTA1 loop crossover, normal and hold mode", "10.1, 7.8 MHz", "11.0, 9.0 MHz", "8.9, 6.5 MHz", at least 7.7 MHz in normal mode (project)
-   "OTA1 current, 5 uA bench bias", 167 uA, 162 uA, 170 uA, ""
-   "OTA2 phase margin, common mode", 78.0 deg, 82.7 deg, 65.1 deg, at least 55 deg
+   "Model SNDR, seeds 1 to 4 alone", "77.2, 76.5, 77.7, 77.0 dB", "73.0, 73.5, 73.0, 73.2 dB", "75.8, 75.3, 75.7, 76.1 dB", ""
+   "Density at +0.5 FS, first and second half of the window", "0.750, 0.750", "0.758, 0.750", "0.750, 0.750", ""
+   "Peaks of integrator 1 and 2 at +0.5 FS, transistors (VFS)", "0.38, 0.29", "0.60, 0.55", "0.29, 0.23", ""
+   "Peaks of integrator 1 and 2 at -6 dBFS, model (VFS)", "0.39, 0.33", "0.68, 0.79", "0.27, 0.24", ""
+   "Longest run of equal bits at +0.5 FS, transistors and model", "5, 5", "8, 7", "5, 4", at most 6 (project)
+   "HD3 margin of the R1 pair to -72 dBc, 10 samples", 5.9 dB, 1.88 dB, 13.8 dB, ""
+   "f_u1 error after trim (tester code)", +0.84 % (19), +1.43 % (30), +0.46 % (6), -3 to +3 %
+   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.3 dBc (-40 C), at most -72 dBc (project)
+   "Model SNDR, fast part at -40 C and slow part at 125 C", "", 73.08 dB (125 C), 73.81 dB (-40 C; ef9473a), at least 70 dB (project)
+   "OTA1 phase margin, normal and hold mode", "72.4, 68.3 deg", "77.0, 76.9 deg", "65.3, 60.0 deg", at least 55 deg
+   "OTA1 phase margin, common mode", 61.9 deg, 56.6 deg, 61.7 deg, at least 55 deg
+   "OTA1 loop crossover, normal and hold mode", "10.2, 8.2 MHz", "11.0, 9.5 MHz", "9.0, 6.8 MHz", at least 7.7 MHz in normal mode (project)
+   "OTA1 current, 5 uA bench bias", 168 uA, 162 uA, 171 uA, ""
+   "OTA2 phase margin, common mode", 78.0 deg, 82.7 deg, 65.0 deg, at least 55 deg
    "OTA2 loop crossover, at the corner and with the network at 125 C", "12.8, 9.0 MHz", "18.9, 8.4 MHz", "9.5, 9.5 MHz", at least 7.7 MHz (project)
-   "Path delay, DFF edge to half the change of integrator 1 and 2's slope", "16.0, 9.5 ns", "13.9, 8.8 ns", "20.6, 12.0 ns", ""
-   "T-network against 543/75 Rdac1", -2.07 %, -0.45 %, -0.65 %, -3 to +3 % (project)
-   Bias settling, 7.4 us, 8.0 us, 6.5 us, at most 20 us
+   "Path delay, DFF edge to half the change of integrator 1 and 2's slope", "13.9, 9.5 ns", "12.4, 8.8 ns", "18.0, 12.0 ns", ""
+   "T-network against 543/75 Rdac1", -0.05 %, +1.73 %, -0.52 %, -3 to +3 % (project)
+   "Bias current at -40 and 125 C", "3.93, 6.53 uA", "3.43, 5.81 uA", "4.54, 7.38 uA", 3.3 to 7.9 uA (project)
+   "Bias settling after the ramp and after a PD release", "2.0, 1.9 us", "2.3, 2.2 us", "1.7, 1.7 us", at most 3 us (project)
    Worst DAC switch as a share of its DAC resistor, 0.26 %, 0.74 %, 0.29 %, at most 1 % (project)
    Current from VDDH, 7.6 uA, 6.5 uA, 9.0 uA, at most 15 uA (project)
-   VG shift over VDDH 3.0 to 3.6 V, 0.0005 %, 0.0003 %, 0.035 %, at most 0.2 % (project)
+   VG shift over VDDH 3.0 to 3.6 V, 0.0004 %, 0.0002 %, 0.035 %, at most 0.2 % (project)
    "VG drift, -40 to 125 C", 0.11 %, 0.28 %, 0.15 %, at most 1 % (project)
    VG after a slow VDDH ramp, 2.017 V, 2.023 V, 2.009 V, 1.95 to 2.10 V (project)
-   VG settling after start-up, 12.6 us, 13.2 us, 9.1 us, at most 20 us (project)
-   Gate reference loop phase margin, 71.8 deg, 67.9 deg, 75.6 deg, at least 55 deg (project)
+   "VG settling after start-up and after a PD release", "12.8, 12.3 us", "13.2, 14.2 us", "9.2, 9.1 us", "at most 20, 15 us (project)"
+   Gate reference loop phase margin, 71.7 deg, 67.8 deg, 75.4 deg, at least 55 deg (project)
 
 The tester code can differ by one from the DC search's code, because the
 tester times the ramp of the whole first integrator. The half-scale
 waveforms at the typical corner of the same run are shown below.
 
 .. image:: half_scale.png
+
+3.3 Power-down and start-up
+---------------------------
+
+With PD high the bias block stops and pulls every mirror gate to its rail,
+every OTA holds its bias nodes at the rails, the gate reference opens each
+of its branches from VDDH and pulls VG to VSS, the vcm divider opens at its
+VREFN end, the quantizer is held in reset with Q low, and the logic's clock
+stops in the kit's clock gate while the decimator is held in reset. The bias
+block makes a start-up pulse SU at power-up and at each PD release. While it
+is high OTA1 ties its load gates to a faster replica of its cascode-bias
+branch and OTA2 shorts its load filter. SU ends on its own, and the
+common-mode loops then hold alone. PD empties the pulse's timing capacitor,
+so a release after a long run gives the same pulse as a power-up. The table
+below gives the figures of the CI run of section 3.1 at each corner.
+
+.. csv-table::
+   :header: Figure, typical, slow_cold, fast_hot, Limit
+
+   "PD current from VDD, VDDH, VREFP and VREFN", 0.036 uA, 0.0017 uA, 1.76 uA, at most 1 uA (project; typical)
+   "of which from VDD", 0.034 uA, 0.0012 uA, 1.65 uA, ""
+   "Current from VDDH in PD, gate reference alone", 0.00004 uA, 0.00003 uA, 0.0041 uA, at most 0.2 uA (project; typical)
+   "Density over the 4 us before PD, zero input", 0.462, 0.508, 0.492, ""
+   "Bias settled within 2 %, after the ramp and after a PD release", "2.0, 1.9 us", "2.3, 2.2 us", "1.7, 1.7 us", at most 3 us (project)
+   "SU pulse, power-up and longest", "3.7, 3.7 us", "4.8, 4.8 us", "2.9, 3.0 us", "at least 1.5 us, at most 6 us (project)"
+   "Common modes within 10 mV, after the ramp and after a PD release", "3.55, 4.02 us", "3.41, 3.91 us", "7.34, 6.94 us", at most 10 us (project)
+   "VG settled after a PD release", 12.3 us, 14.2 us, 9.1 us, at most 15 us (project)
+
+The PD current is the sum of the magnitudes of the mean currents from VDD,
+VDDH, VREFP and VREFN over 8 to 10 us after PD rises, in the pd bench's
+transient (trim code 16, zero input). The logic is not in that bench. Its
+leakage from the flow's power report is 1.29 uW at the slow Liberty corner
+(1.08 V, 125 C), about 1.2 uA, and 0.74 uW at the fast corner. logic_flow
+prints it as 1.075 uA, over the nominal 1.2 V (listed). The cases below were
+run once at the typical corner by ``signoff sim`` on 2026-12-24 with the pd
+bench's parameters, before OTA1's common-mode tail went from 5.5 to 5.25 uA,
+and each ran before PD rose.
+
+.. csv-table::
+   :header: Case, PD current, Density over the 4 us before PD
+
+   "HOLD raised with PD", 0.031 uA, 0.492
+   "VDD first, VDDH 5 us later", 0.034 uA, 0.539
+   "VDDH first, VDD 5 us later", 0.034 uA, 0.539
 
 4. Loop and blocks
 ==================
@@ -171,16 +225,16 @@ given beside the devices. The blocks are listed in the table below.
    :header: Block, Contents
 
    int1_resistors, "R1 and Rdac1 chains, drawn"
-   ota1, "two-stage PMOS-input OTA, 400u/4u input pair, cascoded NMOS loads, 60 uA tail, 45 uA a side in the output stage, 5.75 pF compensation into the cascode sources, drawn"
+   ota1, "two-stage PMOS-input OTA, 400u/4u input pair, cascoded NMOS loads, 60 uA tail, 45 uA a side in the output stage, 5.75 pF compensation into the cascode sources, a replica that SU ties to the load gates at start-up, drawn"
    int1_capacitors, "C1 as two matched cap_cmim arrays, drawn"
    integrator1, "the three drawn cells, the HOLD test switches and the wire loads that join the cells"
    int2_resistors, "R2 and Rz chains and the Rdac2 T-network"
-   ota2, "two-stage Miller OTA, 16u/1.6u input pair on a 10 uA tail, 3u/3u loads mostly behind 6 Mohm, 15 uA output stage, 0.47 pF Miller with 29 kohm zero"
+   ota2, "two-stage Miller OTA, 16u/1.6u input pair on a 10 uA tail, 3u/3u loads mostly behind 6 Mohm, which SU shorts at start-up, 15 uA output stage, 0.47 pF Miller with 29 kohm zero"
    integrator2, "ota2, int2_resistors and C2"
    quantizer, "PMOS StrongArm, NOR SR latch, falling-edge master-slave flip-flop"
    dac, "reference transmission gates with NOR drivers, DAC2 switches of their own for the T, HOLD opens every switch"
    gate_generator, "Brokaw bandgap loop with start-up, 587 kohm rppd string, 5-bit PMOS tree, level shifters, 15.3 pF on VG"
-   bias, "beta-multiplier reference with a start-up branch, three 5 uA sinks"
+   bias, "constant-gm reference on a thick-oxide 1:8 pair in weak inversion (VT ln(8)/R), three 5 uA sinks, the start-up pulse SU and PD"
    vcm, "rppd divider between VREFP and VREFN with 3 pF decoupling"
    modulator, "top level with clock and BS buffers and estimated wire loads"
 
@@ -230,7 +284,7 @@ corner's own temperature and scales every triode conductance in the k sweep.
 
 The model bench runs the blocks at each corner with the code trimmed at 27 C
 and passes their figures to the model. The table below lists them as the
-model bench of the CI run of 2026-12-24 printed them (doc/records/model_bench.txt,
+model bench of the CI run of section 3.1 printed them (doc/records/model_bench.txt,
 written by ``tools/model_records.py from-run``; first integrator extracted,
 other blocks schematic, no mismatch).
 
@@ -239,27 +293,27 @@ other blocks schematic, no mismatch).
 
    "Trim code at 27 C", 18, 28, 5
    "VG (V)", 2.054, 2.277, 1.838
-   "R1 = Rdac1 (kohm)", 74.4, 50.3, 117.3
+   "R1 = Rdac1 (kohm)", 74.4, 50.3, 117.2
    "C1 (pF)", 15.35, 16.88, 13.83
    "R2 (kohm)", 148.9, 100.6, 234.5
    "Rdac2, small-signal T (kohm)", 540, 365, 850
-   "T against 543/75 Rdac1, DAC steps (%)", -2.06, -0.28, -0.86
+   "T against 543/75 Rdac1, DAC steps (%)", -0.05, 1.36, -0.70
    "Rz (kohm)", 37.2, 25.2, 58.6
    "C2 (pF)", 3.83, 4.22, 3.45
-   "k2 of the pair (1/V)", -6.0e-06, -3.9e-06, -1.1e-05
+   "k2 of the pair (1/V)", -5.7e-06, -4.1e-06, -1.1e-05
    "k3 of the pair (1/V2)", -0.0077, -0.0125, -0.0028
-   "Input noise at the corner's temperature (uV)", 12.44, 9.49, 17.58
+   "Input noise at the corner's temperature (uV)", 12.36, 9.49, 17.26
    "DAC-to-input gain ratio", 0.9969, 0.9928, 0.9978
-   "OTA1 DC gain (dB)", 71.7, 72.5, 68.5
-   "OTA1 loop unity gain (MHz)", 10.13, 10.96, 8.89
+   "OTA1 DC gain (dB)", 73.0, 73.4, 69.2
+   "OTA1 loop unity gain (MHz)", 10.24, 10.99, 9.02
    "OTA2 DC gain (dB)", 69.0, 70.2, 63.6
    "OTA2 loop unity gain (MHz)", 12.80, 20.29, 9.27
-   "Integrator 1 linear range, + and - (V)", "0.493, -0.492", "0.595, -0.594", "0.237, -0.236"
-   "Integrator 2 linear range, + and - (V)", "0.501, -0.502", "0.522, -0.523", "0.429, -0.429"
-   "DAC1 step, rise and fall (ns)", "2.16, 2.16", "2.50, 2.53", "2.51, 2.49"
-   "DAC2 step, rise and fall (ns)", "2.17, 2.18", "2.48, 2.52", "2.51, 2.50"
-   "Integrator 1 path delay, rise and fall (ns)", "15.6, 16.0", "13.6, 13.9", "20.3, 20.8"
-   "Integrator 2 path delay, rise and fall (ns)", "9.5, 9.5", "8.2, 8.2", "13.0, 13.0"
+   "Integrator 1 linear range, + and - (V)", "0.561, -0.560", "0.639, -0.618", "0.408, -0.407"
+   "Integrator 2 linear range, + and - (V)", "0.504, -0.505", "0.522, -0.522", "0.453, -0.453"
+   "DAC1 step, rise and fall (ns)", "2.18, 2.19", "2.52, 2.55", "2.52, 2.50"
+   "DAC2 step, rise and fall (ns)", "2.18, 2.19", "2.49, 2.53", "2.52, 2.50"
+   "Integrator 1 path delay, rise and fall (ns)", "13.8, 13.9", "12.2, 12.3", "18.0, 18.2"
+   "Integrator 2 path delay, rise and fall (ns)", "9.5, 9.5", "8.2, 8.2", "13.0, 13.1"
 
 The resistances are small-signal values at the corner's temperature. C1 and
 C2 follow the capacitor corner. k2 and k3 come from a seventh-order fit of a
@@ -267,7 +321,7 @@ transient ramp of the pair on the gate generator, limited to +-0.45 V. The
 linear range is the output at which a DC ramp's slope leaves 10 % of its
 value at zero output. The DAC steps and path delays come from dac_step at
 the trimmed VG, with both integrators closed around their OTAs. The loop's
-total delay is thus 0.5 Ts plus 14 to 21 ns (0.57 to 0.61 Ts) through
+total delay is thus 0.5 Ts plus 12 to 18 ns (0.56 to 0.59 Ts) through
 integrator 1 and plus 8 to 13 ns (0.54 to 0.57 Ts) through integrator 2,
 against 43 to 100 ns of DAC2 step alone before the T-network. The DAC offset
 is zero without mismatch.
@@ -276,20 +330,21 @@ is zero without mismatch.
 -----------
 
 The model's figures at each corner are given in the table below, from the
-model bench of the CI run of 2026-12-24 and the model_temperature rows of the
-same run. The SNDR pools four records of 32768 clocks (seeds 1 to 4) after
+model bench of the CI run of section 3.1 and the model_temperature rows of
+the same run. The SNDR pools four records of 32768 clocks (seeds 1 to 4) after
 2048 clocks of settling, with a Hann window. The density is counted over the
-same clocks 192 to 447 as the transistor run that the bench makes beside it.
+same clocks 190 to 445 as the transistor run that the bench makes beside it,
+which holds PD high from 12 to 17 us.
 
 .. csv-table::
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
-   "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.22 dB, 73.26 dB, 75.85 dB, at least 70 dB (stretch 76 dB)
-   "SNDR at -1 dBFS and 5 kHz, four seeds pooled", 77.20 dB, 65.58 dB, 79.85 dB, at least 70 dB at typical (project)
-   "SNDR of the part at -40 C and at 125 C", "78.47, 73.82 dB", "-, 72.69 dB", "73.90 dB, -", at least 70 dB (project)
-   "Density at +0.5 FS, model", 0.7500, 0.7539, 0.7500, ""
+   "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.09 dB, 73.16 dB, 75.72 dB, at least 70 dB (stretch 76 dB)
+   "SNDR at -1 dBFS and 5 kHz, four seeds pooled", 77.11 dB, 64.41 dB, 79.82 dB, at least 70 dB at typical (project)
+   "SNDR of the part at -40 C and at 125 C", "77.87, 73.73 dB", "-, 73.08 dB", "73.81 dB (ef9473a), -", at least 70 dB (project)
+   "Density at +0.5 FS, model", 0.7539, 0.7500, 0.7500, ""
    "Density at +0.5 FS, transistors (extracted)", 0.7500, 0.7539, 0.7500, 0.735 to 0.765
-   "Model minus transistors", 0, 0, 0, -0.01 to +0.01
+   "Model minus transistors", +0.0039, -0.0039, 0, -0.01 to +0.01
 
 The delay sweep (``make delay-sweep``, doc/records/delay_sweep.txt) runs the
 model at its design values with ideal OTAs and the whole excess delay in
@@ -394,13 +449,13 @@ of the full trim circuit does not converge reliably (failure log). The same
 part is then run at VDDH 3.0 and 3.6 V with its code kept, which gives the
 trim_vddh_shift row.
 
-In the CI run of 2026-12-24 the tone read f_u1 0.66, 1.51 and 0.08 % above
+In the CI run of section 3.1 the tone read f_u1 0.84, 1.43 and 0.46 % above
 its target at typical, slow_cold and fast_hot (codes 19, 30 and 6). With the
 slow ota1 of the earlier design it read 2.2 % below at typical and slow_cold,
 because the tone sees the whole integrator while the ramp times R1 C1. The
 part of the tone figure beyond the ramp's own residual now spans -0.5 to
-+0.9 % over the corners, so the slow_cold figure sits just beyond the half
-step of a search that ends on the nearer code. It is listed in the pending
++0.9 % over the corners, so the slow_cold figure sits near the half step
+of a search that ends on the nearer code. It is listed in the pending
 list.
 
 The benches of the whole modulator, the noise and the linearity do not run
@@ -554,55 +609,61 @@ held at 2.05 V against temperature (``make k3-sweep``, schematic chain pair).
 .. image:: triode_temperature.png
 
 Both ends of temperature cost SNDR. At fast_hot the triode resistors are
-about 57 % above their typical value, OTA1's loop crosses at only 2.6 MHz,
-and the Rdac2 chain passes half of a DAC2 step only 100 ns after the falling
-edge. At slow_cold the loop coefficients are about 1.48 times their typical
-value, and the second integrator reaches its limit at -6 dBFS. The model
-gives 75.8 dB at fast_hot and 71.1 dB at slow_cold against 77.9 dB at
-typical. The k sweep of section 5 shows how SNDR falls at both ends of k.
+about 57 % above their typical value and OTA1's loop crosses at 9.0 MHz. At
+slow_cold the loop coefficients are about 1.48 times their typical value,
+and the second integrator reaches 0.79 VFS at -6 dBFS in the model. The
+model gives 75.72 dB at fast_hot and 73.16 dB at slow_cold against 77.09 dB
+at typical (CI run of section 3.1). The k sweep of section 5 shows how SNDR
+falls at both ends of k.
 
-The loop reacts to a DAC edge later than the half-clock delay that Rz is
-sized for. At +0.5 FS the bitstream shows runs of up to 8 ones, where a loop
-with no extra delay gives at most 4. The model carries the measured delays
-and agrees with the transistors' density at every corner.
+Each integrator answers a DAC edge 9 to 18 ns after the half-clock delay
+(the path delays of section 5.2). At +0.5 FS the bitstream at slow_cold
+holds runs of up to 8 ones between runs of one or two zeros, against 5 at
+typical and fast_hot and the ideal loop's 5. The model with the slow_cold
+part's block runs gives 7. The model carries the measured delays and agrees
+with the transistors' density within one count at every corner.
 
-Both OTAs reach most of their load gates through 1 to 3 Mohm from the
-common-mode loop. At fast_hot the loop therefore starts only about 28 us
-(clock 145) after the supply ramp. The density rows count from clock 192,
-and a user must allow 40 us from supply to the first valid bit.
+The start-up pulse SU ties OTA1's load gates to a fast replica and shorts
+OTA2's load filter, so both common modes settle within 10 mV 3.4 to 7.3 us
+after the supply ramp and 3.9 to 6.9 us after a PD release. VG
+settles 9.1 to 14.2 us after either. The density rows count from clock 128
+(25 us), and a user must allow 25 us from the supply ramp or a PD release
+to the first valid bit.
 
-At fast_hot OTA1 stops following at 0.62 VFS (0.31 V differential), below
-the 0.8 VFS that the loop was planned for. At slow_cold the integrators
-reach 0.82 and 0.99 VFS at +0.5 FS on the transistors, within their own
-limits of 1.54 VFS there.
+At fast_hot OTA1 follows to 0.82 VFS (integrator_range), above the 0.8 VFS
+that the loop was planned for. At slow_cold the integrators reach 0.60 and
+0.55 VFS at +0.5 FS on the transistors, within their linear ranges of 1.23
+and 1.05 VFS there.
 
 The largest step of the gate string is 2.10 % at slow_cold, against the 2 %
 of the project row. The span from 1.78 to 2.35 V that the trim needs over
 process, capacitor corners and the reference's mismatch takes 31 steps of
 that size at ss and -40 C. Three attempts are recorded in the pending list.
 
-At the crossing of a fast part, wcs capacitors and -40 C, OTA1 keeps 54.4
-deg of phase margin against 55 (crossings record). The ota1 layout is large
-(0.135 mm2). It is drawn in device rows with a routing channel above and
+At the crossing of a fast part, wcs capacitors and -40 C, OTA1 kept 54.4
+deg of phase margin against 55 in the crossings record, which was made on
+an earlier design and has not been rerun (listed). The ota1 layout is large
+(0.155 mm2). It is drawn in device rows with a routing channel above and
 below each row and one Metal4 trunk for each net, and it has not been
 compacted.
 
 11. Verification status
 =======================
 
-Every bench of both configurations ran in the CI run of 2026-12-24 at the
-three corners, as listed in the README. The integrator1 configuration signs
-off with zero DRC errors, an LVS match of all three drawn cells, its pair's
-HD3 met and its planted layout fault caught. The modulator configuration
-meets every binding row. The project rows int1_range, loop_settling,
-idle_run_length and gate_step are missed and listed with their best figures
-and attempts, and all six planted faults are caught. The stretch rows are
-printed and gate nothing. ota1_loop and ota2_loop were run at eight
-crossings of the ranges with ``signoff sim``, but ``make crossings`` and
-``make mismatch`` were not rerun on this design, so the crossings and
-mismatch record (``crossings.rst``) still describes the earlier design. The
-model's long sweeps are recorded by ``make model-records`` with the
-parameters of the CI run's model bench, with no mismatch. Only ota1 and the
-first integrator's passives are drawn, and the logic is placed and routed by
-the flow. The other blocks are simulated from their schematics. Every open
-item is in ``signoff/pending``.
+Every bench of both configurations ran in the CI run of section 3.1 at the
+three corners, as listed in the README, with the drawn cells from the merged
+extraction of ``make layout``. The integrator1 configuration signs off with
+zero DRC errors, an LVS match of all three drawn cells, its pair's HD3 met
+and its planted layout fault caught. The modulator configuration meets every
+binding row. The project rows idle_run_length and gate_step are missed and
+listed with their best figures and attempts, and all six planted faults are
+caught. The stretch rows are printed and gate nothing. ota1_loop and
+ota2_loop were run at eight crossings of the ranges with ``signoff sim``
+before PD and the start-up pulse, but ``make crossings`` and ``make
+mismatch`` were not rerun on this design, so the crossings and mismatch
+record (``crossings.rst``) still describes an earlier design. The model's
+long sweeps are recorded by ``make model-records`` with the parameters of
+the CI run's model bench, with no mismatch. Only ota1 and the first
+integrator's passives are drawn, and the logic is placed and routed by the
+flow. The other blocks are simulated from their schematics. Every open item
+is in ``signoff/pending``.

@@ -421,8 +421,10 @@ extracted and every other block from its schematic.
    * - RV22
      - PD stops the analog blocks but not the decimator.
      - Blocks the PD current row
-     - The logic's clock stops in PD through the kit's clock gate.
-     - Open until the PD mode is built (listed).
+     - The logic's clock stops in PD through the kit's clock gate, and the
+       decimator is held in reset.
+     - logic_bench with two PD cycles, logic_flow's leakage, and pd_current
+       0.036 uA at typical (covered).
    * - RV23
      - The DAC2 switch budget was written as 0.1 % of the transresistance.
      - Minor
@@ -447,3 +449,119 @@ extracted and every other block from its schematic.
      - The timing fixes of RV12, RV13 and RV21.
      - model_temperature_fast_cold, 73.9 dB, and model_temperature_slow_hot,
        72.7 dB (covered).
+
+6. Findings on the loop-timing design
+=====================================
+
+The loop-timing design was read from its netlists, its CI run and the
+typical half_scale waveform, and the model was rerun with the corners'
+block-run parameters at -1 dBFS. The revised plan (PD, the start-up pulse,
+the bias branches and the merged extraction) was then worked through
+concrete cases. The table below keeps those findings with the fix in
+the design and the run that covers each one. The figures quoted as covering
+come from the CI run of 2026-12-24 on commit be8ce83, with the first integrator's drawn cells
+from their merged extraction and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run, status
+   * - RV27
+     - OTA1's output common mode sat at 25 mV until about 15 us after the
+       supply ramp, because its loads put 50 to 70 pF of gate behind 190
+       kohm and 2 Mohm, and the bias took up to 8 us at slow_cold. The
+       common modes settled 16.8 to 20.6 us after the ramp.
+     - Degrades start-up and CI time
+     - The bias block makes a start-up pulse SU at power-up and at each PD
+       release. While it is high OTA1 joins a replica of its cascode-bias
+       branch to its load copy and ties the load gates to it, and OTA2
+       shorts its load filter. The bias runs within 2.3 us.
+     - loop_settling 3.41 to 7.34 us, pd_release_settling 3.91 to 6.94 us,
+       bias_start 1.70 to 2.32 us (covered). The window counts from clock 128.
+   * - RV28
+     - The beta multiplier's diode ran in moderate inversion, so its current
+       spanned 3.2 to 8.8 uA, and at fast_hot the first integrator followed
+       only to 0.49 VFS.
+     - Misses int1_range
+     - A thick-oxide pair at an inversion coefficient of 0.07 to 0.12, whose
+       bulk on VSS gives VT ln(8)/R. OTA1's output devices are 24u/3u and its
+       common-mode tail 5.5 uA.
+     - bias_current 3.43 to 7.38 uA, int1_range 0.82 VFS at fast_hot (covered).
+   * - RV29
+     - A typical run had 712 device instances, 276 of them ota1's fingers,
+       and spent 82 % of its analysis loading device models.
+     - Costs CI time
+     - make layout extracts each drawn cell flattened, with parallel fingers
+       merged, and every bench simulates that netlist.
+     - The profile of the landed design's half_scale: 728 to 518 instances
+       and 3.77 to 2.32 s a clock (covered, README).
+   * - RV30
+     - PD was missing, and it adds devices to every block.
+     - Blocks the PD row
+     - PD is built into every block before the rest of the core is drawn.
+     - pd_current 0.036 uA at typical (covered).
+   * - RV31
+     - The pending list put the -1 dBFS miss at slow_cold on the second
+       integrator's range, while the model shows distortion.
+     - Minor
+     - The pending list gives the cause, and the model records give SNDR
+       and HD3 against level near full scale.
+     - make model-records (covered).
+   * - RV32
+     - A temperature-flat branch for OTA1's output stage would cut its gm at
+       fast_hot and the hold-mode phase margin with it.
+     - Blocks ota1_phase_margin
+     - Every OTA stage stays on the constant-gm branch. No flat branch is
+       used.
+     - ota1_phase_margin 60.0 deg at fast_hot in hold mode (covered).
+   * - RV33
+     - A stage whose tail and load copy come from branches that spread apart
+       leaves its common-mode loop a current error it cannot absorb.
+     - Blocks OTA1 at fast_hot
+     - Each OTA takes its tail, load copy and common-mode tail from its own
+       ibias diode on one branch.
+     - ota1_loop and integrator_range at every corner (covered).
+   * - RV34
+     - A flat branch on rsil with the moderate-inversion error spans -23 to
+       +44 %.
+     - Breaks the bias budget
+     - The core in deep weak inversion, and no flat branch.
+     - bias_current_temperature 3.43 to 7.38 uA (covered).
+   * - RV35
+     - A PD release during the supply ramp starts from empty nodes and hides
+       a one-shot whose timing capacitor stays charged.
+     - Hides a fault
+     - half_scale and transfer power up with PD low. The model bench's
+       transistor run has PD high from 12 to 17 us and counts from clock
+       190. PD empties the pulse's timing capacitor.
+     - pd_release_settling and model_agreement at every corner, bias_release
+       and bias_pulse (covered).
+   * - RV36
+     - Merged fingers and the shorter window leave CI near 35 to 45 min.
+     - Costs CI time
+     - The README records the measured time and the profile.
+     - 3273 s in that run (ci_time listed).
+   * - RV37
+     - In PD the bias kick pulls against PD's pull-up, and the gate
+       reference draws from VDDH through four branches.
+     - Minor
+     - PD holds every kick and weak pull-up off and opens every VDDH branch
+       of the gate reference.
+     - gate_pd_current 0.00004 uA, pd_current (covered).
+   * - RV38
+     - The vcm divider stays across the reference in PD and draws 2.1 to
+       2.3 uA from VREFP.
+     - Minor
+     - PD opens the divider at its VREFN end, and pd_current counts VDD,
+       VDDH, VREFP and VREFN.
+     - pd_current (covered).
+   * - RV39
+     - The plan's -1 dBFS level and slow_cold VG were misstated.
+     - Minor
+     - Corrected in the plan.
+     - None needed.

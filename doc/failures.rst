@@ -533,6 +533,17 @@ below.
      - tools/pex_netlist.py sorts and numbers each kind of element, so one
        layout gives one netlist. A whole-modulator run that stops is run
        once more with 1 Tohm from every node to ground.
+   * - integrator_range, model_temperature at fast_hot and -40 C
+     - In the CI run of commit be8ce83, with the extraction in its canonical
+       order, the operating point of integrator_range failed at typical and
+       slow_cold and that of the model's clip run at the fast part at -40 C
+       (gmin and source stepping, then the transient fallback). The same
+       decks had run in the CI run of commit ef9473a on the other element
+       order. The operating points of these benches depend on the order in
+       which ngspice meets the elements.
+     - Open (listed): each bench whose operating point decides its figure
+       gets the power-up nodesets of the noise bench, or the bench starts
+       from a transient as the whole-modulator runs do.
    * - gate_startup
      - signoff read pd_vddh_ua, 4.1e-5 uA at slow_cold, as a figure in
        the wrong unit and failed gate_pd_current in the CI run of commit
@@ -626,7 +637,7 @@ table below.
 ==============================================================
 
 The figures below met their rows in the CI run of 2026-12-24 on commit
-COMMIT but were worse than in the CI run of commit 694fdc3, before PD, the
+ef9473a but were worse than in the CI run of commit 694fdc3, before PD, the
 start-up pulse, the exact bias law and the merged extraction. Each was read
 before it was accepted, and each reason is given in the table below.
 
@@ -635,7 +646,7 @@ before it was accepted, and each reason is given in the table below.
    :widths: 26 30 44
 
    * - Row
-     - 694fdc3 to COMMIT, where
+     - 694fdc3 to ef9473a, where
      - Reason
    * - ota1_cm_phase_margin
      - 57.8 to 56.56 deg, slow_cold
@@ -680,7 +691,7 @@ before it was accepted, and each reason is given in the table below.
        and routed the changed logic anew.
    * - input_noise
      - 16.79 to 16.83, 16.55 to 16.57 and 17.19 to 17.26 uV (typical,
-       slow_cold, fast_hot), CI runs of d654261 and COMMIT
+       slow_cold, fast_hot), CI runs of d654261 and ef9473a
      - OTA1's common-mode tail went from 5.5 to 5.25 uA in the same change
        as the noise deck's operating point from a power-up transient, and
        the two were not separated. The figure stays below the 17.58 uV of

@@ -151,7 +151,7 @@ def records():
         transfer = dict(pool.map(dc_run, jobs))
 
         # overload, then a -6 dBFS tone
-        limits = {corner: 1.2 * numpy.array(level[f"level_{corner}_-5"][1:]) for corner in CORNERS}
+        limits = {corner: 1.2 * numpy.array(level[f"level_{corner}_-5"][1:3]) for corner in CORNERS}
         jobs = [(f"overload_{corner}", dict(settings[corner], **tone, TONE_FS=model.TONE_FS), limits[corner])
                 for corner in CORNERS]
         overload = {name: rest for name, *rest in pool.map(overload_run, jobs)}

@@ -26,61 +26,67 @@ bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VRE
 ## Results
 
 The table below holds every row of the modulator configuration as the CI run
-of 2026-12-24 on a clean clone of commit 694fdc3 measured it (`signoff run
+of 2026-12-24 on a clean clone of commit be8ce83 measured it (`signoff run
 signoff/modulator.toml`, from `.ci/run` with an empty HOME). The first
 integrator's three drawn cells (int1_resistors, int1_capacitors, ota1) are
-simulated from their extracted layout in every modulator bench, and the other
-blocks from their schematics with junction areas and estimated wire loads.
-The rows of the drawn first integrator's own configuration come from the same
-run, on the extracted layout. The model rows come from the real-number model
-with the parameters of that run's block runs, and the logic rows from the RTL
-in Icarus and the routed logic. Rows marked open are in `signoff/pending`.
+simulated in every modulator bench from the merged extraction that `make
+layout` writes, and the other blocks from their schematics with junction
+areas and estimated wire loads. The rows of the drawn first integrator's own
+configuration come from the same run, on the same extraction. The model rows
+come from the real-number model with the parameters of that run's block
+runs, and the logic rows from the RTL in Icarus and the routed logic. Rows
+marked open or listed are in `signoff/pending`. In that run the operating
+points of integrator_range at typical and slow_cold and of the model's clip
+run for model_temperature_fast_cold failed, so the run ended SIGNOFF FAIL;
+those figures are from the CI run of commit ef9473a, on the same circuits
+with the extraction in Magic's element order.
 
 | Row (bench) | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| density_half_scale (half_scale, clocks 192 to 447) | 0.735 to 0.765 | 0.7539 (0.7500 typical and fast_hot) | slow_cold | extracted first integrator | met |
-| transfer_typical (transfer) | at most 0.015 | 0 at -0.5, -0.25 and +0.25 FS | typical | extracted first integrator | met |
-| total_power (half_scale) | at most 0.7 mW | 0.316 mW | typical | extracted first integrator | met |
-| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -73.95 dBc (HD3 margin 1.95 dB; -87.2 dBc best) | slow_cold | extracted pair | met |
-| ota1_gain (ota1_loop) | at least 60 dB | 67.8 dB (72.8 slow_cold) | fast_hot | extracted ota1 | met |
-| ota1_phase_margin | at least 55 deg | 55.7 deg (hold mode; 59.9 normal) | fast_hot | extracted ota1 | met |
-| ota1_cm_phase_margin | at least 55 deg | 57.8 deg | slow_cold | extracted ota1 | met |
-| ota2_gain (ota2_loop) | at least 60 dB | 63.6 dB (69.0 typical) | fast_hot | schematic | met |
-| ota2_phase_margin | at least 55 deg | 64.0 deg | fast_hot | schematic | met |
-| ota2_cm_phase_margin | at least 55 deg | 65.1 deg | fast_hot | schematic | met |
-| bias_startup_current | at least 1 uA | 3.15 uA | slow_cold | schematic | met |
-| bias_startup_settle | at most 20 us | 7.99 us | slow_cold | schematic | met |
-| ugf_after_trim (trim) | -3 to +3 % | +1.51 % (+0.66 typical, +0.08 fast_hot) | slow_cold | extracted first integrator | met |
-| input_noise (noise, 125 C) | at most 20 uV | 17.58 uV (16.65 to 17.58) | fast_hot | extracted first integrator | met |
-| model_sndr (model, four seeds pooled) | at least 70 dB | 73.26 dB (77.22 typical, 75.85 fast_hot) | slow_cold | model | met |
-| model_sndr_stretch (printed, gates nothing) | at least 76 dB | 73.26 dB | slow_cold | model | missed at slow_cold and fast_hot, listed |
-| model_agreement (model) | -0.01 to +0.01 | 0 at every corner | | model against extracted first integrator | met |
+| density_half_scale (half_scale, clocks 128 to 383) | 0.735 to 0.765 | 0.7539 (0.7500 typical and fast_hot) | slow_cold | extracted first integrator | met |
+| transfer_typical (transfer) | at most 0.015 | 0.0039 at -0.5 FS (0 at -0.25 and +0.25 FS) | typical | extracted first integrator | met |
+| total_power (half_scale) | at most 0.7 mW | 0.291 mW | typical | extracted first integrator | met |
+| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -73.88 dBc (-87.14 dBc best) | slow_cold | extracted pair | met |
+| ota1_gain (ota1_loop) | at least 60 dB | 68.48 dB (73.73 slow_cold) | fast_hot | extracted ota1 | met |
+| ota1_phase_margin | at least 55 deg | 60.0 deg | fast_hot | extracted ota1 | met |
+| ota1_cm_phase_margin | at least 55 deg | 56.56 deg | slow_cold | extracted ota1 | met |
+| ota2_gain (ota2_loop) | at least 60 dB | 63.57 dB (68.96 typical) | fast_hot | schematic | met |
+| ota2_phase_margin | at least 55 deg | 64.02 deg | fast_hot | schematic | met |
+| ota2_cm_phase_margin | at least 55 deg | 65.01 deg | fast_hot | schematic | met |
+| bias_startup_current (bias_startup) | at least 1 uA | 3.43 uA | slow_cold | schematic | met |
+| bias_startup_settle | at most 20 us | 2.32 us | slow_cold | schematic | met |
+| ugf_after_trim (trim) | -3 to +3 % | +1.43 % (+0.84 typical, +0.46 fast_hot) | slow_cold | extracted first integrator | met |
+| input_noise (noise, 125 C) | at most 20 uV | 17.26 uV (16.57 to 17.26) | fast_hot | extracted first integrator | met |
+| model_sndr (model, four seeds pooled) | at least 70 dB | 73.16 dB (77.09 typical, 75.72 fast_hot) | slow_cold | model | met |
+| model_sndr_stretch (printed, gates nothing) | at least 76 dB | 73.16 dB (75.72 fast_hot) | slow_cold | model | missed at slow_cold and fast_hot, listed |
+| model_agreement (model) | -0.01 to +0.01 | +0.0039 at typical, -0.0039 at slow_cold, 0 at fast_hot | | model against extracted first integrator | met |
 | logic_bench_failures (logic_bench) | 0 | 0 | | RTL and model in Icarus | met |
 | logic_reset_unknowns (logic_reset) | 0 | 0 | | RTL in Icarus | met |
-| logic_setup_slack (logic_flow) | at least 0 | 74.30 ns | slow Liberty, 5 % derate | routed logic | met |
-| logic_hold_slack (logic_flow) | at least 0 | 0.103 ns | fast Liberty, 5 % derate | routed logic | met |
+| logic_setup_slack (logic_flow) | at least 0 | 74.24 ns | slow Liberty, 5 % derate | routed logic | met |
+| logic_hold_slack (logic_flow) | at least 0 | 0.120 ns | fast Liberty, 5 % derate | routed logic | met |
 | logic_derate (logic_flow) | at least 5 % | 5 % | | routed logic | met |
 | logic_route_violations (logic_flow) | 0 | 0 | | routed logic | met |
-| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.44 dBc | fast_hot part at -40 C | extracted pair | met |
-| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.43 dBc | slow_cold part at 125 C | extracted pair | met |
-| ota1_crossover (project) | at least 7.7 MHz | 8.86 MHz (10.13 typical, 11.01 slow_cold) | fast_hot | extracted ota1 | met |
+| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.27 dBc | fast_hot part at -40 C | extracted pair | met |
+| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.39 dBc | slow_cold part at 125 C | extracted pair | met |
+| ota1_crossover (project) | at least 7.7 MHz | 8.99 MHz (10.24 typical, 11.03 slow_cold) | fast_hot | extracted ota1 | met |
 | ota2_crossover (project) | at least 7.7 MHz | 9.55 MHz (12.79 typical, 18.88 slow_cold) | fast_hot | schematic | met |
-| ota2_hot_network_crossover, _phase_margin (project) | at least 7.7 MHz, 55 deg | 8.41 MHz, 64.0 deg | each corner's process at 125 C | schematic | met |
-| dac1_delay, dac2_delay (dac_step, project) | at most 10 ns | 2.68 ns, 2.67 ns | slow_cold | extracted first integrator | met |
-| dac2_ratio_error (dac_step, project) | -3 to +3 % | -2.07 % (-0.45 slow_cold, -0.65 fast_hot) | typical | schematic T | met |
-| int1_range (integrator_range, project) | at least 0.8 VFS | 0.49 VFS (0.98 typical, 1.19 slow_cold) | fast_hot | extracted ota1 | open |
-| int2_range (integrator_range, project) | at least 0.8 VFS | 0.85 VFS (1.00 typical, 1.06 slow_cold) | fast_hot | schematic | met |
-| loop_settling (half_scale, project) | at most 10 us | 20.6 us (17.5 typical, 16.8 slow_cold) | fast_hot | extracted first integrator | open |
-| idle_run_length (half_scale, project) | at most 6 | 10 (5 typical and fast_hot) | slow_cold | extracted first integrator | open |
-| model_temperature_typical (project) | at least 70 dB | 73.82 dB at 125 C (78.47 at -40 C) | typical part | model | met |
-| model_temperature_fast_cold (project) | at least 70 dB | 73.90 dB | fast_hot part at -40 C | model | met |
-| model_temperature_slow_hot (project) | at least 70 dB | 72.69 dB | slow_cold part at 125 C | model | met |
-| model_sndr_m1dbfs (project) | at least 70 dB | 77.20 dB at -1 dBFS | typical | model | met |
-| model_sndr_m1dbfs_stretch (printed, gates nothing) | at least 70 dB | 65.58 dB (79.85 fast_hot) | slow_cold | model | missed at slow_cold |
+| ota2_hot_network_crossover, _phase_margin (project) | at least 7.7 MHz, 55 deg | 8.41 MHz, 64.02 deg | each corner's process at 125 C | schematic | met |
+| dac1_delay, dac2_delay (dac_step, project) | at most 10 ns | 2.71 ns, 2.69 ns | slow_cold | extracted first integrator | met |
+| dac2_ratio_error (dac_step, project) | -3 to +3 % | +1.73 % (-0.05 typical, -0.52 fast_hot) | slow_cold | schematic T | met |
+| int1_range (integrator_range, project) | at least 0.8 VFS | 0.82 VFS (1.12 typical, 1.23 slow_cold in the run of ef9473a) | fast_hot | extracted ota1 | met at fast_hot; no value at typical and slow_cold, listed |
+| int2_range (integrator_range, project) | at least 0.8 VFS | 0.90 VFS (1.01 typical, 1.05 slow_cold in the run of ef9473a) | fast_hot | schematic | met at fast_hot; no value at typical and slow_cold, listed |
+| loop_settling (half_scale, project) | at most 10 us | 7.34 us (3.55 typical, 3.41 slow_cold) | fast_hot | extracted first integrator | met |
+| pd_release_settling (model, project) | at most 10 us | 6.94 us (4.02 typical, 3.91 slow_cold) | fast_hot | extracted first integrator | met |
+| idle_run_length (half_scale, project) | at most 6 | 8 (5 typical and fast_hot) | slow_cold | extracted first integrator | open |
+| model_temperature_typical (project) | at least 70 dB | 73.73 dB at 125 C (77.87 at -40 C) | typical part | model | met |
+| model_temperature_fast_cold (project) | at least 70 dB | no value (73.81 dB in the run of ef9473a) | fast_hot part at -40 C | model | listed |
+| model_temperature_slow_hot (project) | at least 70 dB | 73.08 dB | slow_cold part at 125 C | model | met |
+| model_sndr_m1dbfs (project) | at least 70 dB | 77.11 dB at -1 dBFS | typical | model | met |
+| model_sndr_m1dbfs_stretch (printed, gates nothing) | at least 70 dB | 64.41 dB (79.82 fast_hot) | slow_cold | model | missed at slow_cold, listed |
 | quantizer_decisions (project) | 0 | 0 | every corner | schematic | met |
-| quantizer_delay (project) | at most 20 ns | 1.56 ns | slow_cold | schematic | met |
+| quantizer_delay (project) | at most 20 ns | 1.60 ns | slow_cold | schematic | met |
 | dac_switch_ratio (project) | at most 1 % | 0.74 % | slow_cold | schematic | met |
-| trim_vddh_shift (project) | -1.5 to +1.5 % | -0.0003 % | typical | extracted first integrator | met |
+| trim_vddh_shift (project) | -1.5 to +1.5 % | -0.0008 % | fast_hot | extracted first integrator | met |
 | gate_step (project) | at most 2 % | 2.10 % (1.86 typical) | slow_cold | schematic | open, three attempts |
 | gate_monotonic (project) | 1 | 1 | every corner | schematic | met |
 | gate_vddh_current (project) | at most 15 uA | 8.95 uA | fast_hot | schematic | met |
@@ -88,9 +94,17 @@ in Icarus and the routed logic. Rows marked open are in `signoff/pending`.
 | gate_temperature_drift (project) | at most 1 % | 0.28 % | slow_cold | schematic | met |
 | gate_startup_vg (project) | 1.95 to 2.10 V | 2.009 to 2.023 V | every corner | schematic | met |
 | gate_startup_settle (project) | at most 20 us | 13.2 us | slow_cold | schematic | met |
-| gate_phase_margin (project) | at least 55 deg | 67.9 deg | slow_cold | schematic | met |
+| gate_phase_margin (project) | at least 55 deg | 67.8 deg | slow_cold | schematic | met |
+| bias_current (bias_startup, project) | 3.3 to 7.9 uA | 3.43 to 7.38 uA (5.00 typical) | slow_cold, fast_hot | schematic | met |
+| bias_current_temperature (project) | 3.3 to 7.9 uA | 3.43 to 7.38 uA (3.93 to 6.53 typical part) | slow_cold part at -40 C, fast_hot part at 125 C | schematic | met |
+| bias_start, bias_release (project) | at most 3 us | 2.32 us, 2.22 us | slow_cold | schematic | met |
+| bias_pulse, bias_pulse_max (project) | at least 1.5 us, at most 6 us | 2.92 us (fast_hot), 4.84 us (slow_cold) | | schematic | met |
+| gate_release_settle (gate_startup, project) | at most 15 us | 14.2 us (12.3 typical, 9.1 fast_hot) | slow_cold | schematic | met |
+| gate_pd_current (gate_startup, project) | at most 0.2 uA | 0.00004 uA | typical | schematic | met |
+| pd_current (pd, project) | at most 1 uA | 0.036 uA | typical | extracted first integrator | met |
+| pd_current_stretch (pd, printed, gates nothing) | at most 1 uA | 1.76 uA (0.0017 slow_cold) | fast_hot | extracted first integrator | missed at fast_hot, listed |
 | integrator1: drc, lvs | 0 errors, match | 0, all three cells match | | layout | met |
-| integrator1: pair_hd3 (pair_linearity, 10 samples) | at most -72 dBc | -73.86 dBc (-87.3 dBc best) | slow_cold | extracted pair | met |
+| integrator1: pair_hd3 (pair_linearity, 10 samples) | at most -72 dBc | -73.85 dBc (-87.15 dBc best) | slow_cold | extracted pair | met |
 
 The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The planted
@@ -142,10 +156,15 @@ matplotlib, and `python3 tools/plots.py records` redraws the plots of the
 records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
-The last CI run whose time was recorded, on a clean clone of commit 694fdc3
-of 2026-12-24, took 3659 s on eight cores against the aim of 30 minutes,
-before the merged extraction and the window from clock 128. The pending
-list records the time.
+The CI run of the results table, on a clean clone of commit be8ce83 of
+2026-12-24, took 3273 s on eight cores against the aim of 30 minutes,
+with `make model-records` running beside it at the lowest priority for its
+last 21 minutes. Its
+spec group took 3177 s, and the nine whole-modulator runs of 76 to 88 us
+(half_scale, transfer and the model bench's transistor run) took 22.6 to 28.2
+minutes each of ngspice analysis, against 27 to 32 minutes and 3659 s for
+the whole CI run of commit 694fdc3, before the merged extraction and the
+window from clock 128. The pending list records the time.
 
 Each drawn cell is simulated from the project's own extraction. `make
 layout` reads each cell's GDS into Magic, flattens it, extracts
