@@ -544,6 +544,11 @@ below.
      - Open (listed): each bench whose operating point decides its figure
        gets the power-up nodesets of the noise bench, or the bench starts
        from a transient as the whole-modulator runs do.
+   * - model records
+     - make model-records stopped at its overload runs, because the level
+       runs now return HD3 beside SNDR and both peaks, and the overload
+       limits took every value after SNDR.
+     - The limits take the two peaks alone.
    * - gate_startup
      - signoff read pd_vddh_ua, 4.1e-5 uA at slow_cold, as a figure in
        the wrong unit and failed gate_pd_current in the CI run of commit
