@@ -363,27 +363,36 @@ shows the spectrum at the typical corner at -6 dBFS.
 .. image:: model_spectrum.png
 
 SNDR against input level and against k, at each corner's own parameters, is
-shown below. SNDR is highest between -10 and -1 dBFS (78.0 dB at typical,
-77.1 dB at slow_cold and 79.1 dB at fast_hot in this single-seed record). At
--1 dBFS it is 77.3, 64.6 and 79.1 dB, and the slow_cold part loses its
-margin there, where the second integrator reaches 1.05 VFS against its
-1.05 VFS linear range. The k sweep multiplies every triode conductance of the
-corner's part, as temperature does after a 27 C trim. At the typical part
-SNDR stays at 70.8 dB or more from k = 0.65 to 1.5 and falls to 55.8 dB at
-1.6. The slow_cold part, already at -40 C, falls below 70 dB above k = 1.1,
-and the fast_hot part, already at 125 C, below k = 0.85.
+shown below, with the parameters of the model bench of the CI run of section
+3.1. SNDR is highest between -12 and -1 dBFS (77.9 dB at typical, 77.0 dB
+at slow_cold and 79.9 dB at fast_hot in this single-seed record). At -1 dBFS
+it is 77.5, 61.6 and 79.9 dB. The k sweep multiplies every triode
+conductance of the corner's part, as temperature does after a 27 C trim. At
+the typical part SNDR is below 70 dB only at k = 0.6, 1.55 and 1.6 (61.4 dB
+at 1.6). The slow_cold part, already at -40 C, falls below 70 dB above
+k = 1.1, and the fast_hot part, already at 125 C, below k = 0.85.
 
 .. image:: model_sndr.png
 
+Near full scale the loop is limited by distortion. The plot below gives SNDR
+and HD3 from -20 to -1 dBFS (make model-records, single seed). At slow_cold,
+where k3 of the pair is -0.0125 per V2, HD3 rises from -85 dBc at -10 dBFS
+to -66 dBc at -1 dBFS and SNDR falls from 77.0 to 61.6 dB. At typical HD3
+reaches -74.5 dBc at -2 dBFS, and at fast_hot it stays below -78 dBc from
+-12 dBFS up.
+
+.. image:: model_near_full.png
+
 The DC transfer of the model over 8192 clocks stays within 0.0022 of
-(1 + x) / 2 from -0.9 to +0.9 FS at every corner, the largest error being
+(1 + x) / 2 from -0.9 to +0.9 FS at every corner (worst errors -0.00078,
++0.00215 and +0.00068 at typical, slow_cold and fast_hot), the largest being
 the 0.72 % gain deficit of the DAC at slow_cold. The transistors' density at
 +0.5 FS is plotted with it.
 
 .. image:: model_transfer.png
 
 After 2048 clocks at 1.25 FS, where both integrators sit at their limits,
-the loop returns within 1.2 times its -5 dBFS swing in 20, 5 and 12 clocks
+the loop returns within 1.2 times its -5 dBFS swing in 13, 19 and 17 clocks
 at typical, slow_cold and fast_hot.
 
 
