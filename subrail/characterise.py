@@ -255,13 +255,10 @@ def loop_deck(deck, gate, options=""):
 # operating point, and ran at 1.8391 V and with any of the other paths. A
 # run that fails is tried again on the next path; each path solves the same
 # circuit, and the figures are checked either way.
-SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
-
-
 def run_loop_deck(title, deck, gate, folder, name, minutes):
     """Runs a loop bench's deck at the trimmed VG on the first solver path that finishes."""
     failures = []
-    for attempt, options in enumerate(SOLVER_PATHS):
+    for attempt, options in enumerate(spice.SOLVER_PATHS):
         try:
             return spice.run(title, loop_deck(deck, gate, options), folder,
                              name if attempt == 0 else f"{name}_{attempt}", minutes=minutes)

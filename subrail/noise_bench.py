@@ -72,8 +72,7 @@ echo "noise_done = 1"
 # and start-up devices, so the operating point starts from the state that
 # a power-up transient reaches after SETTLE_STOP_US. The nodesets only seed
 # Newton; the operating point is solved and checked as before. A failed one
-# is tried again with another solver path.
-SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
+# is tried again with another solver path (spice.SOLVER_PATHS).
 
 
 @dataclass
@@ -101,7 +100,7 @@ def measure(folder, code, temperature):
         raise spice.SimulationError(f"{folder}: {error}") from error
     (Path(folder) / NODESETS).write_text("\n".join(lines) + "\n")
     failures = []
-    for attempt, options in enumerate(SOLVER_PATHS):
+    for attempt, options in enumerate(spice.SOLVER_PATHS):
         spectrum.unlink(missing_ok=True)
         devices.unlink(missing_ok=True)
         control = NOISE.format(deck=DECK, nodesets=NODESETS, code=code, options=options,

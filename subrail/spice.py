@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # a singular matrix that gmin stepping then solves is only a warning
 FAILURE = re.compile(r"(?im)^\s*(error|.*\btimestep too small\b|.*\bno convergence\b|.*\baborted\b)")
+# Control lines of the solver paths a bench tries in turn when ngspice
+# fails: the plain path, then no plain Newton ahead of gmin stepping, then
+# 1 Tohm from every node to ground. Each solves the same circuit.
+SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
 
 
 class SimulationError(RuntimeError):

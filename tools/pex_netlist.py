@@ -55,8 +55,7 @@ def canonical(lines):
     """Element lines sorted by all but their names within each kind, and numbered in that order."""
     result = []
     for kind in ("X", "C", "Rfloat"):
-        members = sorted((line.split(None, 1)[1] for line in lines
-                          if line.startswith(kind) and not (kind != "Rfloat" and line.startswith("Rfloat"))))
+        members = sorted(line.split(None, 1)[1] for line in lines if line.startswith(kind))
         result += [f"{kind}{index} {rest}" for index, rest in enumerate(members)]
     if len(result) != len(lines):
         raise NetlistError(f"{len(lines) - len(result)} element lines of no known kind")
