@@ -541,9 +541,16 @@ below.
        decks had run in the CI run of commit ef9473a on the other element
        order. The operating points of these benches depend on the order in
        which ngspice meets the elements.
-     - Open (listed): each bench whose operating point decides its figure
-       gets the power-up nodesets of the noise bench, or the bench starts
-       from a transient as the whole-modulator runs do.
+     - benches/model_clip.sp, which integrator_range includes and the
+       model's clip run writes, solves no operating point. It powers up
+       from zero with uic as the whole-modulator runs do: every source
+       ramps over 2 us, the inputs stay balanced until 12 us, and each
+       output's common mode is read over the last 0.5 us before the input
+       parks. The ramps are read from the park on. signoff sim on the
+       canonical extraction gave int1_range 1.121, 1.231 and 0.8214 VFS and
+       int2_range 1.01, 1.055 and 0.9007 VFS (typical, slow_cold,
+       fast_hot), the figures of the CI run of commit ef9473a, and
+       model_temperature_fast_cold 73.86 dB against 73.81 dB then.
    * - model records
      - make model-records stopped at its overload runs, because the level
        runs now return HD3 beside SNDR and both peaks, and the overload

@@ -63,6 +63,9 @@ CLIP_SPAN = 100e-9
 ZERO_BAND = 0.05
 # linear range: the slope within 10 % of its value at zero output
 RANGE_BAND = 0.1
+# the drive parks the outputs once it falls below -10 mV; before that the
+# deck holds it balanced while the circuit powers up
+PARK_LEVEL = 0.01
 
 
 # ----------------------------------------------------------------------------
@@ -257,14 +260,9 @@ def loop_deck(deck, gate, options=""):
 # circuit, and the figures are checked either way.
 def run_loop_deck(title, deck, gate, folder, name, minutes):
     """Runs a loop bench's deck at the trimmed VG on the first solver path that finishes."""
-    failures = []
-    for attempt, options in enumerate(spice.SOLVER_PATHS):
-        try:
-            return spice.run(title, loop_deck(deck, gate, options), folder,
-                             name if attempt == 0 else f"{name}_{attempt}", minutes=minutes)
-        except spice.SimulationError as error:
-            failures.append(str(error))
-    raise spice.SimulationError("; ".join(failures))
+    figures, log, _ = spice.run_on_paths(title, lambda options: loop_deck(deck, gate, options), folder, name,
+                                         minutes=minutes)
+    return figures, log
 
 
 def loops(folder, gate):
@@ -320,13 +318,15 @@ def clip(folder, gate, resistances):
 def ramp_figures(data):
     """Half-slope limits and linear range of both integrators from the ramps' table.
 
-    The table holds time, both outputs and the input drive, whose sign
-    changes mark the up ramp and the down ramp.
+    The table holds time, both outputs and the input drive. The drive may
+    start balanced while the circuit powers up; once it has parked the
+    outputs low, its sign changes mark the up ramp and the down ramp.
     """
     if data.ndim != 2 or data.shape[1] != 4:
         raise spice.SimulationError("the ramp table is not time, two outputs and the drive")
     times, out1, out2, drive = data.T
-    rising = crossing(times, drive, 0.0, times[0], 1)
+    parked = times[0] if drive[0] < -PARK_LEVEL else crossing(times, drive, -PARK_LEVEL, times[0], -1)
+    rising = crossing(times, drive, 0.0, parked, 1)
     falling = crossing(times, drive, 0.0, rising, -1)
     park, ramp = rising, falling - rising
     if park + 2 * ramp > times[-1] + CLIP_STEP:

@@ -22,9 +22,10 @@ CORES = 2
 MINUTES = 25
 # the flow rounds its metrics, the corner report gives four digits
 AGREEMENT_NS = 1e-3
-# In PD the logic's clock is stopped, so its supply carries leakage alone,
-# taken at the nominal supply.
-SUPPLY_V = 1.2
+# In PD the logic's clock is stopped, so its supply carries leakage alone.
+# Each corner's leakage power is computed at its Liberty supply (flow/config.mk:
+# sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C).
+SUPPLY_V = {"slow": 1.08, "fast": 1.32}
 
 CORNER_LINE = re.compile(r"^(\w+)\s+(setup|hold)\s+([-+]?\d+\.\d+)\s+ns$")
 DERATE_LINE = re.compile(r"^set_timing_derate((?:\s+-[a-z_]+)+)\s+(\d+\.\d+)$")
@@ -185,6 +186,10 @@ def figures(work):
 
     leakage = leakage_watts(read(Path(work) / "reports" / tail / "6_finish.rpt"))
     worst_leakage = max(leakage.values())
+    unknown = sorted(set(leakage) - set(SUPPLY_V))
+    if unknown:
+        raise FlowError(f"no Liberty supply for the corners {', '.join(unknown)}")
+    worst_current = max(watts / SUPPLY_V[corner] for corner, watts in leakage.items())
 
     violations = metric(route, "detailedroute__route__drc_errors", "5_2_route.json")
     if violations != int(violations) or violations < 0:
@@ -198,7 +203,7 @@ def figures(work):
         "core_area_um2": metric(final, "finish__design__core__area", "6_report.json"),
         **{f"logic_leakage_{corner}_uw": 1e6 * watts for corner, watts in leakage.items()},
         "logic_leakage_uw": 1e6 * worst_leakage,
-        "logic_pd_current_ua": 1e6 * worst_leakage / SUPPLY_V,
+        "logic_pd_current_ua": 1e6 * worst_current,
     }
 
 

@@ -99,23 +99,24 @@ def measure(folder, code, temperature):
     except (noise.NoiseError, OSError) as error:
         raise spice.SimulationError(f"{folder}: {error}") from error
     (Path(folder) / NODESETS).write_text("\n".join(lines) + "\n")
-    failures = []
-    for attempt, options in enumerate(spice.SOLVER_PATHS):
-        spectrum.unlink(missing_ok=True)
-        devices.unlink(missing_ok=True)
-        control = NOISE.format(deck=DECK, nodesets=NODESETS, code=code, options=options,
-                               temperature=temperature, spectrum=SPECTRUM, devices=DEVICES)
-        try:
-            figures, log = spice.run("noise_bench.sp trimmed integrators under .noise", control, folder,
-                                     f"noise_{attempt}", minutes=10)
-            if TRANSIENT_FALLBACK.search(log):
-                raise spice.SimulationError(f"noise_{attempt}: operating point only through a transient")
-            common1, common2, _ = spice.need(figures, "output_cm1_v", "output_cm2_v", "noise_done")
-            break
-        except spice.SimulationError as error:
-            failures.append(str(error))
-    else:
-        raise spice.SimulationError("no operating point: " + "; ".join(failures))
+    spectrum.unlink(missing_ok=True)
+    devices.unlink(missing_ok=True)
+
+    def body(options):
+        return NOISE.format(deck=DECK, nodesets=NODESETS, code=code, options=options,
+                            temperature=temperature, spectrum=SPECTRUM, devices=DEVICES)
+
+    def check(figures, log):
+        if TRANSIENT_FALLBACK.search(log):
+            raise spice.SimulationError("operating point only through a transient")
+        spice.need(figures, "output_cm1_v", "output_cm2_v", "noise_done")
+
+    try:
+        figures, _, attempt = spice.run_on_paths("noise_bench.sp trimmed integrators under .noise", body, folder,
+                                                 "noise", minutes=10, check=check)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"no operating point: {error}") from error
+    common1, common2 = figures["output_cm1_v"], figures["output_cm2_v"]
     for stage, common in (("OTA1", common1), ("OTA2", common2)):
         if not COMMON_MODE[0] <= common <= COMMON_MODE[1]:
             raise spice.SimulationError(f"{stage} output common mode {common:.3f} V lies outside "

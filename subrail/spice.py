@@ -72,6 +72,31 @@ def run(title, body, folder, name, minutes=20):
     return finish(start(title, body, folder, name), minutes)
 
 
+def run_on_paths(title, body_for, folder, name, minutes=20, check=None):
+    """Runs body_for(path) on each of SOLVER_PATHS in turn, until a run finishes and passes check.
+
+    body_for takes the control line of a solver path and returns the deck's
+    text. check(figures, log) raises SimulationError to reject a run that
+    finished. Returns the figures, the log and the index of the path; the
+    first run is named name, the later ones name_1 and name_2.
+    """
+    failures = []
+    for attempt, path in enumerate(SOLVER_PATHS):
+        run_name = name if attempt == 0 else f"{name}_{attempt}"
+        try:
+            figures, log = run(title, body_for(path), folder, run_name, minutes=minutes)
+        except SimulationError as error:
+            failures.append(str(error))
+            continue
+        try:
+            if check is not None:
+                check(figures, log)
+            return figures, log, attempt
+        except SimulationError as error:
+            failures.append(f"{run_name}: {error}")
+    raise SimulationError("; ".join(failures))
+
+
 def parse(log):
     """Figures printed as 'name = number'; a name printed twice keeps its last value."""
     figures = {}

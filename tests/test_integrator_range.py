@@ -50,6 +50,27 @@ def test_range_is_the_nearer_limit(tmp_path, limits):
     assert result["int1_range_neg_v"] == pytest.approx(limits[1], abs=0.01)
 
 
+def test_balanced_power_up_ahead_of_the_park_is_skipped(tmp_path):
+    # 12 us of balanced drive with microvolt wiggles, as the deck's power-up
+    # gives, then the same ramps; the wiggles cross zero rising many times
+    table = ramp_table(0.5, -0.45)
+    settle = numpy.arange(0, 12e-6, 5e-9)
+    wiggle = 1e-6 * numpy.sin(2 * numpy.pi * settle / 0.3e-6)
+    power_up = numpy.column_stack([settle, 0.002 * wiggle, 0.001 * wiggle, wiggle])
+    table[:, 0] += 12e-6
+    result = integrator_range.figures(write(tmp_path, numpy.vstack([power_up, table])))
+    assert result["int1_range_pos_v"] == pytest.approx(0.5, abs=0.01)
+    assert result["int1_range_neg_v"] == pytest.approx(-0.45, abs=0.01)
+    assert result["int1_range_vfs"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_drive_that_never_parks_fails(tmp_path):
+    table = ramp_table(0.5, -0.5)
+    table[:, 3] = numpy.abs(table[:, 3])
+    with pytest.raises(spice.SimulationError):
+        integrator_range.figures(write(tmp_path, table))
+
+
 def test_limits_on_one_side_fail():
     with pytest.raises(spice.SimulationError):
         integrator_range.range_vfs(0.4, 0.1)
