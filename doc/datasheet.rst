@@ -63,22 +63,18 @@ over the three corners of the specification: typical (tt, 1.2 V, 27 C, VDDH
 3.3 V), slow_cold (ss, 1.08 V, -40 C, VDDH 3.0 V, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 125 C, VDDH 3.6 V, bcs). Every figure comes
 from the CI run of 2026-12-24 on a clean clone (``make test``, commit
-be8ce83). "Extracted" means that the first integrator's three drawn cells
+8fcd6aa). "Extracted" means that the first integrator's three drawn cells
 are simulated from the merged extraction of ``make layout`` and every other
 block from its schematic with junction areas and estimated wire loads. "Model" means the
 real-number model of section 5 with the parameters of that run's block runs.
-Where a row takes mismatch samples, the figure is the worst of ten. In that
-run the operating points of integrator_range at typical and slow_cold and
-of the model's clip run for the fast part at -40 C failed (listed), so those
-figures come from the CI run of commit ef9473a, on the same circuits with
-the extraction in Magic's element order.
+Where a row takes mismatch samples, the figure is the worst of ten.
 
 .. csv-table::
    :header: Parameter, Min, Typ, Max, Limit, Source
 
    "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 73.16 dB, 77.09 dB, 77.09 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
-   "SNDR at -1 dBFS, 5 kHz", 64.41 dB, 77.11 dB, 79.82 dB, at least 70 dB (project; typical),"model, four seeds pooled"
-   "SNDR of a part trimmed at 27 C, at -40 and 125 C", 73.08 dB, "77.87, 73.73 dB", 73.81 dB (ef9473a), at least 70 dB (project), "model, four seeds pooled"
+   "SNDR at -1 dBFS, 5 kHz", 65.52 dB, 77.11 dB, 79.82 dB, at least 70 dB (project; typical),"model, four seeds pooled"
+   "SNDR of a part trimmed at 27 C, at -40 and 125 C", 73.08 dB, "77.87, 73.73 dB", 73.78 dB, at least 70 dB (project), "model, four seeds pooled"
    "Density at +0.5 FS, clocks 128 to 383", 0.7500, 0.7500, 0.7539, 0.735 to 0.765, "transistors, extracted"
    "Model density minus transistor density, same clocks", -0.0039, +0.0039, +0.0039, -0.01 to +0.01, "model and transistors, extracted"
    "Density error at -0.5, -0.25, +0.25 FS", 0, 0, 0.0039, at most 0.015 (typical), "transistors, extracted"
@@ -95,7 +91,7 @@ the extraction in Magic's element order.
    "OTA2 phase margin, differential", 64.0 deg, 75.6 deg, 75.8 deg, at least 55 deg, schematic
    "OTA2 loop crossover, also with the network at 125 C", 8.41 MHz, 12.79 MHz, 18.88 MHz, at least 7.7 MHz (project), schematic
    "DAC1 and DAC2 step, DFF edge to half the current", 2.19 ns, 2.19 ns, 2.71 ns, at most 10 ns (project), "dac_step, extracted"
-   "Linear range of integrator 1 and 2", "0.82, 0.90 VFS", "1.12, 1.01 VFS", "1.23, 1.05 VFS", at least 0.8 VFS (project), "integrator_range, extracted, typical and slow_cold from ef9473a"
+   "Linear range of integrator 1 and 2", "0.82, 0.90 VFS", "1.12, 1.01 VFS", "1.23, 1.05 VFS", at least 0.8 VFS (project), "integrator_range, extracted"
    "Common modes settled after the supply ramp", 3.41 us, 3.55 us, 7.34 us, at most 10 us (project), "transistors, extracted"
    "Common modes settled after a PD release", 3.91 us, 4.02 us, 6.94 us, at most 10 us (project), "transistors, extracted"
    "Bias current after a slow ramp, -40 to 125 C", 3.43 uA, 5.00 uA, 7.38 uA, "3.3 to 7.9 uA (project), at least 1 uA", schematic
@@ -130,7 +126,7 @@ corner in the table below.
    "HD3 margin of the R1 pair to -72 dBc, 10 samples", 5.9 dB, 1.88 dB, 13.8 dB, ""
    "f_u1 error after trim (tester code)", +0.84 % (19), +1.43 % (30), +0.46 % (6), -3 to +3 %
    "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.3 dBc (-40 C), at most -72 dBc (project)
-   "Model SNDR, fast part at -40 C and slow part at 125 C", "", 73.08 dB (125 C), 73.81 dB (-40 C; ef9473a), at least 70 dB (project)
+   "Model SNDR, fast part at -40 C and slow part at 125 C", "", 73.08 dB (125 C), 73.78 dB (-40 C), at least 70 dB (project)
    "OTA1 phase margin, normal and hold mode", "72.4, 68.3 deg", "77.0, 76.9 deg", "65.3, 60.0 deg", at least 55 deg
    "OTA1 phase margin, common mode", 61.9 deg, 56.6 deg, 61.7 deg, at least 55 deg
    "OTA1 loop crossover, normal and hold mode", "10.2, 8.2 MHz", "11.0, 9.5 MHz", "9.0, 6.8 MHz", at least 7.7 MHz in normal mode (project)
@@ -186,8 +182,9 @@ The PD current is the sum of the magnitudes of the mean currents from VDD,
 VDDH, VREFP and VREFN over 8 to 10 us after PD rises, in the pd bench's
 transient (trim code 16, zero input). The logic is not in that bench. Its
 leakage from the flow's power report is 1.29 uW at the slow Liberty corner
-(1.08 V, 125 C), about 1.2 uA, and 0.74 uW at the fast corner. logic_flow
-prints it as 1.075 uA, over the nominal 1.2 V (listed). The cases below were
+(1.08 V, 125 C) and 0.74 uW at the fast corner (1.32 V, -40 C).
+logic_flow prints the larger of each corner's power over its Liberty
+supply, 1.19 uA at the slow corner in the CI run of commit 8fcd6aa. The cases below were
 run once at the typical corner by ``signoff sim`` on 2026-12-24 with the pd
 bench's parameters, before OTA1's common-mode tail went from 5.5 to 5.25 uA,
 and each ran before PD rose.
@@ -340,8 +337,8 @@ which holds PD high from 12 to 17 us.
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
    "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.09 dB, 73.16 dB, 75.72 dB, at least 70 dB (stretch 76 dB)
-   "SNDR at -1 dBFS and 5 kHz, four seeds pooled", 77.11 dB, 64.41 dB, 79.82 dB, at least 70 dB at typical (project)
-   "SNDR of the part at -40 C and at 125 C", "77.87, 73.73 dB", "-, 73.08 dB", "73.81 dB (ef9473a), -", at least 70 dB (project)
+   "SNDR at -1 dBFS and 5 kHz, four seeds pooled", 77.11 dB, 65.52 dB, 79.82 dB, at least 70 dB at typical (project)
+   "SNDR of the part at -40 C and at 125 C", "77.87, 73.73 dB", "-, 73.08 dB", "73.78 dB, -", at least 70 dB (project)
    "Density at +0.5 FS, model", 0.7539, 0.7500, 0.7500, ""
    "Density at +0.5 FS, transistors (extracted)", 0.7500, 0.7539, 0.7500, 0.735 to 0.765
    "Model minus transistors", +0.0039, -0.0039, 0, -0.01 to +0.01

@@ -459,7 +459,7 @@ block-run parameters at -1 dBFS. The revised plan (PD, the start-up pulse,
 the bias branches and the merged extraction) was then worked through
 concrete cases. The table below keeps those findings with the fix in
 the design and the run that covers each one. The figures quoted as covering
-come from the CI run of 2026-12-24 on commit be8ce83, with the first integrator's drawn cells
+come from the CI run of 2026-12-24 on commit 8fcd6aa, with the first integrator's drawn cells
 from their merged extraction and every other block from its schematic.
 
 .. list-table::
@@ -545,7 +545,7 @@ from their merged extraction and every other block from its schematic.
      - Merged fingers and the shorter window leave CI near 35 to 45 min.
      - Costs CI time
      - The README records the measured time and the profile.
-     - 3273 s in that run (ci_time listed).
+     - 2892 s in that run (ci_time listed).
    * - RV37
      - In PD the bias kick pulls against PD's pull-up, and the gate
        reference draws from VDDH through four branches.

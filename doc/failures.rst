@@ -708,3 +708,34 @@ before it was accepted, and each reason is given in the table below.
        as the noise deck's operating point from a power-up transient, and
        the two were not separated. The figure stays below the 17.58 uV of
        694fdc3.
+
+6. Figures that moved with the clip deck's power-up start
+=========================================================
+
+The CI run of 2026-12-24 on commit 8fcd6aa ran the same circuits as the CI
+run of commit be8ce83, with the clip deck started from a power-up transient
+in place of an operating point. Every figure that both runs measured is
+identical except model_sndr_m1dbfs_stretch at slow_cold, which rose from
+64.41 to 65.52 dB. The rows below had no value in the run of be8ce83 and
+are set against the CI run of commit ef9473a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Row
+     - ef9473a to 8fcd6aa
+     - Reason
+   * - int1_range, int2_range
+     - identical at every corner (0.8214, 1.121, 1.231 and 0.9007, 1.01,
+       1.055 VFS)
+     - The ramps start from the same settled state: both common modes
+       read 0.284 to 0.317 V at the end of the balanced input.
+   * - model_temperature_fast_cold
+     - 73.81 to 73.78 dB
+     - The clip and range levels of the fast part at -40 C are the same to
+       six digits. k2, the DAC offset and the T's ratio moved in their
+       fifth digit or beyond, and the chaotic bitstream turns that into
+       another draw of the four seeds (73.36 to 74.30 dB a seed). A
+       ``signoff sim`` run of the same commit on the working tree gave
+       73.86 dB with seeds of 73.46 to 74.58 dB.

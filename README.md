@@ -26,7 +26,7 @@ bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VRE
 ## Results
 
 The table below holds every row of the modulator configuration as the CI run
-of 2026-12-24 on a clean clone of commit be8ce83 measured it (`signoff run
+of 2026-12-24 on a clean clone of commit 8fcd6aa measured it (`signoff run
 signoff/modulator.toml`, from `.ci/run` with an empty HOME). The first
 integrator's three drawn cells (int1_resistors, int1_capacitors, ota1) are
 simulated in every modulator bench from the merged extraction that `make
@@ -35,11 +35,13 @@ areas and estimated wire loads. The rows of the drawn first integrator's own
 configuration come from the same run, on the same extraction. The model rows
 come from the real-number model with the parameters of that run's block
 runs, and the logic rows from the RTL in Icarus and the routed logic. Rows
-marked open or listed are in `signoff/pending`. In that run the operating
-points of integrator_range at typical and slow_cold and of the model's clip
-run for model_temperature_fast_cold failed, so the run ended SIGNOFF FAIL;
-those figures are from the CI run of commit ef9473a, on the same circuits
-with the extraction in Magic's element order.
+marked open or listed are in `signoff/pending`. The run ended SIGNOFF OPEN
+for the modulator, with idle_run_length and gate_step open, and SIGNOFF PASS
+for integrator1. It ran the circuits of the CI run of commit be8ce83, and
+every figure that both runs measured is the same except
+model_sndr_m1dbfs_stretch at slow_cold (64.41 to 65.52 dB); the clip deck
+of integrator_range and of the model now starts from a power-up transient
+(Design failures, sections 2 and 6).
 
 | Row (bench) | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -73,16 +75,16 @@ with the extraction in Magic's element order.
 | ota2_hot_network_crossover, _phase_margin (project) | at least 7.7 MHz, 55 deg | 8.41 MHz, 64.02 deg | each corner's process at 125 C | schematic | met |
 | dac1_delay, dac2_delay (dac_step, project) | at most 10 ns | 2.71 ns, 2.69 ns | slow_cold | extracted first integrator | met |
 | dac2_ratio_error (dac_step, project) | -3 to +3 % | +1.73 % (-0.05 typical, -0.52 fast_hot) | slow_cold | schematic T | met |
-| int1_range (integrator_range, project) | at least 0.8 VFS | 0.82 VFS (1.12 typical, 1.23 slow_cold in the run of ef9473a) | fast_hot | extracted ota1 | met at fast_hot; no value at typical and slow_cold, listed |
-| int2_range (integrator_range, project) | at least 0.8 VFS | 0.90 VFS (1.01 typical, 1.05 slow_cold in the run of ef9473a) | fast_hot | schematic | met at fast_hot; no value at typical and slow_cold, listed |
+| int1_range (integrator_range, project) | at least 0.8 VFS | 0.82 VFS (1.12 typical, 1.23 slow_cold) | fast_hot | extracted ota1 | met |
+| int2_range (integrator_range, project) | at least 0.8 VFS | 0.90 VFS (1.01 typical, 1.05 slow_cold) | fast_hot | schematic | met |
 | loop_settling (half_scale, project) | at most 10 us | 7.34 us (3.55 typical, 3.41 slow_cold) | fast_hot | extracted first integrator | met |
 | pd_release_settling (model, project) | at most 10 us | 6.94 us (4.02 typical, 3.91 slow_cold) | fast_hot | extracted first integrator | met |
 | idle_run_length (half_scale, project) | at most 6 | 8 (5 typical and fast_hot) | slow_cold | extracted first integrator | open |
 | model_temperature_typical (project) | at least 70 dB | 73.73 dB at 125 C (77.87 at -40 C) | typical part | model | met |
-| model_temperature_fast_cold (project) | at least 70 dB | no value (73.81 dB in the run of ef9473a) | fast_hot part at -40 C | model | listed |
+| model_temperature_fast_cold (project) | at least 70 dB | 73.78 dB | fast_hot part at -40 C | model | met |
 | model_temperature_slow_hot (project) | at least 70 dB | 73.08 dB | slow_cold part at 125 C | model | met |
 | model_sndr_m1dbfs (project) | at least 70 dB | 77.11 dB at -1 dBFS | typical | model | met |
-| model_sndr_m1dbfs_stretch (printed, gates nothing) | at least 70 dB | 64.41 dB (79.82 fast_hot) | slow_cold | model | missed at slow_cold, listed |
+| model_sndr_m1dbfs_stretch (printed, gates nothing) | at least 70 dB | 65.52 dB (79.82 fast_hot) | slow_cold | model | missed at slow_cold, listed |
 | quantizer_decisions (project) | 0 | 0 | every corner | schematic | met |
 | quantizer_delay (project) | at most 20 ns | 1.60 ns | slow_cold | schematic | met |
 | dac_switch_ratio (project) | at most 1 % | 0.74 % | slow_cold | schematic | met |
@@ -156,15 +158,15 @@ matplotlib, and `python3 tools/plots.py records` redraws the plots of the
 records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
-The CI run of the results table, on a clean clone of commit be8ce83 of
-2026-12-24, took 3273 s on eight cores against the aim of 30 minutes,
-with `make model-records` running beside it at the lowest priority for its
-last 21 minutes. Its
-spec group took 3177 s, and the nine whole-modulator runs of 76 to 88 us
-(half_scale, transfer and the model bench's transistor run) took 22.6 to 28.2
+The CI run of the results table, on a clean clone of commit 8fcd6aa of
+2026-12-24, took 2892 s on eight cores against the aim of 30 minutes. Its
+spec group took 2792 s, and the nine whole-modulator runs of 76 to 88 us
+(half_scale, transfer and the model bench's transistor run) took 20.0 to 24.5
 minutes each of ngspice analysis, against 27 to 32 minutes and 3659 s for
 the whole CI run of commit 694fdc3, before the merged extraction and the
-window from clock 128. The pending list records the time.
+window from clock 128. The CI run of commit be8ce83, on the same circuits,
+took 3273 s with `make model-records` running beside it at the lowest
+priority for its last 21 minutes. The pending list records the time.
 
 Each drawn cell is simulated from the project's own extraction. `make
 layout` reads each cell's GDS into Magic, flattens it, extracts
