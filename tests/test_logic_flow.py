@@ -99,28 +99,32 @@ def test_leakage_of_each_corner():
     assert logic_flow.leakage_watts(FINISH.read_text()) == {"slow": 1.21e-06, "fast": 3.40e-07}
 
 
-def test_larger_leakage_is_taken_at_fast(work):
+def edit_finish(work, *replacements):
+    """The work folder's figures after each (old, new) replacement in its power report."""
     path = work / "reports" / TAIL / "6_finish.rpt"
-    path.write_text(path.read_text().replace("1.21e-06", "2.00e-07").replace("3.40e-07", "4.80e-06"))
-    figures = logic_flow.figures(work)
+    text = path.read_text()
+    for old, new in replacements:
+        text = text.replace(old, new)
+    path.write_text(text)
+    return logic_flow.figures(work)
+
+
+def test_larger_leakage_is_taken_at_fast(work):
+    figures = edit_finish(work, ("1.21e-06", "2.00e-07"), ("3.40e-07", "4.80e-06"))
     assert figures["logic_leakage_uw"] == pytest.approx(4.8)
     assert figures["logic_pd_current_ua"] == pytest.approx(4.8 / 1.32)
 
 
 def test_larger_current_is_taken_where_the_supply_is_lower(work):
     # 1.30 uW at 1.32 V is 0.985 uA, less than 1.10 uW at 1.08 V, 1.019 uA
-    path = work / "reports" / TAIL / "6_finish.rpt"
-    path.write_text(path.read_text().replace("1.21e-06", "1.10e-06").replace("3.40e-07", "1.30e-06"))
-    figures = logic_flow.figures(work)
+    figures = edit_finish(work, ("1.21e-06", "1.10e-06"), ("3.40e-07", "1.30e-06"))
     assert figures["logic_leakage_uw"] == pytest.approx(1.30)
     assert figures["logic_pd_current_ua"] == pytest.approx(1.10 / 1.08)
 
 
 def test_corner_without_a_supply_fails(work):
-    path = work / "reports" / TAIL / "6_finish.rpt"
-    path.write_text(path.read_text().replace("Corner: fast", "Corner: nominal"))
     with pytest.raises(logic_flow.FlowError):
-        logic_flow.figures(work)
+        edit_finish(work, ("Corner: fast", "Corner: nominal"))
 
 
 def test_garbled_power_total_fails():
