@@ -3,8 +3,8 @@
 # ============================================================================
 """Block runs at the corner's temperature, with the code trimmed at 27 C, for the real-number model.
 
-The decks model_*.sp and the loop benches run on the VG that the gate
-generator gives at the corner, read from the pair's sweep.
+The decks model_*.sp and dac_step.sp run on the VG that the gate generator
+gives at the corner, read from the pair's sweep.
 """
 
 import math
@@ -22,7 +22,7 @@ CHAINS = BENCHES / "model_chains.sp"
 DAC = BENCHES / "model_dac.sp"
 DAC_STEP = BENCHES / "dac_step.sp"
 CLIP = BENCHES / "model_clip.sp"
-LOOPS = {"ota1": BENCHES / "ota1_loop.sp", "ota2": BENCHES / "ota2_loop.sp"}
+LOOPS = {"ota1": BENCHES / "model_ota1_loop.sp", "ota2": BENCHES / "model_ota2_loop.sp"}
 
 FIGURES = (
     "code", "vg_v",
@@ -274,7 +274,7 @@ def loops(folder, gate):
         table.unlink(missing_ok=True)
         run_loop_deck(f"{name} loop at the trimmed VG", deck, gate, run_folder, f"{name}_loop", 5)
         try:
-            figures = loopgain.mode_figures(*loopgain.read_table(table))
+            figures = loopgain.differential_figures(*loopgain.read_table(table, loopgain.DIFFERENTIAL_COLUMNS))
         except loopgain.LoopGainError as error:
             raise spice.SimulationError(f"{name} loop: {error}") from error
         result[f"{name}_gain_db"] = figures["dc_gain_db"]

@@ -4,15 +4,14 @@
 """Reads the AC tables of an OTA loop bench and prints its gain and margins."""
 
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 MODES_FILE = "loop_modes.txt"
 OUTPUT_CM_RANGE = (0.25, 0.35)
-COLUMNS = ("vret", "vfwd", "iret", "ifwd", "cret", "cfwd", "gout", "gin", "ocm")
+DIFFERENTIAL_COLUMNS = ("vret", "vfwd", "iret", "ifwd", "gout", "gin", "ocm")
+COLUMNS = DIFFERENTIAL_COLUMNS + ("cvret", "cvfwd", "ciret", "cifwd")
 
 
 class LoopGainError(RuntimeError):
@@ -96,7 +95,7 @@ def worst(values):
 # Tables
 # ----------------------------------------------------------------------------
 
-def read_table(path):
+def read_table(path, required=COLUMNS):
     """A wrdata table (single scale, vector names) as frequency and complex columns."""
     path = Path(path)
     if not path.is_file():
@@ -122,36 +121,41 @@ def read_table(path):
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise LoopGainError(f"{path}: frequencies are not positive and rising")
     columns = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
-    missing = [name for name in COLUMNS if name not in columns]
+    missing = [name for name in required if name not in columns]
     if missing:
         raise LoopGainError(f"{path}: missing columns {', '.join(missing)}")
     return frequency, columns
 
 
-def mode_figures(frequency, columns):
-    """Gain, margins and crossover of one mode."""
+def differential_figures(frequency, columns):
+    """DC gain, differential phase margin and crossover of one mode."""
     output_cm = float(np.real(columns["ocm"][0]))
     if not OUTPUT_CM_RANGE[0] <= output_cm <= OUTPUT_CM_RANGE[1]:
         raise LoopGainError(f"output common mode {output_cm:.3f} V is out of range")
     differential = middlebrook(injection_ratio(columns["vret"], columns["vfwd"]),
                                injection_ratio(columns["iret"], columns["ifwd"]))
-    common = injection_ratio(columns["cret"], columns["cfwd"])
     pm, crossover = phase_margin(frequency, differential)
-    cm_pm, cm_crossover = phase_margin(frequency, common)
     return {
         "dc_gain_db": gain_db(columns["gout"], columns["gin"]),
         "phase_margin_deg": pm,
-        "cm_phase_margin_deg": cm_pm,
         "unity_gain_mhz": crossover / 1e6,
-        "cm_unity_gain_mhz": cm_crossover / 1e6,
         "output_cm_v": output_cm,
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise LoopGainError("SIGNOFF_DIR is not set")
+def mode_figures(frequency, columns):
+    """Gain, margins and crossovers of one mode, the common-mode loop by double injection too."""
+    figures = differential_figures(frequency, columns)
+    common = middlebrook(injection_ratio(columns["cvret"], columns["cvfwd"]),
+                         injection_ratio(columns["ciret"], columns["cifwd"]))
+    cm_pm, cm_crossover = phase_margin(frequency, common)
+    figures["cm_phase_margin_deg"] = cm_pm
+    figures["cm_unity_gain_mhz"] = cm_crossover / 1e6
+    return figures
+
+
+def report(folder, table="loop_{mode}.dat"):
+    """Prints the figures of every mode named in the modes file, and the worst of them."""
     folder = Path(folder)
     modes_path = folder / MODES_FILE
     if not modes_path.is_file():
@@ -159,7 +163,9 @@ def main():
     modes = modes_path.read_text().split()
     if not modes:
         raise LoopGainError(f"{modes_path}: names no mode")
-    figures = {mode: mode_figures(*read_table(folder / f"loop_{mode}.dat")) for mode in modes}
+    if "normal" not in modes:
+        raise LoopGainError(f"{modes_path}: no normal mode, so no crossover")
+    figures = {mode: mode_figures(*read_table(folder / table.format(mode=mode))) for mode in modes}
 
     for mode in modes:
         for name, value in figures[mode].items():
@@ -170,14 +176,4 @@ def main():
 
     # The crossover that the loop's timing needs is that of normal operation;
     # hold mode carries the tester's load and serves only the trim ramp.
-    if "normal" not in figures:
-        raise LoopGainError(f"{modes_path}: no normal mode, so no crossover")
     print(f"crossover_mhz = {figures['normal']['unity_gain_mhz']:.4g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except LoopGainError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        sys.exit(1)

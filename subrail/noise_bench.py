@@ -4,7 +4,6 @@
 """Trims at 27 C by the DC search, then runs benches/noise.sp at the corner with the DAC held."""
 
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,28 +17,8 @@ SPECTRUM = "noise_spectrum.txt"
 DEVICES = "noise_devices.raw"
 COMMON_MODE = (0.25, 0.35)
 CONTRIBUTORS = 5
-# ngspice falls back to a transient when Newton fails, and that state is not
-# the operating point, so a run that took it counts as a failed solver path
-TRANSIENT_FALLBACK = re.compile(r"(?i)transient op")
 
-# The power-up transient of the same deck, from zero with the supplies
-# ramped; its last point gives every node a nodeset for the operating point.
-SETTLE = """\
-.include {deck}
-.control
-set num_threads=1
-alterparam code = {code}
-reset
-option temp={temperature}
-tran 10n {stop} {last} uic
-set filetype=ascii
-write {state}
-echo "settle_done = 1"
-.endc
-"""
 SETTLE_STOP_US = 30
-STATE = "noise_settle.raw"
-NODESETS = "noise_nodesets.sp"
 
 NOISE = """\
 .include {deck}
@@ -87,27 +66,17 @@ def measure(folder, code, temperature):
     """Input-referred noise over the band of both integrators at one trim code."""
     spectrum = Path(folder) / SPECTRUM
     devices = Path(folder) / DEVICES
-    state = Path(folder) / STATE
-    state.unlink(missing_ok=True)
-    control = SETTLE.format(deck=DECK, code=code, temperature=temperature, stop=f"{SETTLE_STOP_US}u",
-                            last=f"{SETTLE_STOP_US - 0.1:.6g}u", state=STATE)
-    figures, _ = spice.run("noise_bench.sp power-up ahead of the operating point", control, folder,
-                           "noise_settle", minutes=10)
-    spice.need(figures, "settle_done")
-    try:
-        lines = noise.nodesets(state)
-    except (noise.NoiseError, OSError) as error:
-        raise spice.SimulationError(f"{folder}: {error}") from error
-    (Path(folder) / NODESETS).write_text("\n".join(lines) + "\n")
+    nodesets = spice.power_up("noise_bench.sp power-up ahead of the operating point", f".include {DECK}", folder,
+                              "noise_settle", temperature, SETTLE_STOP_US, setup=f"alterparam code = {code}\nreset\n")
     spectrum.unlink(missing_ok=True)
     devices.unlink(missing_ok=True)
 
     def body(options):
-        return NOISE.format(deck=DECK, nodesets=NODESETS, code=code, options=options,
+        return NOISE.format(deck=DECK, nodesets=nodesets.name, code=code, options=options,
                             temperature=temperature, spectrum=SPECTRUM, devices=DEVICES)
 
     def check(figures, log):
-        if TRANSIENT_FALLBACK.search(log):
+        if spice.TRANSIENT_FALLBACK.search(log):
             raise spice.SimulationError("operating point only through a transient")
         spice.need(figures, "output_cm1_v", "output_cm2_v", "noise_done")
 

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy
 
+from . import noise
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # a singular matrix that gmin stepping then solves is only a warning
@@ -19,6 +21,9 @@ FAILURE = re.compile(r"(?im)^\s*(error|.*\btimestep too small\b|.*\bno convergen
 # fails: the plain path, then no plain Newton ahead of gmin stepping, then
 # 1 Tohm from every node to ground. Each solves the same circuit.
 SOLVER_PATHS = ("", "option noopiter", "option rshunt=1e12")
+# ngspice falls back to a transient when Newton fails, and that state is not
+# the operating point, so a run that took it counts as a failed solver path
+TRANSIENT_FALLBACK = re.compile(r"(?i)transient op")
 
 
 class SimulationError(RuntimeError):
@@ -95,6 +100,43 @@ def run_on_paths(title, body_for, folder, name, minutes=20, check=None):
         except SimulationError as error:
             failures.append(f"{run_name}: {error}")
     raise SimulationError("; ".join(failures))
+
+
+# From zero with the supplies ramped; the last point gives every node a
+# nodeset for the operating point of the same circuit.
+POWER_UP = """\
+{prelude}
+.control
+set num_threads=1
+{setup}option temp={temperature}
+tran 10n {stop:.6g}u {last:.6g}u uic
+set filetype=ascii
+write {state}
+echo "settle_done = 1"
+.endc
+"""
+
+
+def power_up(title, prelude, folder, name, temperature, stop_us, setup="", minutes=10):
+    """Runs a power-up transient and writes the nodesets of its last point to NAME_nodesets.sp.
+
+    prelude includes the circuit, setup holds control lines ahead of the
+    transient. Returns the path of the nodeset file.
+    """
+    folder = Path(folder)
+    state = folder / f"{name}.raw"
+    state.unlink(missing_ok=True)
+    control = POWER_UP.format(prelude=prelude, setup=setup, temperature=temperature, stop=stop_us,
+                              last=stop_us - 0.1, state=state.name)
+    figures, _ = run(title, control, folder, name, minutes=minutes)
+    need(figures, "settle_done")
+    try:
+        lines = noise.nodesets(state)
+    except (noise.NoiseError, OSError) as error:
+        raise SimulationError(f"{folder}: {error}") from error
+    path = folder / f"{name}_nodesets.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def parse(log):

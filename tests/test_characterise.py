@@ -189,7 +189,7 @@ def test_loop_deck_sets_vg_and_finds_its_cells():
     body = characterise.loop_deck(characterise.LOOPS["ota1"], 1.9)
     assert body.startswith(".control\nalter vgate dc = 1.9\n.endc\n")
     assert f".include {spice.ROOT / 'cells'}/integrator1.sp" in body
-    assert "ota1_loop: first OTA" not in body
+    assert "model_ota1_loop: first OTA" not in body
     assert "\n.end\n" not in body + "\n"
 
 

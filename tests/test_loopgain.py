@@ -2,10 +2,9 @@
 # test_loopgain.py         checks of the loop-gain post script
 # ============================================================================
 
+import contextlib
+import io
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -40,11 +39,12 @@ def injections(loop, ratio=10.0):
 
 def write_table(path, frequency, loop, common, gain=1000.0, output_cm=0.3):
     tv, ti = injections(loop)
+    ctv, cti = injections(common, ratio=4.0)
     ones = np.ones_like(frequency, dtype=complex)
     columns = {
         "vret": -tv, "vfwd": ones, "iret": -ti, "ifwd": ones,
-        "cret": -common, "cfwd": ones, "gout": gain * ones, "gin": ones,
-        "ocm": output_cm * ones,
+        "cvret": -ctv, "cvfwd": ones, "ciret": -cti, "cifwd": ones,
+        "gout": gain * ones, "gin": ones, "ocm": output_cm * ones,
     }
     header = " frequency " + " ".join(f"ac1.{name} ac1.{name}" for name in columns)
     rows = [header]
@@ -56,10 +56,20 @@ def write_table(path, frequency, loop, common, gain=1000.0, output_cm=0.3):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "subrail.loopgain"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+class Done:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def run_main(folder, table="loop_{mode}.dat"):
+    """The report on a folder of tables, as the loop bench makes it, with what it printed."""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        try:
+            loopgain.report(folder, table)
+        except loopgain.LoopGainError as error:
+            return Done(1, printed.getvalue(), str(error))
+    return Done(0, printed.getvalue(), "")
 
 
 def figures(output):

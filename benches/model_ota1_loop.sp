@@ -1,9 +1,9 @@
-ota2_loop: second OTA loop gains inside integrator2
+model_ota1_loop: first OTA differential loop for the model
 * ============================================================================
-* ota2_loop.sp             second OTA loop gains in its integrator
+* model_ota1_loop.sp       first OTA differential loop for the model
 * ============================================================================
 
-.include cells/integrator2.sp
+.include cells/integrator1.sp
 
 * ----------------------------------------------------------------------------
 * Sources and loads
@@ -11,6 +11,7 @@ ota2_loop: second OTA loop gains inside integrator2
 
 vdd    vdd   0  {vdd}
 vdda   vdda  0  {vdd}
+vhold  hold  0  dc 0
 vref   ref   0  dc 0.3
 vsigp  sigp  0  dc 0.3 ac 0
 vsign  sign  0  dc 0.3 ac 0
@@ -23,7 +24,7 @@ rinn   sign  inn   100
 rdacp  ref   dacp  100
 rdacn  ref   dacn  100
 
-xint   inp inn dacp dacn outp outn vg vcm ibias 0 0 vdd 0 integrator2
+xint   inp inn dacp dacn outp outn atp atn hold vg vcm ibias 0 0 vdd 0 integrator1
 
 * bias, 5 uA through a kit mirror
 ibref  vdda  bref  dc 5u
@@ -32,34 +33,33 @@ xnbd   bref  bref  0 0 sg13_lv_nmos w=2u l=8u ng=1
 xnbm   ibias bref  0 0 sg13_lv_nmos w=2u l=8u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* StrongArm input pair on each output, plus wiring
-xcpp1  vdd   outp  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcpp2  vdd   outp  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcpn1  vdd   outn  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcpn2  vdd   outn  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwp    outp  0  20f
-cwn    outn  0  20f
+* tester pins, reached only in hold mode
+ctp    atp   ref  10p
+rtp    atp   ref  1meg
+ctn    atn   ref  10p
+rtn    atn   ref  1meg
 
-* DC closure across Rz and C2
-lc2p   xint.sump outn 1e9
-lc2n   xint.sumn outp 1e9
+* second-integrator input pair into its virtual ground
+xr2    outp outn ref ref ref ref ref ref vg 0 int2_resistors
 
-* C2 replica, for the branch admittance
+* DC closure across C1
+lc1p   xint.sump outn 1e9
+lc1n   xint.sumn outp 1e9
+
+* C1 replica with its inductor, for the branch admittance
 vrep   repsrc 0 dc 0 ac 1
 rrep   repsrc rep 1
-xrep   rep   0  cap_cmim w=50.5u l=50.5u
+xrep1  rep   0  cap_cmim w=50.5u l=50.5u
+xrep2  rep   0  cap_cmim w=50.5u l=50.5u
+xrep3  rep   0  cap_cmim w=50.5u l=50.5u
+xrep4  rep   0  cap_cmim w=50.5u l=50.5u
+lrep   rep   0  1e9
 
 * injections, all off until the control section turns one set on
-ivp    outn  xint.zp        dc 0 ac 0
-ivn    outp  xint.zn        dc 0 ac 0
+ivp    outn  xint.sump      dc 0 ac 0
+ivn    outp  xint.sumn      dc 0 ac 0
 iip    0     outn           dc 0 ac 0
 iin    0     outp           dc 0 ac 0
-icp    outp  xint.xota.cms  dc 0 ac 0
-icn    outn  xint.xota.cms  dc 0 ac 0
 
 * Start the operating point from the intended common mode.
 .nodeset v(outp)=0.3 v(outn)=0.3 v(xint.sump)=0.3 v(xint.sumn)=0.3
@@ -67,27 +67,21 @@ icn    outn  xint.xota.cms  dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
-* Differential loop: Middlebrook double injection at the output end of C2,
-* with the series source replaced by its Norton equivalent across C2 and
-* converted back with the replica's admittance. The inductor path is left
-* closed, which is exact to 1 part in 1e4 above 1 kHz.
-* Common-mode loop: voltage injection, emulated the same way across the sense
-* resistors and read at the sense node, which drives only one small gate.
+* Differential loop: Middlebrook double injection at the output end of the
+* C1 branch. A series source cannot be placed inside integrator1, so its
+* Norton equivalent (a current pair across C1 and the inductor) stands in,
+* and the replica branch gives the admittance that converts it back.
 * Open-loop gain: output over input of the OTA at 10 Hz, driven from the
-* integrator inputs.
+* integrator inputs, where the dominant pole is still two decades away.
 
 .control
 set wr_singlescale
 set wr_vecnames
-echo normal > loop_modes.txt
-
 op
 let cmn = (v(outp) + v(outn)) / 2
 set cmnormal = "$&cmn"
 if cmn gt 0.25 and cmn lt 0.35
   echo "output_cm_v = $&cmn"
-  let supply = -i(vdd) * 1e6
-  echo "supply_current_ua = $&supply"
 
   * differential voltage injection (ac1)
   alter @ivp[acmag] = 1
@@ -106,21 +100,12 @@ if cmn gt 0.25 and cmn lt 0.35
   alter @iin[acphase] = 180
   ac dec 20 10 1g
   let branch = -i(vrep) / v(rep)
-  let ifwd = branch * (v(outn) - v(outp) - v(xint.zp) + v(xint.zn))
+  let ifwd = branch * (v(outn) - v(outp) - v(xint.sump) + v(xint.sumn))
   let iret = ifwd - 2
   alter @iip[acmag] = 0
   alter @iin[acmag] = 0
 
-  * common-mode voltage injection (ac3)
-  alter @icp[acmag] = 1
-  alter @icn[acmag] = 1
-  ac dec 20 10 1g
-  let cret = (v(outp) + v(outn)) / 2
-  let cfwd = v(xint.xota.cms)
-  alter @icp[acmag] = 0
-  alter @icn[acmag] = 0
-
-  * open-loop gain (ac4)
+  * open-loop gain (ac3)
   alter @vsigp[acmag] = 0.5
   alter @vsign[acmag] = 0.5
   alter @vsign[acphase] = 180
@@ -128,7 +113,7 @@ if cmn gt 0.25 and cmn lt 0.35
   let gout = v(outp) - v(outn)
   let gin = v(xint.sump) - v(xint.sumn)
   let ocm = $cmnormal + 0 * frequency
-  wrdata loop_normal.dat ac1.vret ac1.vfwd ac2.iret ac2.ifwd ac3.cret ac3.cfwd gout gin ocm
+  wrdata loop_normal.dat ac1.vret ac1.vfwd ac2.iret ac2.ifwd gout gin ocm
 else
   echo "output common mode out of range at $&cmn V"
 end

@@ -1,0 +1,71 @@
+# ============================================================================
+# loop_bench.py            OTA loop gains at the top level
+# ============================================================================
+"""Trims at 27 C by the DC search, then runs benches/ota_loops.sp at the corner and reports one OTA.
+
+The deck sits both integrators in the top level with the gate generator at
+the found code, the bias block, the vcm block and the DAC on a fixed Q, and
+breaks each OTA's differential and common-mode loops by double injection.
+"""
+
+import os
+import sys
+
+from . import code_search, loopgain, spice
+
+DECK = spice.ROOT / "benches" / "ota_loops.sp"
+TOP = spice.ROOT / "benches" / "loop_top.sp"
+STAGES = ("1", "2")
+# long enough for the bias start-up, the gate reference and both
+# common-mode loops at every corner
+SETTLE_STOP_US = 30
+
+
+def run(folder, code, temperature):
+    """Power-up nodesets, then the loop deck on the first solver path that solves its operating point."""
+    nodesets = spice.power_up("loop_top.sp power-up ahead of the operating point",
+                              f".param code = {code}\n.include {TOP}", folder, "loop_settle", temperature,
+                              SETTLE_STOP_US)
+    for stage in STAGES:
+        for mode in ("normal", "hold"):
+            (folder / f"loop{stage}_{mode}.dat").unlink(missing_ok=True)
+
+    def body(path):
+        option = f".{path}\n" if path else ""
+        return f".param code = {code}\n{option}.include {DECK}\n.include {nodesets.name}"
+
+    def check(figures, log):
+        if spice.TRANSIENT_FALLBACK.search(log):
+            raise spice.SimulationError("operating point only through a transient")
+        spice.need(figures, "loop_done")
+
+    figures, _, attempt = spice.run_on_paths("ota_loops.sp both OTA loops at the top level", body, folder,
+                                             "ota_loops", minutes=10, check=check)
+    return figures, attempt
+
+
+def main():
+    stage = sys.argv[1] if len(sys.argv) == 2 else ""
+    if stage not in STAGES:
+        raise spice.SimulationError(f"usage: python3 -m subrail.loop_bench {{{','.join(STAGES)}}}")
+    _, _, folder = spice.environment()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    session = code_search.open_session("code search for the loop run")
+    try:
+        trimmed = code_search.find(session, float(os.environ["SIGNOFF_VDD"]))
+    finally:
+        (folder / "code_search.log").write_text("".join(session.log))
+
+    figures, attempt = run(folder, trimmed.code, temperature)
+    try:
+        loopgain.report(folder, f"loop{stage}_{{mode}}.dat")
+    except loopgain.LoopGainError as error:
+        raise spice.SimulationError(str(error)) from error
+    print(f"supply_current_ua = {spice.need(figures, f'supply{stage}_ua')[0]:.4g}")
+    code_search.report(trimmed)
+    print(f"solver_path = {attempt}")
+
+
+if __name__ == "__main__":
+    spice.command(main, "loop_bench")
