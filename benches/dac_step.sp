@@ -140,6 +140,9 @@ set wr_vecnames
 save v(clk) v(q) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(o1p) v(o1n)
 + v(xint1.sump) v(xint1.sumn) v(xint1.xres.rdp_3) v(xint1.xres.rdn_3)
 + v(xint2.sump) v(xint2.sumn) v(xint2.xres.rcp_2) v(xint2.xres.rcn_2) v(xint2.zp) v(xint2.zn) v(o2p) v(o2n)
+* 1 Tohm from every node to ground, because the first step after the
+* operating point can fail at slow_cold ("timestep too small" at vg).
+option rshunt=1e12
 tran 0.1n 780n 0 0.2n
 let clock = v(clk)
 let decision = v(q)

@@ -2,8 +2,10 @@
 * ============================================================================
 * loop_top.sp              top level around the OTA loop benches
 * ============================================================================
-* Needs .param code, the trim code, ahead of its inclusion (subrail/loop_bench.py
-* sets it). Every injection source is off until a control section turns it on.
+* Needs .param code, the trim code, .param hold_level, 0 for normal
+* operation or {vdd} for HOLD, and .param level_time ahead of its inclusion
+* (subrail/loop_bench.py sets them all). Every injection source is off until
+* a control section turns it on.
 
 .include ../cells/integrator1.sp
 .include ../cells/integrator2.sp
@@ -12,18 +14,20 @@
 * Supplies, references and input
 * ----------------------------------------------------------------------------
 * The DC values are those of the operating point: +1 FS at the input, which
-* DAC1 on Q = 1 balances. The transient values hold the references and the
-* input at VCM, because the power-up run that seeds the operating point
-* would otherwise drive the second integrator into a rail on DAC2's current.
+* DAC1 on Q = 1 balances. The power-up run that seeds the operating point
+* holds the references and the input at VCM until level_time, because
+* DAC2's current would drive the second integrator into a rail, and then
+* moves them to their DC values within 0.5 us, so that the triode chains
+* and the DAC switches start the operating point near their own levels.
 
 vvddh   vddh   0  dc {vddh} pwl(0 0 2u {vddh})
 vvdd    vdd    0  dc {vdd}  pwl(0 0 2u {vdd})
-vrp     vrefp_source 0  dc 0.55 pwl(0 0.3)
-vrn     vrefn_source 0  dc 0.05 pwl(0 0.3)
+vrp     vrefp_source 0  dc 0.55 pwl(0 0.3 {level_time} 0.3 {level_time + 0.5u} 0.55)
+vrn     vrefn_source 0  dc 0.05 pwl(0 0.3 {level_time} 0.3 {level_time + 0.5u} 0.05)
 rrp     vrefp_source vrefp  50
 rrn     vrefn_source vrefn  50
-vinp    inp_source   0  dc 0.55 ac 0 pwl(0 0.3)
-vinn    inn_source   0  dc 0.05 ac 0 pwl(0 0.3)
+vinp    inp_source   0  dc 0.55 ac 0 pwl(0 0.3 {level_time} 0.3 {level_time + 0.5u} 0.55)
+vinn    inn_source   0  dc 0.05 ac 0 pwl(0 0.3 {level_time} 0.3 {level_time + 0.5u} 0.05)
 rinp    inp_source   inp    100
 rinn    inn_source   inn    100
 
@@ -43,8 +47,8 @@ rtrim2  drive2 trim2 1k
 rtrim1  drive1 trim1 1k
 rtrim0  drive0 trim0 1k
 
-* DAC on Q = 1, HOLD low until a control section raises it, clock low
-vhold   hold_source 0  dc 0
+* DAC on Q = 1, clock low
+vhold   hold_source 0  dc {hold_level} pwl(0 0 2u {hold_level})
 vq      q_source    0  {vdd}
 vqb     qb_source   0  0
 vclk    clk_source  0  0

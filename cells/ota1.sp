@@ -55,6 +55,14 @@ xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=30u l=10u ng=3
 + as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xrbg  cmc   bg    vss   rppd w=0.5u l=3840u b=0
 xrbc  bc    bg    vss   rppd w=0.5u l=360u b=0
+* 10 pF more on bg moves the doublet of the bg path down and gave the
+* common-mode loop 0.7 deg at ff, 1.08 V and 125 C. It is two units,
+* because the rules allow 5625 um2 a MIM device. Resistors of twice the
+* length would do the same in less area, but they lowered the output common
+* mode at fast, hot by 11 mV, which the first integrator's range cannot
+* spare.
+xcbg1 bg    vss   cap_cmim w=58u l=58u
+xcbg2 bg    vss   cap_cmim w=58u l=58u
 
 * 120u/2u cascodes: weak inversion, so a 0.36 V first-stage level at
 * fast_hot still holds both them and the loads in saturation
@@ -107,24 +115,27 @@ xrsn  outn  cms   vss   rppd w=0.5u l=960u b=0
 xcsp  outp  cms   cap_cmim w=11.5u l=11.5u
 xcsn  outn  cms   cap_cmim w=11.5u l=11.5u
 
-* amplifier, 5.25 uA tail
+* amplifier, 15.75 uA tail
 * The tail runs 5 % above twice a diode's current, so the output common
 * mode sits about 15 mV above VCM, which lifts the low side of the swing at
-* fast, hot. A 10 % lift (11u) also raised R2's and the T-network's common
-* mode at slow, cold and moved the DAC2 ratio to +3.1 %.
-xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=10.5u l=1u ng=2
-+ as=3.57p ad=1.785p ps=22.36u pd=11.18u
-* 4u/4u: low gm keeps the crossover near 300 kHz, below the cmc pole, and a
-* VGS low enough to hold the tail in saturation at ss, 1.08 V and 125 C
-xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=4u l=4u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=4u l=4u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* fast, hot. A 10 % lift also raised R2's and the T-network's common mode
+* at slow, cold and moved the DAC2 ratio to +3.1 %. The tail is large
+* against the gate area of the loads on cmc, so the diodes' gm puts the
+* cmc pole well above the common-mode crossover.
+xpct  ctail ibias vdd   vdd   sg13_lv_pmos w=31.5u l=1u ng=6
++ as=7.14p ad=5.355p ps=44.72u pd=33.54u
+* 6u/2u: low gm keeps the crossover near 400 kHz, below the cmc pole, and a
+* VGS low enough to hold the tail in saturation at ss, 1.08 V and 125 C. The
+* small gate keeps the sense network's division against it small.
+xpcs  cmc   cms   ctail ctail sg13_lv_pmos w=6u l=2u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpcr  cr    vcm   ctail ctail sg13_lv_pmos w=6u l=2u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * diodes at the loads' current density
-xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
-+ as=6.188p ad=6.188p ps=37.76u pd=37.76u
-xnkr  cr    cr    vss   vss   sg13_lv_nmos w=27.3u l=10u ng=3
-+ as=6.188p ad=6.188p ps=37.76u pd=37.76u
+xnks  cmc   cmc   vss   vss   sg13_lv_nmos w=81.9u l=10u ng=9
++ as=15.47p ad=15.47p ps=94.4u pd=94.4u
+xnkr  cr    cr    vss   vss   sg13_lv_nmos w=81.9u l=10u ng=9
++ as=15.47p ad=15.47p ps=94.4u pd=94.4u
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -17,8 +17,14 @@ xpb   ibias ibias vdd   vdd   sg13_lv_pmos w=10u  l=1u   ng=1
 * ----------------------------------------------------------------------------
 
 * tail, 10 uA
-xpt   tail  ibias vdd   vdd   sg13_lv_pmos w=20u  l=1u   ng=2
-+ as=6.8p   ad=3.4p   ps=41.36u pd=20.68u
+* Two 40u/1u in series keep the ratio to the 1 um diode at every corner and
+* raise the output resistance. C2 makes the input common mode follow the
+* outputs, and the tail conductance then opposed the common-mode feedback,
+* worst at fast, hot and 1.08 V. A single 40u/2u drew 13 % more at slow, cold.
+xptu  tailmid ibias vdd   vdd sg13_lv_pmos w=40u  l=1u   ng=4
++ as=10.2p  ad=6.8p   ps=62.04u pd=41.36u
+xpt   tail  ibias tailmid vdd sg13_lv_pmos w=40u  l=1u   ng=4
++ as=10.2p  ad=6.8p   ps=62.04u pd=41.36u
 
 * input pair, 16u/1.6u: a small gate, since the summing-node capacitance
 * against Rz puts a pole in the feedback factor near the crossover
@@ -29,16 +35,19 @@ xpin  xn    inn   tail  tail  sg13_lv_pmos w=16u  l=1.6u ng=2
 
 * steering devices on VCM: they take the tail when the input common mode
 * follows the output up, so no operating point with both outputs high exists
-xpap  xp    vcm   tail  tail  sg13_lv_pmos w=5u   l=10u  ng=1
-+ as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
-xpan  xn    vcm   tail  tail  sg13_lv_pmos w=5u   l=10u  ng=1
-+ as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
+* 1u/2u keeps the W/L of 5u/10u with a 25th of the gate. The larger gates
+* put 0.74 pF between the tail and VCM, which cost 13 degrees of
+* common-mode margin in HOLD at fast, hot and made VCM follow the tail.
+xpap  xp    vcm   tail  tail  sg13_lv_pmos w=1u   l=2u   ng=1
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xpan  xn    vcm   tail  tail  sg13_lv_pmos w=1u   l=2u   ng=1
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * loads, 5 uA a side in 3u/3u fingers, one of five on cmc
 * The gate area is small, so bg charges within a few microseconds of the
 * supply ramp. Fingers 2 um long raised the modulator's input noise by
 * 0.4 uV at fast, hot through their flicker noise. The other four fingers
-* follow cmc through rbg, which holds their doublet well below the
+* follow cmc through rbg and xcbg, which hold their doublet well below the
 * common-mode crossover.
 xnlp  sp    bg    vss   vss   sg13_lv_nmos w=12u  l=3u   ng=4
 + as=3.06p  ad=2.04p  ps=20.04u pd=13.36u
@@ -51,6 +60,11 @@ xnkn  sn    cmc   vss   vss   sg13_lv_nmos w=3u   l=3u   ng=1
 
 * 6 Mohm of rhigh, since rppd would need more than five times the length
 xrbg  cmc   bg    vss   rhigh w=0.5u l=2030u b=0
+
+* 1 pF on bg puts the doublet near 20 kHz. With the gates alone it sat near
+* 50 kHz and cost 9 degrees of common-mode margin at the 1.1 MHz crossover.
+* More capacitance made the common mode ring longer while SU holds bg on cmc.
+xcbg  bg    vss   cap_cmim w=26u l=26u
 
 * cascodes, 40u/2u in weak inversion
 xncp  xp    vcas  sp    vss   sg13_lv_nmos w=40u  l=2u   ng=4

@@ -263,8 +263,8 @@ set ota_rows {
         xnbc    {1 10 2 vcas bc vcas}
     }}
     {nmos vss {
-        xnks    {3 9.1 10 cmc vss cmc}
-        xnkr    {3 9.1 10 cr vss cr}
+        xnks    {9 9.1 10 cmc vss cmc}
+        xnkr    {9 9.1 10 cr vss cr}
         xncp    {12 10 2 vcas sp xp}
         xncn    {12 10 2 vcas sn xn}
         xnop    {4 6 3 xp vss outp}
@@ -292,7 +292,7 @@ set ota_rows {
         xpbn    {1 10 1 ibias vdd vcas}
         xpop    {16 10 2 ibias vdd outp}
         xpon    {16 10 2 ibias vdd outn}
-        xpct    {2 5.25 1 ibias vdd ctail}
+        xpct    {6 5.25 1 ibias vdd ctail}
     }}
     {pmos vdd {
         xpsu    {3 10 1 ibias vdd sufeed}
@@ -301,10 +301,6 @@ set ota_rows {
         xpul    {1 1 0.5 sub vdd sul}
         xppi    {1 2 0.5 pd vdd pdb}
         xppd    {1 1 0.5 pdb vdd ibias}
-    }}
-    {pmos ctail {
-        xpcs    {1 4 4 cms ctail cmc}
-        xpcr    {1 4 4 vcm ctail cr}
     }}
     {pmos vdd {
         xpip_a  {20 10 4 inp tail xp}
@@ -318,18 +314,24 @@ set ota_rows {
         xpap    {1 10 2 vcm tail xp}
         xpan    {1 10 2 vcm tail xn}
     }}
+    {pmos ctail {
+        xpcs    {1 6 2 cms ctail cmc}
+        xpcr    {1 6 2 vcm ctail cr}
+    }}
     {res vss {
-        xrbg    {0.5 160 24 cmc bg}
-        xrbc    {0.5 120 3 bc bg}
         xrsp    {0.5 160 6 outp cms}
         xrsn    {0.5 160 6 outn cms}
+        xrbg    {0.5 160 24 cmc bg}
+        xrbc    {0.5 120 3 bc bg}
     }}
     {cap {} {
-        xccp    {62 sp outp}
-        xccn    {62 sn outn}
         xcsp    {11.5 outp cms}
         xcsn    {11.5 outn cms}
+        xccp    {62 sp outp}
+        xccn    {62 sn outn}
         xcul    {14 sul vss}
+        xcbg1   {58 bg vss}
+        xcbg2   {58 bg vss}
     }}
 }
 

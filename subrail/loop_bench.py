@@ -16,31 +16,35 @@ from . import code_search, loopgain, spice
 DECK = spice.ROOT / "benches" / "ota_loops.sp"
 TOP = spice.ROOT / "benches" / "loop_top.sp"
 STAGES = ("1", "2")
+MODES = {"normal": 0, "hold": 1}
 # long enough for the bias start-up, the gate reference and both
-# common-mode loops at every corner
-SETTLE_STOP_US = 30
+# common-mode loops at every corner; the references and the input then
+# move to their DC levels, in 0.5 us, ahead of the end
+LEVEL_TIME_US = 30
+SETTLE_STOP_US = 30.6
 
 
-def run(folder, code, temperature):
-    """Power-up nodesets, then the loop deck on the first solver path that solves its operating point."""
-    nodesets = spice.power_up("loop_top.sp power-up ahead of the operating point",
-                              f".param code = {code}\n.include {TOP}", folder, "loop_settle", temperature,
+def run(folder, code, mode, temperature):
+    """Power-up nodesets in one mode, then the loop deck in that mode on the first solver path that solves it."""
+    hold = MODES[mode]
+    levels = f".param code = {code} hold_level = {'{vdd}' if hold else 0} level_time = {LEVEL_TIME_US}u"
+    nodesets = spice.power_up(f"loop_top.sp power-up in {mode} mode ahead of the operating point",
+                              f"{levels}\n.include {TOP}", folder, f"loop_settle_{mode}", temperature,
                               SETTLE_STOP_US)
     for stage in STAGES:
-        for mode in ("normal", "hold"):
-            (folder / f"loop{stage}_{mode}.dat").unlink(missing_ok=True)
+        (folder / f"loop{stage}_{mode}.dat").unlink(missing_ok=True)
 
     def body(path):
         option = f".{path}\n" if path else ""
-        return f".param code = {code}\n{option}.include {DECK}\n.include {nodesets.name}"
+        return f"{levels}\n.csparam hold = {hold}\n{option}.include {DECK}\n.include {nodesets.name}"
 
     def check(figures, log):
         if spice.TRANSIENT_FALLBACK.search(log):
             raise spice.SimulationError("operating point only through a transient")
         spice.need(figures, "loop_done")
 
-    figures, _, attempt = spice.run_on_paths("ota_loops.sp both OTA loops at the top level", body, folder,
-                                             "ota_loops", minutes=10, check=check)
+    figures, _, attempt = spice.run_on_paths(f"ota_loops.sp both OTA loops at the top level in {mode} mode", body,
+                                             folder, f"ota_loops_{mode}", minutes=10, check=check)
     return figures, attempt
 
 
@@ -57,14 +61,20 @@ def main():
     finally:
         (folder / "code_search.log").write_text("".join(session.log))
 
-    figures, attempt = run(folder, trimmed.code, temperature)
+    paths = []
+    for mode in MODES:
+        figures, attempt = run(folder, trimmed.code, mode, temperature)
+        paths.append(attempt)
+        if mode == "normal":
+            supply = spice.need(figures, f"supply{stage}_ua")[0]
+    (folder / loopgain.MODES_FILE).write_text(" ".join(MODES) + "\n")
     try:
         loopgain.report(folder, f"loop{stage}_{{mode}}.dat")
     except loopgain.LoopGainError as error:
         raise spice.SimulationError(str(error)) from error
-    print(f"supply_current_ua = {spice.need(figures, f'supply{stage}_ua')[0]:.4g}")
+    print(f"supply_current_ua = {supply:.4g}")
     code_search.report(trimmed)
-    print(f"solver_path = {attempt}")
+    print(f"solver_path = {max(paths)}")
 
 
 if __name__ == "__main__":

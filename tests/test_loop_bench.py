@@ -43,14 +43,18 @@ def known_common_mode(frequency, values, stage, gain):
 
 @pytest.fixture(scope="module")
 def known_run(tmp_path_factory):
+    """Both modes of the bench's deck on the stand-in, each run as the bench runs it."""
     folder = tmp_path_factory.mktemp("loop_known")
     shutil.copy(ROOT / "benches" / "ota_loops.sp", folder)
     shutil.copy(KNOWN, folder / "loop_top.sp")
-    (folder / "run.sp").write_text("known loops under the bench's control\n.include ota_loops.sp\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "loop_done = 1" in done.stdout
-    (folder / "run.log").write_text(done.stdout)
+    for mode, hold in loop_bench.MODES.items():
+        (folder / f"{mode}.sp").write_text(f"known loops in {mode} mode\n.param hold_level = {1.2 * hold}\n"
+                                           f".csparam hold = {hold}\n.include ota_loops.sp\n.end\n")
+        done = subprocess.run(["ngspice", "-b", f"{mode}.sp"], cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert "loop_done = 1" in done.stdout
+        (folder / f"{mode}.log").write_text(done.stdout)
+    (folder / loopgain.MODES_FILE).write_text(" ".join(loop_bench.MODES) + "\n")
     return folder
 
 
@@ -87,7 +91,7 @@ def test_voltage_injection_alone_would_read_wrong(known_run):
 
 
 def test_supply_currents_read_positive(known_run):
-    figures = spice.parse((known_run / "run.log").read_text())
+    figures = spice.parse((known_run / "normal.log").read_text())
     # 1.2 V across 1 Mohm and 2 Mohm behind the two ammeters
     assert figures["supply1_ua"] == pytest.approx(1.2, rel=1e-3)
     assert figures["supply2_ua"] == pytest.approx(0.6, rel=1e-3)

@@ -24,7 +24,7 @@
 vvdd     vdd   0  dc 1.2
 vsupply1 vdd   vdd1  dc 0
 vsupply2 vdd   vdd2  dc 0
-vhold    hold  0  dc 0
+vhold    hold  0  dc {hold_level}
 vinp     inp   0  dc 0.3 ac 0
 vinn     inn   0  dc 0.3 ac 0
 
