@@ -33,54 +33,59 @@ crossings that differ only in temperature give the same figure there.
 ===========================
 
 The figures below were read from the record of ``make crossings`` run on
-2026-12-23 (``doc/records/crossings.txt``), with the first integrator's drawn
-cells extracted, the other blocks from their schematics, and no mismatch.
-Misses are marked with an asterisk.
+2026-12-25 (``doc/records/crossings.txt``) on commit 02b5ee2, with the first
+integrator's drawn cells extracted, the other blocks from their schematics,
+and no mismatch. The OTA figures come from both integrators at the top level
+(the ota1_loop and ota2_loop benches), and each is the worse of normal mode
+and HOLD. The common-mode columns give the margin at the crossing and at the
+crossing's transistors and passives at 1.08 V, 125 C and VDDH 3.0 V. Misses
+are marked with an asterisk.
 
 .. csv-table::
-   :header: Crossing, HD3 (dBc), OTA1 gain (dB), OTA1 PM (deg), OTA2 gain (dB), OTA2 PM (deg), OTA2 crossover (MHz), Noise (uV), f_u error (%), String step (%)
+   :header: Crossing, HD3 (dBc), OTA1 gain (dB), OTA1 PM (deg), "OTA1 CM PM, at 1.08 V and 125 C (deg)", OTA2 gain (dB), OTA2 PM (deg), "OTA2 CM PM, at 1.08 V and 125 C (deg)", OTA2 crossover (MHz), Noise (uV), f_u error (%), String step (%)
 
-   ss_cold, -77.1, 70.2, 70.9, 69.1, 82.6, 14.9, 16.12, -2.58, 2.12 *
-   ff_hot_low, -82.4, 60.7, 65.3, 63.4, 73.4, 7.7, 15.96, -2.85, 1.66
-   ss_bcs_cold, -91.3, 70.3, 77.6, 69.2, 78.7, 14.2, 16.77, -1.06, 2.13 *
-   ss_bcs, -79.2, 69.1, 69.1, 67.9, 73.9, 10.4, 16.77, -1.06, 1.92
-   ss_bcs_hot, -80.4, 62.6, 55.8, 63.1, 65.6, 7.4, 16.77, -1.06, 1.75
-   ff_wcs_cold, -83.3, 69.2, 54.4 *, 69.4, 76.8, 21.3, 15.34, -1.32, 1.99
-   ff_wcs, -78.0, 68.1, 75.8, 68.0, 84.0, 12.7, 15.34, -1.32, 1.81
-   ff_wcs_hot, -81.5, 60.9, 70.8, 63.6, 78.5, 7.8, 15.34, -1.32, 1.65
+   ss_cold, -77.1, 74.8, 74.7, "56.1, 55.0", 71.1, 85.3, "65.7, 62.6", 12.1, 17.06, +0.98, 2.12 *
+   ff_hot_low, -82.3, 67.2, 65.0, "58.2, 58.2", 63.7, 67.6, "63.1, 63.1", 10.7, 16.68, +0.22, 1.66
+   ss_bcs_cold, -91.3, 74.9, 67.5, "58.5, 52.9 *", 70.8, 76.3, "64.1, 58.6", 13.6, 17.67, +0.32, 2.13 *
+   ss_bcs, -79.2, 73.2, 65.5, "57.7, 52.9 *", 68.7, 70.1, "62.8, 58.6", 12.9, 17.67, +0.32, 1.92
+   ss_bcs_hot, -80.4, 64.0, 62.6, "57.3, 52.9 *", 64.7, 61.7, "60.2, 58.6", 11.3, 17.67, +0.32, 1.75
+   ff_wcs_cold, -83.2, 74.4, 70.1, "64.3, 60.0", 71.3, 89.4, "70.2, 66.3", 12.1, 16.20, +0.04, 1.99
+   ff_wcs, -77.9, 73.0, 68.0, "63.8, 60.0", 69.3, 83.1, "69.9, 66.3", 11.8, 16.20, +0.04, 1.81
+   ff_wcs_hot, -81.5, 68.3, 65.5, "63.1, 60.0", 63.9, 74.3, "67.4, 66.3", 10.3, 16.20, +0.04, 1.65
 
 The limits are those of the sign-off rows: HD3 at most -72 dBc, DC gain at
 least 60 dB, phase margin at least 55 deg, noise at most 20 uV, f_u error
-within 3 % and string steps of at most 2 %. The common-mode margins are at
-least 57.8 deg for OTA1 and 59.4 deg for OTA2. At every crossing the
-quantizer made no wrong decision and decided within 1.6 ns, the worst DAC
-switch was at most 0.68 % of Rdac, the bias started to at least 3.49 uA
-within 8.0 us, the gate string was monotonic and drew at most 8.6 uA from
-VDDH, and the trim's f_u moved by at most 0.005 % between VDDH 3.0 and
-3.6 V.
+within 3 % and string steps of at most 2 %. OTA1's loop crossed at 8.80 MHz
+or more in normal mode. At every crossing the quantizer made no wrong
+decision and decided within 1.6 ns, the worst DAC switch was at most 0.75 %
+of its DAC resistor, the bias started to at least 3.63 uA, the gate string
+was monotonic and drew at most 8.5 uA from VDDH, and the trim's f_u moved by
+at most 0.001 % between VDDH 3.0 and 3.6 V.
 
-3. Misses and repairs
-=====================
+3. Misses
+=========
 
-The crossings found three faults, which are listed below with what was done.
+The misses of this record are listed below. Each stands in the pending list.
 
 .. csv-table::
-   :header: Bench, Crossing, Finding, Action
+   :header: Bench, Crossing, Finding
 
-   linearity, "ff_hot_low, ff_wcs, ff_wcs_hot", "The seventh-order fit over the whole +-0.5 V ramp did not follow the sweep, because a fast part at its low trimmed VG bends near the ends.", "The fit keeps to +-0.45 V (failure log). All eight crossings now pass."
-   ota1_loop, ff_wcs_cold, "54.4 deg of differential phase margin in normal mode, with the loop crossing at 10.3 MHz.", "Listed in the pending list as crossing_ota1_phase_margin."
-   gate_sweep, "ss_cold, ss_bcs_cold", "Steps of 2.12 and 2.13 %, as at slow_cold.", "Part of the open gate_step row, with its three attempts."
+   ota1_loop, "ss_bcs_cold, ss_bcs, ss_bcs_hot at 1.08 V and 125 C", "Common-mode margin 54.1 deg in normal mode and 52.9 deg in HOLD, DC gain 59.3 dB, output common mode 0.254 V (crossing_ota1_ss_bcs_hot_low)."
+   bias_startup, ff_wcs_cold, "The bias settles 10.02 us after the ramp, against the 3 us of bias_start (crossing_bias_start)."
+   gate_sweep, "ss_cold, ss_bcs_cold", "Steps of 2.12 and 2.13 %, as at slow_cold (part of the open gate_step row)."
 
-The first record of this run, before the OTA2 and linearity repairs, also
-showed OTA2 crossing at 1.3 to 3.9 MHz at every crossing, which led to the
-faster OTA2 (design review, finding CR1).
+The record of 2026-12-23, on an earlier design, also found a fit range of
+the linearity bench too wide for a fast part and 54.4 deg of differential
+margin for OTA1 at ff_wcs_cold. Both were repaired before this record.
 
 4. Mismatch
 ===========
 
 half_scale was run at typical with five mismatch samples (``make mismatch``
 on 2026-12-23, ``doc/records/mismatch.txt``), with the first integrator's
-drawn cells extracted. Each sample searched its own trim code. The spread is
+drawn cells extracted. That run was made on an earlier design, before the
+Rdac2 T-network, the faster OTAs and the mended common-mode loops, and has
+not been repeated. Each sample searched its own trim code. The spread is
 given in the table below.
 
 .. csv-table::
@@ -95,24 +100,3 @@ given in the table below.
 The density's sigma is close to one count of the 256-clock window (0.0039),
 so the mismatch moves it by about a count. The highest sample lies 1.8
 counts below the upper limit and the lowest 2.8 counts above the lower one.
-
-5. Loop benches on the faster OTAs
-==================================
-
-Sections 2 to 4 describe the design before the Rdac2 T-network and the
-faster OTAs, and ``make crossings`` and ``make mismatch`` have not been
-rerun since. The loop benches of both OTAs were run at all eight crossings
-with ``signoff sim`` on the new cells (ota1 extracted, ota2 schematic, VG
-2.05 V), with the worst figures given in the table below.
-
-.. csv-table::
-   :header: Figure, Worst, Crossing, Limit
-
-   ota1 loop crossover (normal mode), 8.04 MHz, ff_wcs_hot, at least 7.7 MHz (project)
-   "ota1 phase margin, normal and hold", 59.3 deg, "ss_bcs_hot, hold", at least 55 deg
-   "ota1 phase margin, common mode", 56.3 deg, "ss_cold, hold", at least 55 deg
-   "ota1 at ff, wcs, -40 C (54.4 deg before)", "70.0, 65.8 deg", ff_wcs_cold, at least 55 deg
-   ota2 loop crossover, 8.98 MHz, ss_bcs_hot, at least 7.7 MHz (project)
-   ota2 phase margin, 62.6 deg, ss_bcs_hot, at least 55 deg
-   ota2 DC gain, 63.4 dB, ff_hot_low, at least 60 dB
-   "ota2 phase margin, common mode", 63.7 deg, "", at least 55 deg

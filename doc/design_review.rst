@@ -565,3 +565,9 @@ from their merged extraction and every other block from its schematic.
      - Minor
      - Corrected in the plan.
      - None needed.
+   * - RV40
+     - Both CMFB loops had 34 to 54 deg hot at the top level; the benches
+       omitted vcm, the real bias and the sense division.
+     - Blocks a binding row
+     - OTA2 steering, tail and bg; OTA1 CMFB current and layout.
+     - ota1_cm_hot_low_supply, ota2_cm_hot_low_supply (project).

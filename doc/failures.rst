@@ -309,6 +309,34 @@ The failures met in the circuits are listed in the table below.
      - A 10.5u tail for 5.25 uA, redrawn: -0.52 to +1.73 % over the three
        corners on the merged extraction, with int1_range 0.82 VFS and the
        OTA1 rows met at fast_hot (signoff sim).
+   * - ota2
+     - At the top level its common-mode loop had 48.6 deg at fast_hot and
+       45.8 deg at ff, 1.08 V and 125 C, and 37.1 and 34.1 deg in HOLD. The
+       5u/10u steering devices put 0.74 pF between the tail and vcm (59
+       kohm, 3 pF), and the tail's capacitance and output conductance
+       turned the input common mode, which follows the outputs through C2,
+       into positive feedback against the CMFB. With the T-network floating
+       in HOLD this gave right-half-plane poles. The rbg doublet near 50 kHz
+       cost about 9 deg more.
+     - 1u/2u steering devices (same W/L), a tail of two 40u/1u in series
+       and 1 pF on bg: 59.0 deg or more in both modes at the three corners
+       and four crossings (top-level harness, schematic).
+   * - ota1
+     - At the top level its common-mode loop had 53.7 deg at fast_hot and
+       47.8 deg at ff, 1.08 V and 125 C, and 52.3 and 46.5 deg in HOLD
+       (extracted). The cmc pole, the sense node's wiring (74 fF) and the
+       bg doublet cost most of it.
+     - The CMFB amplifier at three times its current with diodes three times
+       as wide (same density, so the output common mode moved by 1 mV at
+       most), a 6u/2u pair, the sense network placed beside the CMFB pair
+       (36 fF of wiring) and 10 pF more on bg. Dropped on the way: a 2u/4u
+       pair (the CMFB tail left saturation at ff, 1.08 V, 125 C), 5 or 7 um
+       loads and diodes on cmc (+8 to +11 deg, but an output common mode of
+       0.262 to 0.338 V over the corners against 0.278 to 0.305 V), a
+       degenerated CMFB pair (worse in HOLD), a halved direct load path and
+       a longer or stacked input tail (operating point lost or moved by up
+       to 29 mV), rbg and rbc twice as long (fast_hot common mode 11 mV
+       lower) and capacitors from cms to xp or sp (worse).
 
 2. Benches and tools
 ====================
@@ -561,6 +589,29 @@ below.
        the wrong unit and failed gate_pd_current in the CI run of commit
        d654261.
      - The bench lists pd_vddh_ua as printed in uA.
+   * - ota1_loop, ota2_loop
+     - Each OTA's common-mode loop was read as -v(output common mode)/
+       v(cms) with a voltage injection alone, which leaves the sense
+       network's division against the CMFB gate out, in an integrator with
+       vcm through 1 kohm from 0.3 V, an ideal 5 uA reference and VG at
+       2.05 V at every corner. It read 4 to 11 deg high, and the loops
+       through vcm were not there at all.
+     - Both loops of both OTAs at the top level, with the gate generator at
+       the code of the DC search, the bias block and the vcm block.
+       Double injection at the CMFB sense gate, converted by a replica of
+       one sense branch, matched a series source at the gate to 0.01 deg on
+       the schematic. A linear stand-in with a known loop gain checks the
+       deck's algebra in the unit tests.
+   * - ota1_loop, ota2_loop
+     - HOLD's operating point from the normal mode's nodesets fell back to
+       a transient at slow_cold, and the +1 FS operating point from a
+       power-up with balanced sources failed at tt, 1.08 V and 125 C.
+     - Each mode has its own power-up, which moves the references and the
+       input to their DC levels in its last 0.6 us.
+   * - dac_step
+     - With the new OTA cells the first transient step after the operating
+       point failed at slow_cold ("timestep too small" at vg).
+     - 1 Tohm from every node to ground, as the other solver paths do.
 
 3. Figures that moved the wrong way
 ===================================

@@ -10,6 +10,7 @@ scaled by the corner's own C1, read from a replica of C1's four units.
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import spice, trim
 from .session import Session
@@ -86,6 +87,15 @@ def find(session, supply):
     session.command("op")
     vg = float(session.vector("vg")[0])
     return Trim(code, aim, r1, c1, vg)
+
+
+def search_in_folder(title, supply, folder):
+    """find() in a session of its own, whose log is kept as code_search.log in folder."""
+    session = open_session(title)
+    try:
+        return find(session, supply)
+    finally:
+        (Path(folder) / "code_search.log").write_text("".join(session.log))
 
 
 def report(result):

@@ -55,11 +55,7 @@ def main():
     _, _, folder = spice.environment()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
-    session = code_search.open_session("code search for the loop run")
-    try:
-        trimmed = code_search.find(session, float(os.environ["SIGNOFF_VDD"]))
-    finally:
-        (folder / "code_search.log").write_text("".join(session.log))
+    trimmed = code_search.search_in_folder("code search for the loop run", float(os.environ["SIGNOFF_VDD"]), folder)
 
     paths = []
     for mode in MODES:

@@ -107,11 +107,7 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
     # trim code from the DC search at 27 C, on the pair alone
-    session = code_search.open_session("code search for the noise run")
-    try:
-        trimmed = code_search.find(session, float(os.environ["SIGNOFF_VDD"]))
-    finally:
-        (folder / "code_search.log").write_text("".join(session.log))
+    trimmed = code_search.search_in_folder("code search for the noise run", float(os.environ["SIGNOFF_VDD"]), folder)
 
     result = measure(folder, trimmed.code, temperature)
     print(f"input_noise_uv = {result.total_v * 1e6:.4g}")

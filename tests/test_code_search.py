@@ -47,3 +47,28 @@ def test_missing_input_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DC_FS", raising=False)
     with pytest.raises(spice.SimulationError):
         modulator_bench.dc_input([])
+
+
+# search with its log kept
+
+class LoggedSession:
+    def __init__(self):
+        self.log = ["alter vtrim0 dc = 1.2\n", "op\n"]
+
+
+@pytest.mark.parametrize("fails", [False, True])
+def test_search_in_folder_keeps_the_log_either_way(monkeypatch, tmp_path, fails):
+    monkeypatch.setattr(code_search, "open_session", lambda title: LoggedSession())
+
+    def find(session, supply):
+        if fails:
+            raise spice.SimulationError("no code")
+        return code_search.Trim(17, 75e3, 75.2e3, 15.3e-12, 2.05)
+
+    monkeypatch.setattr(code_search, "find", find)
+    if fails:
+        with pytest.raises(spice.SimulationError):
+            code_search.search_in_folder("search", 1.2, tmp_path)
+    else:
+        assert code_search.search_in_folder("search", 1.2, tmp_path).code == 17
+    assert (tmp_path / "code_search.log").read_text() == "alter vtrim0 dc = 1.2\nop\n"
