@@ -612,6 +612,27 @@ below.
      - With the new OTA cells the first transient step after the operating
        point failed at slow_cold ("timestep too small" at vg).
      - 1 Tohm from every node to ground, as the other solver paths do.
+   * - ota1_loop, ota2_loop
+     - Under the planted crossed Miller capacitors both benches ran past
+       signoff's 20 minutes at typical in the CI run of commit b1e4470, so
+       neither fault was caught. The faulted OTA oscillates rail to rail,
+       OTA1 at about 6 MHz from 5 us after the supply ramp, and the
+       nodesets of the power-up's last point put Newton at one extreme of
+       that swing. Every solver path then fell back to a transient, which
+       ended with every bias off, or ran past its 10 minutes. From a
+       settled guess the same operating point converged in 7 s.
+     - A node that moves more than 10 mV over the last microsecond ahead of
+       the power-up's level move, several periods of such an oscillation,
+       is seeded at its mean over that microsecond; a settled node keeps its
+       last value, so the fault-free runs seed as before (widest swing 0.8
+       mV at typical). With ota2 faulted, ota2_loop then solves on the
+       first path and misses ota2_phase_margin with 33.9, 17.1 and 52.3
+       deg at typical, slow_cold and fast_hot. With ota1 faulted and
+       extracted, ota1_loop misses it with 49.3 deg in HOLD at typical, but
+       at slow_cold the OTA's output common mode sits near 0.12 V over the
+       oscillation against 0.30 V at its operating point, and no path
+       solves from those seeds (signoff sim on the patched copies). That
+       fault is listed as not caught.
 
 3. Figures that moved the wrong way
 ===================================

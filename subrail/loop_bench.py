@@ -19,9 +19,13 @@ STAGES = ("1", "2")
 MODES = {"normal": 0, "hold": 1}
 # long enough for the bias start-up, the gate reference and both
 # common-mode loops at every corner; the references and the input then
-# move to their DC levels, in 0.5 us, ahead of the end
+# move to their DC levels, in 0.5 us, ahead of the end. Whether a node has
+# settled is judged over the last microsecond ahead of that move, which
+# holds several periods of any loop that oscillates instead (an OTA with
+# crossed Miller capacitors does, at about 6 MHz).
 LEVEL_TIME_US = 30
 SETTLE_STOP_US = 30.6
+SETTLE_WINDOW_US = (LEVEL_TIME_US - 1, LEVEL_TIME_US)
 
 
 def run(folder, code, mode, temperature):
@@ -30,7 +34,7 @@ def run(folder, code, mode, temperature):
     levels = f".param code = {code} hold_level = {'{vdd}' if hold else 0} level_time = {LEVEL_TIME_US}u"
     nodesets = spice.power_up(f"loop_top.sp power-up in {mode} mode ahead of the operating point",
                               f"{levels}\n.include {TOP}", folder, f"loop_settle_{mode}", temperature,
-                              SETTLE_STOP_US)
+                              SETTLE_STOP_US, window_us=SETTLE_WINDOW_US)
     for stage in STAGES:
         (folder / f"loop{stage}_{mode}.dat").unlink(missing_ok=True)
 

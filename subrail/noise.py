@@ -65,19 +65,56 @@ def read_raw(path):
     return names, values[:, 1:]
 
 
-def nodesets(path):
-    """.nodeset lines of every node voltage at the last point of an ASCII transient raw file."""
+# a node that moves less than this over the settling window has settled
+SETTLED_SWING = 0.01
+
+
+def settle_window(path, window=None):
+    """Node names, their last values, and their time-weighted means and peak-to-peak swings over a window.
+
+    window is (start, stop) in seconds, within the raw file's points; None
+    takes all of them. Only node voltages count; names with '#' are the
+    models' internal nodes, which a nodeset cannot name.
+    """
     names, values = read_raw(path)
-    if not len(values):
-        raise NoiseError(f"{path}: no points")
-    # names with '#' are the models' internal nodes, which a nodeset cannot name
-    nodes = [(name, value) for name, value in zip(names, values[-1]) if name.startswith("v(") and "#" not in name]
+    if "time" not in names:
+        raise NoiseError(f"{path}: no time vector")
+    time = values[:, names.index("time")]
+    nodes = [index for index, name in enumerate(names) if name.startswith("v(") and "#" not in name]
     if not nodes:
         raise NoiseError(f"{path}: no node voltages")
-    broken = [name for name, value in nodes if not numpy.isfinite(value)]
+    columns = values[:, nodes]
+    broken = [names[index] for index, column in zip(nodes, columns.T) if not numpy.all(numpy.isfinite(column))]
     if broken:
         raise NoiseError(f"{path}: {', '.join(broken[:3])} not finite")
-    return [f".nodeset {name}={value:.9g}" for name, value in nodes]
+    start, stop = (time[0], time[-1]) if window is None else window
+    inside = (time >= start * (1 - 1e-9)) & (time <= stop * (1 + 1e-9))
+    if inside.sum() < 2 or not time[inside][-1] > time[inside][0]:
+        raise NoiseError(f"{path}: fewer than two points in time from {start:g} to {stop:g} s")
+    span = columns[inside]
+    mean = numpy.trapezoid(span, time[inside], axis=0) / (time[inside][-1] - time[inside][0])
+    swing = span.max(axis=0) - span.min(axis=0)
+    return [names[index] for index in nodes], columns[-1], mean, swing
+
+
+def nodesets(path, window=None):
+    """.nodeset lines of every node voltage of a transient raw file.
+
+    A node that settled within the window (see settle_window) is seeded at
+    its last value. One that still rings or oscillates there is seeded at
+    its time-weighted mean over the window, the centre of its swing, where
+    its operating point lies, rather than at one extreme of it.
+    """
+    names, last, mean, swing = settle_window(path, window)
+    seeds = numpy.where(swing <= SETTLED_SWING, last, mean)
+    return [f".nodeset {name}={value:.9g}" for name, value in zip(names, seeds)]
+
+
+def widest_swing(path, window=None):
+    """The node with the largest peak-to-peak swing over the window, and that swing in volts."""
+    names, _, _, swing = settle_window(path, window)
+    index = int(numpy.argmax(swing))
+    return names[index], float(swing[index])
 
 
 def device_names(names):

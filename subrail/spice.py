@@ -102,14 +102,15 @@ def run_on_paths(title, body_for, folder, name, minutes=20, check=None):
     raise SimulationError("; ".join(failures))
 
 
-# From zero with the supplies ramped; the last point gives every node a
-# nodeset for the operating point of the same circuit.
+# From zero with the supplies ramped, in steps of at most 2 ns. The points
+# from {first} us on are kept, and every node gets a nodeset for the
+# operating point of the same circuit (noise.nodesets).
 POWER_UP = """\
 {prelude}
 .control
 set num_threads=1
 {setup}option temp={temperature}
-tran 10n {stop:.6g}u {last:.6g}u uic
+tran 10n {stop:.6g}u {first:.6g}u 2n uic
 set filetype=ascii
 write {state}
 echo "settle_done = 1"
@@ -117,25 +118,34 @@ echo "settle_done = 1"
 """
 
 
-def power_up(title, prelude, folder, name, temperature, stop_us, setup="", minutes=10):
-    """Runs a power-up transient and writes the nodesets of its last point to NAME_nodesets.sp.
+def power_up(title, prelude, folder, name, temperature, stop_us, setup="", minutes=10, window_us=None):
+    """Runs a power-up transient and writes the nodesets of its end to NAME_nodesets.sp.
 
     prelude includes the circuit, setup holds control lines ahead of the
-    transient. Returns the path of the nodeset file.
+    transient. A node that settles over window_us, a (start, stop) pair in
+    us that defaults to the last 0.1 us, is seeded at its last value, and one
+    that does not at its mean over the window. Returns the path of the
+    nodeset file.
     """
     folder = Path(folder)
     state = folder / f"{name}.raw"
     state.unlink(missing_ok=True)
+    window_us = window_us or (stop_us - 0.1, stop_us)
+    first = min(window_us[0], stop_us - 0.1)
     control = POWER_UP.format(prelude=prelude, setup=setup, temperature=temperature, stop=stop_us,
-                              last=stop_us - 0.1, state=state.name)
+                              first=first, state=state.name)
     figures, _ = run(title, control, folder, name, minutes=minutes)
     need(figures, "settle_done")
+    window = (window_us[0] * 1e-6, window_us[1] * 1e-6)
     try:
-        lines = noise.nodesets(state)
+        lines = noise.nodesets(state, window)
+        node, swing = noise.widest_swing(state, window)
     except (noise.NoiseError, OSError) as error:
         raise SimulationError(f"{folder}: {error}") from error
     path = folder / f"{name}_nodesets.sp"
-    path.write_text("\n".join(lines) + "\n")
+    comment = (f"* from {window_us[0]:g} to {window_us[1]:g} us the widest swing is {swing * 1e3:.4g} mV, at {node};"
+               f" nodes that moved over {noise.SETTLED_SWING * 1e3:g} mV there are seeded at their mean")
+    path.write_text("\n".join([comment] + lines) + "\n")
     return path
 
 
