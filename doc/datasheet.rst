@@ -62,8 +62,8 @@ The table below gives each figure as its lowest, typical and highest value
 over the three corners of the specification: typical (tt, 1.2 V, 27 C, VDDH
 3.3 V), slow_cold (ss, 1.08 V, -40 C, VDDH 3.0 V, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 125 C, VDDH 3.6 V, bcs). Every figure comes
-from the CI run of 2026-12-24 on a clean clone (``make test``, commit
-8fcd6aa). "Extracted" means that the first integrator's three drawn cells
+from the CI run of 2026-12-25 on a clean clone (``make test``, commit
+36f1cf2). "Extracted" means that the first integrator's three drawn cells
 are simulated from the merged extraction of ``make layout`` and every other
 block from its schematic with junction areas and estimated wire loads. "Model" means the
 real-number model of section 5 with the parameters of that run's block runs.
@@ -72,28 +72,32 @@ Where a row takes mismatch samples, the figure is the worst of ten.
 .. csv-table::
    :header: Parameter, Min, Typ, Max, Limit, Source
 
-   "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 73.16 dB, 77.09 dB, 77.09 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
-   "SNDR at -1 dBFS, 5 kHz", 65.52 dB, 77.11 dB, 79.82 dB, at least 70 dB (project; typical),"model, four seeds pooled"
-   "SNDR of a part trimmed at 27 C, at -40 and 125 C", 73.08 dB, "77.87, 73.73 dB", 73.78 dB, at least 70 dB (project), "model, four seeds pooled"
+   "SNDR at -6 dBFS, 5 kHz, 20 kHz band", 73.68 dB, 77.35 dB, 77.35 dB, at least 70 dB (stretch 76 dB), "model, four seeds pooled"
+   "SNDR at -1 dBFS, 5 kHz", 64.79 dB, 77.67 dB, 79.87 dB, at least 70 dB (project; typical),"model, four seeds pooled"
+   "SNDR of a part trimmed at 27 C, at -40 and 125 C", 72.94 dB, "77.23, 73.33 dB", 73.82 dB, at least 70 dB (project), "model, four seeds pooled"
    "Density at +0.5 FS, clocks 128 to 383", 0.7500, 0.7500, 0.7539, 0.735 to 0.765, "transistors, extracted"
-   "Model density minus transistor density, same clocks", -0.0039, +0.0039, +0.0039, -0.01 to +0.01, "model and transistors, extracted"
-   "Density error at -0.5, -0.25, +0.25 FS", 0, 0, 0.0039, at most 0.015 (typical), "transistors, extracted"
-   "Power from VDD and VDDH, +0.5 FS", 0.182 mW, 0.291 mW, 0.464 mW, at most 0.7 mW (typical), "transistors, extracted"
-   "Current in PD from VDD, VDDH, VREFP and VREFN", 0.0017 uA, 0.036 uA, 1.76 uA, at most 1 uA (project; typical), "transistors, extracted"
-   "Input noise at 125 C, 20 Hz to 20 kHz", 16.57 uV, 16.83 uV, 17.26 uV, at most 20 uV, "estimate from .noise, extracted"
-   "HD3 of the R1 pair at 250 mV, 10 samples", -87.14 dBc, -77.92 dBc, -73.88 dBc, at most -72 dBc, "transient sweep, extracted pair"
-   "f_u1 error after the 27 C trim", +0.46 %, +0.84 %, +1.43 %, -3 to +3 %, "tester procedure, extracted"
-   "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0008 %, -0.0006 %, +0.0003 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
-   OTA1 DC gain, 68.48 dB, 72.68 dB, 73.73 dB, at least 60 dB, "extracted ota1"
-   "OTA1 phase margin, differential, worse of normal and hold", 60.0 deg, 68.3 deg, 76.9 deg, at least 55 deg, "extracted ota1"
-   "OTA1 loop crossover in the integrator, normal mode", 8.99 MHz, 10.24 MHz, 11.03 MHz, at least 7.7 MHz (project), "extracted ota1"
-   OTA2 DC gain, 63.57 dB, 68.96 dB, 70.23 dB, at least 60 dB, schematic
-   "OTA2 phase margin, differential", 64.0 deg, 75.6 deg, 75.8 deg, at least 55 deg, schematic
-   "OTA2 loop crossover, also with the network at 125 C", 8.41 MHz, 12.79 MHz, 18.88 MHz, at least 7.7 MHz (project), schematic
+   "Model density minus transistor density, same clocks", 0, +0.0039, +0.0039, -0.01 to +0.01, "model and transistors, extracted"
+   "Density error at -0.5, -0.25, +0.25 FS", 0, 0, 0, at most 0.015 (typical), "transistors, extracted"
+   "Power from VDD and VDDH, +0.5 FS", 0.189 mW, 0.303 mW, 0.485 mW, at most 0.7 mW (typical), "transistors, extracted"
+   "Current in PD from VDD, VDDH, VREFP and VREFN", 0.0055 uA, 0.033 uA, 1.78 uA, at most 1 uA (project; typical), "transistors, extracted"
+   "Input noise at 125 C, 20 Hz to 20 kHz", 16.60 uV, 16.86 uV, 17.28 uV, at most 20 uV, "estimate from .noise, extracted"
+   "HD3 of the R1 pair at 250 mV, 10 samples", -87.15 dBc, -78.05 dBc, -73.83 dBc, at most -72 dBc, "transient sweep, extracted pair"
+   "f_u1 error after the 27 C trim", +0.46 %, +0.83 %, +1.34 %, -3 to +3 %, "tester procedure, extracted"
+   "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0008 %, -0.0006 %, -0.0004 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
+   "OTA1 DC gain, worse of normal and hold", 64.78 dB, 73.33 dB, 74.76 dB, at least 60 dB, "extracted ota1, top level"
+   "OTA1 phase margin, differential, worse of normal and hold", 57.8 deg, 66.9 deg, 77.8 deg, at least 55 deg, "extracted ota1, top level"
+   "OTA1 phase margin, common mode, worse of normal and hold", 58.7 deg, 61.0 deg, 61.6 deg, at least 55 deg, "extracted ota1, top level"
+   "OTA1 common mode at 1.08 V and 125 C, each corner's process", 56.0 deg, 56.7 deg, 57.1 deg, at least 55 deg (project), "extracted ota1, top level"
+   "OTA1 loop crossover in the integrator, normal mode", 8.83 MHz, 10.13 MHz, 10.90 MHz, at least 7.7 MHz (project), "extracted ota1, top level"
+   "OTA2 DC gain, worse of normal and hold", 64.14 dB, 69.06 dB, 71.47 dB, at least 60 dB, "schematic, top level"
+   "OTA2 phase margin, differential", 59.5 deg, 77.3 deg, 92.2 deg, at least 55 deg, "schematic, top level"
+   "OTA2 phase margin, common mode, worse of normal and hold", 61.2 deg, 66.8 deg, 68.5 deg, at least 55 deg, "schematic, top level"
+   "OTA2 common mode at 1.08 V and 125 C, each corner's process", 59.1 deg, 62.9 deg, 65.7 deg, at least 55 deg (project), "schematic, top level"
+   "OTA2 loop crossover, also with the network at 125 C", 9.84 MHz, 12.21 MHz, 12.21 MHz, at least 7.7 MHz (project), "schematic, top level"
    "DAC1 and DAC2 step, DFF edge to half the current", 2.19 ns, 2.19 ns, 2.71 ns, at most 10 ns (project), "dac_step, extracted"
-   "Linear range of integrator 1 and 2", "0.82, 0.90 VFS", "1.12, 1.01 VFS", "1.23, 1.05 VFS", at least 0.8 VFS (project), "integrator_range, extracted"
-   "Common modes settled after the supply ramp", 3.41 us, 3.55 us, 7.34 us, at most 10 us (project), "transistors, extracted"
-   "Common modes settled after a PD release", 3.91 us, 4.02 us, 6.94 us, at most 10 us (project), "transistors, extracted"
+   "Linear range of integrator 1 and 2", "0.81, 0.93 VFS", "1.10, 1.04 VFS", "1.21, 1.08 VFS", at least 0.8 VFS (project), "integrator_range, extracted"
+   "Common modes settled after the supply ramp", 3.08 us, 3.08 us, 7.29 us, at most 10 us (project), "transistors, extracted"
+   "Common modes settled after a PD release", 4.64 us, 4.64 us, 8.14 us, at most 10 us (project), "transistors, extracted"
    "Bias current after a slow ramp, -40 to 125 C", 3.43 uA, 5.00 uA, 7.38 uA, "3.3 to 7.9 uA (project), at least 1 uA", schematic
    "Bias settled within 2 % after the ramp and after a PD release", 1.70 us, 2.00 us, 2.32 us, "at most 3 us (project), 20 us", schematic
    Quantizer decision at 1 mV, 0.57 ns, 0.82 ns, 1.60 ns, at most 20 ns (project), schematic
@@ -118,23 +122,25 @@ corner in the table below.
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
    "Trim code of the corner's part (DC search at 27 C)", 18, 28, 5, not 0 or 31
-   "Model SNDR, seeds 1 to 4 alone", "77.2, 76.5, 77.7, 77.0 dB", "73.0, 73.5, 73.0, 73.2 dB", "75.8, 75.3, 75.7, 76.1 dB", ""
+   "Model SNDR, seeds 1 to 4 alone", "77.8, 77.5, 77.4, 76.8 dB", "74.4, 73.2, 73.3, 73.9 dB", "75.6, 76.4, 75.4, 75.1 dB", ""
    "Density at +0.5 FS, first and second half of the window", "0.750, 0.750", "0.758, 0.750", "0.750, 0.750", ""
-   "Peaks of integrator 1 and 2 at +0.5 FS, transistors (VFS)", "0.38, 0.29", "0.60, 0.55", "0.29, 0.23", ""
-   "Peaks of integrator 1 and 2 at -6 dBFS, model (VFS)", "0.39, 0.33", "0.68, 0.79", "0.27, 0.24", ""
-   "Longest run of equal bits at +0.5 FS, transistors and model", "5, 5", "8, 7", "5, 4", at most 6 (project)
-   "HD3 margin of the R1 pair to -72 dBc, 10 samples", 5.9 dB, 1.88 dB, 13.8 dB, ""
-   "f_u1 error after trim (tester code)", +0.84 % (19), +1.43 % (30), +0.46 % (6), -3 to +3 %
-   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.3 dBc (-40 C), at most -72 dBc (project)
-   "Model SNDR, fast part at -40 C and slow part at 125 C", "", 73.08 dB (125 C), 73.78 dB (-40 C), at least 70 dB (project)
-   "OTA1 phase margin, normal and hold mode", "72.4, 68.3 deg", "77.0, 76.9 deg", "65.3, 60.0 deg", at least 55 deg
-   "OTA1 phase margin, common mode", 61.9 deg, 56.6 deg, 61.7 deg, at least 55 deg
-   "OTA1 loop crossover, normal and hold mode", "10.2, 8.2 MHz", "11.0, 9.5 MHz", "9.0, 6.8 MHz", at least 7.7 MHz in normal mode (project)
-   "OTA1 current, 5 uA bench bias", 168 uA, 162 uA, 171 uA, ""
-   "OTA2 phase margin, common mode", 78.0 deg, 82.7 deg, 65.0 deg, at least 55 deg
-   "OTA2 loop crossover, at the corner and with the network at 125 C", "12.8, 9.0 MHz", "18.9, 8.4 MHz", "9.5, 9.5 MHz", at least 7.7 MHz (project)
-   "Path delay, DFF edge to half the change of integrator 1 and 2's slope", "13.9, 9.5 ns", "12.4, 8.8 ns", "18.0, 12.0 ns", ""
-   "T-network against 543/75 Rdac1", -0.05 %, +1.73 %, -0.52 %, -3 to +3 % (project)
+   "Peaks of integrator 1 and 2 at +0.5 FS, transistors (VFS)", "0.37, 0.28", "0.68, 0.69", "0.29, 0.23", ""
+   "Peaks of integrator 1 and 2 at -6 dBFS, model (VFS)", "0.39, 0.33", "0.68, 0.77", "0.27, 0.24", ""
+   "Longest run of equal bits at +0.5 FS, transistors and model", "5, 5", "10, 7", "5, 5", at most 6 (project)
+   "HD3 margin of the R1 pair to -72 dBc, 10 samples", 6.05 dB, 1.83 dB, 13.75 dB, ""
+   "f_u1 error after trim (tester code)", +0.83 % (19), +1.34 % (30), +0.46 % (6), -3 to +3 %
+   "HD3, fast part at -40 C and slow part at 125 C, 10 samples", "", -78.4 dBc (125 C), -74.8 dBc (-40 C), at most -72 dBc (project)
+   "Model SNDR, fast part at -40 C and slow part at 125 C", "", 72.94 dB (125 C), 73.82 dB (-40 C), at least 70 dB (project)
+   "OTA1 phase margin, normal and hold mode", "71.1, 66.9 deg", "79.5, 77.8 deg", "61.0, 57.8 deg", at least 55 deg
+   "OTA1 phase margin, common mode, normal and hold", "63.2, 61.0 deg", "63.5, 58.7 deg", "62.7, 61.6 deg", at least 55 deg
+   "The same at the corner's process, 1.08 V and 125 C", "58.3, 56.7 deg", "59.1, 57.1 deg", "57.1, 56.0 deg", at least 55 deg (project)
+   "OTA1 loop crossover, normal and hold mode", "10.1, 7.9 MHz", "8.8, 7.3 MHz", "10.9, 8.1 MHz", at least 7.7 MHz in normal mode (project)
+   "OTA1 current on the bias block's current", 175 uA, 119 uA, 258 uA, ""
+   "OTA2 phase margin, common mode, normal and hold", "67.4, 66.8 deg", "68.7, 68.5 deg", "62.3, 61.2 deg", at least 55 deg
+   "The same at the corner's process, 1.08 V and 125 C", "64.3, 62.9 deg", "67.0, 65.7 deg", "60.6, 59.1 deg", at least 55 deg (project)
+   "OTA2 loop crossover, at the corner and with the network at 125 C", "12.2, 10.8 MHz", "10.9, 9.8 MHz", "11.6, 11.6 MHz", at least 7.7 MHz (project)
+   "Path delay, DFF edge to half the change of integrator 1 and 2's slope", "14.2, 9.5 ns", "12.7, 8.2 ns", "18.6, 13.1 ns", ""
+   "T-network against 543/75 Rdac1", -0.56 %, +1.15 %, -0.87 %, -3 to +3 % (project)
    "Bias current at -40 and 125 C", "3.93, 6.53 uA", "3.43, 5.81 uA", "4.54, 7.38 uA", 3.3 to 7.9 uA (project)
    "Bias settling after the ramp and after a PD release", "2.0, 1.9 us", "2.3, 2.2 us", "1.7, 1.7 us", at most 3 us (project)
    Worst DAC switch as a share of its DAC resistor, 0.26 %, 0.74 %, 0.29 %, at most 1 % (project)
@@ -169,13 +175,13 @@ below gives the figures of the CI run of section 3.1 at each corner.
 .. csv-table::
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
-   "PD current from VDD, VDDH, VREFP and VREFN", 0.036 uA, 0.0017 uA, 1.76 uA, at most 1 uA (project; typical)
-   "of which from VDD", 0.034 uA, 0.0012 uA, 1.65 uA, ""
+   "PD current from VDD, VDDH, VREFP and VREFN", 0.033 uA, 0.0055 uA, 1.78 uA, at most 1 uA (project; typical)
+   "of which from VDD", 0.032 uA, 0.0050 uA, 1.67 uA, ""
    "Current from VDDH in PD, gate reference alone", 0.00004 uA, 0.00003 uA, 0.0041 uA, at most 0.2 uA (project; typical)
-   "Density over the 4 us before PD, zero input", 0.462, 0.508, 0.492, ""
+   "Density over the 4 us before PD, zero input", 0.462, 0.462, 0.492, ""
    "Bias settled within 2 %, after the ramp and after a PD release", "2.0, 1.9 us", "2.3, 2.2 us", "1.7, 1.7 us", at most 3 us (project)
    "SU pulse, power-up and longest", "3.7, 3.7 us", "4.8, 4.8 us", "2.9, 3.0 us", "at least 1.5 us, at most 6 us (project)"
-   "Common modes within 10 mV, after the ramp and after a PD release", "3.55, 4.02 us", "3.41, 3.91 us", "7.34, 6.94 us", at most 10 us (project)
+   "Common modes within 10 mV, after the ramp and after a PD release", "3.08, 4.64 us", "4.12, 8.14 us", "7.29, 6.77 us", at most 10 us (project)
    "VG settled after a PD release", 12.3 us, 14.2 us, 9.1 us, at most 15 us (project)
 
 The PD current is the sum of the magnitudes of the mean currents from VDD,
@@ -184,10 +190,11 @@ transient (trim code 16, zero input). The logic is not in that bench. Its
 leakage from the flow's power report is 1.29 uW at the slow Liberty corner
 (1.08 V, 125 C) and 0.74 uW at the fast corner (1.32 V, -40 C).
 logic_flow prints the larger of each corner's power over its Liberty
-supply, 1.19 uA at the slow corner in the CI run of commit 8fcd6aa. The cases below were
-run once at the typical corner by ``signoff sim`` on 2026-12-24 with the pd
-bench's parameters, before OTA1's common-mode tail went from 5.5 to 5.25 uA,
-and each ran before PD rose.
+supply, 1.19 uA at the slow corner in the CI run of section 3.1. The cases
+below were run once at the typical corner by ``signoff sim`` on 2026-12-24
+with the pd bench's parameters, before OTA1's common-mode tail went from 5.5
+to 5.25 uA and before the common-mode loops were mended, and each ran
+before PD rose.
 
 .. csv-table::
    :header: Case, PD current, Density over the 4 us before PD
@@ -222,11 +229,11 @@ given beside the devices. The blocks are listed in the table below.
    :header: Block, Contents
 
    int1_resistors, "R1 and Rdac1 chains, drawn"
-   ota1, "two-stage PMOS-input OTA, 400u/4u input pair, cascoded NMOS loads, 60 uA tail, 45 uA a side in the output stage, 5.75 pF compensation into the cascode sources, a replica that SU ties to the load gates at start-up, drawn"
+   ota1, "two-stage PMOS-input OTA, 400u/4u input pair, cascoded NMOS loads, 60 uA tail, 45 uA a side in the output stage, 5.75 pF compensation into the cascode sources, resistive-sense common-mode feedback with a 15.75 uA amplifier on 6u/2u devices and 10 pF on the load-gate filter, a replica that SU ties to the load gates at start-up, drawn"
    int1_capacitors, "C1 as two matched cap_cmim arrays, drawn"
    integrator1, "the three drawn cells, the HOLD test switches and the wire loads that join the cells"
    int2_resistors, "R2 and Rz chains and the Rdac2 T-network"
-   ota2, "two-stage Miller OTA, 16u/1.6u input pair on a 10 uA tail, 3u/3u loads mostly behind 6 Mohm, which SU shorts at start-up, 15 uA output stage, 0.47 pF Miller with 29 kohm zero"
+   ota2, "two-stage Miller OTA, 16u/1.6u input pair on a 10 uA tail of two stacked 40u/1u devices, 1u/2u steering devices on VCM, 3u/3u loads mostly behind 6 Mohm and 1 pF, which SU shorts at start-up, resistive-sense common-mode feedback, 15 uA output stage, 0.47 pF Miller with 29 kohm zero"
    integrator2, "ota2, int2_resistors and C2"
    quantizer, "PMOS StrongArm, NOR SR latch, falling-edge master-slave flip-flop"
    dac, "reference transmission gates with NOR drivers, DAC2 switches of their own for the T, HOLD opens every switch"
@@ -294,23 +301,23 @@ other blocks schematic, no mismatch).
    "C1 (pF)", 15.35, 16.88, 13.83
    "R2 (kohm)", 148.9, 100.6, 234.5
    "Rdac2, small-signal T (kohm)", 540, 365, 850
-   "T against 543/75 Rdac1, DAC steps (%)", -0.05, 1.36, -0.70
+   "T against 543/75 Rdac1, DAC steps (%)", -0.56, 0.92, -1.13
    "Rz (kohm)", 37.2, 25.2, 58.6
    "C2 (pF)", 3.83, 4.22, 3.45
    "k2 of the pair (1/V)", -5.7e-06, -4.1e-06, -1.1e-05
    "k3 of the pair (1/V2)", -0.0077, -0.0125, -0.0028
-   "Input noise at the corner's temperature (uV)", 12.36, 9.49, 17.26
+   "Input noise at the corner's temperature (uV)", 12.36, 9.49, 17.28
    "DAC-to-input gain ratio", 0.9969, 0.9928, 0.9978
    "OTA1 DC gain (dB)", 73.0, 73.4, 69.2
-   "OTA1 loop unity gain (MHz)", 10.24, 10.99, 9.02
+   "OTA1 loop unity gain (MHz)", 10.30, 11.07, 9.04
    "OTA2 DC gain (dB)", 69.0, 70.2, 63.6
-   "OTA2 loop unity gain (MHz)", 12.80, 20.29, 9.27
-   "Integrator 1 linear range, + and - (V)", "0.561, -0.560", "0.639, -0.618", "0.408, -0.407"
-   "Integrator 2 linear range, + and - (V)", "0.504, -0.505", "0.522, -0.522", "0.453, -0.453"
+   "OTA2 loop unity gain (MHz)", 12.50, 19.63, 9.13
+   "Integrator 1 linear range, + and - (V)", "0.548, -0.555", "0.626, -0.611", "0.404, -0.406"
+   "Integrator 2 linear range, + and - (V)", "0.520, -0.521", "0.533, -0.535", "0.467, -0.467"
    "DAC1 step, rise and fall (ns)", "2.18, 2.19", "2.52, 2.55", "2.52, 2.50"
-   "DAC2 step, rise and fall (ns)", "2.18, 2.19", "2.49, 2.53", "2.52, 2.50"
-   "Integrator 1 path delay, rise and fall (ns)", "13.8, 13.9", "12.2, 12.3", "18.0, 18.2"
-   "Integrator 2 path delay, rise and fall (ns)", "9.5, 9.5", "8.2, 8.2", "13.0, 13.1"
+   "DAC2 step, rise and fall (ns)", "2.19, 2.19", "2.49, 2.53", "2.52, 2.51"
+   "Integrator 1 path delay, rise and fall (ns)", "14.1, 14.2", "12.5, 12.7", "18.4, 18.6"
+   "Integrator 2 path delay, rise and fall (ns)", "9.5, 9.5", "8.2, 8.2", "13.1, 13.1"
 
 The resistances are small-signal values at the corner's temperature. C1 and
 C2 follow the capacitor corner. k2 and k3 come from a seventh-order fit of a
@@ -318,7 +325,7 @@ transient ramp of the pair on the gate generator, limited to +-0.45 V. The
 linear range is the output at which a DC ramp's slope leaves 10 % of its
 value at zero output. The DAC steps and path delays come from dac_step at
 the trimmed VG, with both integrators closed around their OTAs. The loop's
-total delay is thus 0.5 Ts plus 12 to 18 ns (0.56 to 0.59 Ts) through
+total delay is thus 0.5 Ts plus 12 to 19 ns (0.56 to 0.60 Ts) through
 integrator 1 and plus 8 to 13 ns (0.54 to 0.57 Ts) through integrator 2,
 against 43 to 100 ns of DAC2 step alone before the T-network. The DAC offset
 is zero without mismatch.
@@ -336,12 +343,12 @@ which holds PD high from 12 to 17 us.
 .. csv-table::
    :header: Figure, typical, slow_cold, fast_hot, Limit
 
-   "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.09 dB, 73.16 dB, 75.72 dB, at least 70 dB (stretch 76 dB)
-   "SNDR at -1 dBFS and 5 kHz, four seeds pooled", 77.11 dB, 65.52 dB, 79.82 dB, at least 70 dB at typical (project)
-   "SNDR of the part at -40 C and at 125 C", "77.87, 73.73 dB", "-, 73.08 dB", "73.78 dB, -", at least 70 dB (project)
+   "SNDR at -6 dBFS and 5 kHz, four seeds pooled", 77.35 dB, 73.68 dB, 75.59 dB, at least 70 dB (stretch 76 dB)
+   "SNDR at -1 dBFS and 5 kHz, four seeds pooled", 77.67 dB, 64.79 dB, 79.87 dB, at least 70 dB at typical (project)
+   "SNDR of the part at -40 C and at 125 C", "77.23, 73.33 dB", "-, 72.94 dB", "73.82 dB, -", at least 70 dB (project)
    "Density at +0.5 FS, model", 0.7539, 0.7500, 0.7500, ""
-   "Density at +0.5 FS, transistors (extracted)", 0.7500, 0.7539, 0.7500, 0.735 to 0.765
-   "Model minus transistors", +0.0039, -0.0039, 0, -0.01 to +0.01
+   "Density at +0.5 FS, transistors (extracted)", 0.7500, 0.7500, 0.7500, 0.735 to 0.765
+   "Model minus transistors", +0.0039, 0, 0, -0.01 to +0.01
 
 The delay sweep (``make delay-sweep``, doc/records/delay_sweep.txt) runs the
 model at its design values with ideal OTAs and the whole excess delay in
@@ -354,16 +361,17 @@ the ideal loop's longest run of equal bits at +0.5 FS, 5, on which the idle
 run row is set.
 
 The plots below come from ``make model-records`` (doc/records/model_records.txt),
-which runs one seed per point with the parameters of section 5.2. The first
-shows the spectrum at the typical corner at -6 dBFS.
+which runs one seed per point with the parameters of the model bench of the
+CI run of commit 8fcd6aa, before the common-mode loops were mended; it has
+not been rerun since (listed). The first shows the spectrum at the typical
+corner at -6 dBFS.
 
 .. image:: model_spectrum.png
 
 SNDR against input level and against k, at each corner's own parameters, is
-shown below, with the parameters of the model bench of the CI run of section
-3.1. SNDR is highest between -12 and -1 dBFS (77.9 dB at typical, 77.0 dB
-at slow_cold and 79.9 dB at fast_hot in this single-seed record). At -1 dBFS
-it is 77.5, 61.6 and 79.9 dB. The k sweep multiplies every triode
+shown below, with the same parameters. SNDR is highest between -12 and -1
+dBFS (77.9 dB at typical, 77.0 dB at slow_cold and 79.9 dB at fast_hot in
+this single-seed record). At -1 dBFS it is 77.5, 61.6 and 79.9 dB. The k sweep multiplies every triode
 conductance of the corner's part, as temperature does after a 27 C trim. At
 the typical part SNDR is below 70 dB only at k = 0.6, 1.55 and 1.6 (61.4 dB
 at 1.6). The slow_cold part, already at -40 C, falls below 70 dB above
@@ -570,8 +578,8 @@ OTA1, the first integrator's triode chains and C1 are drawn by
 ``layout/integrator1.tcl`` from the kit's device generators in Magic, and
 ``make layout`` writes their GDS into ``build/gds``. The GDS is never
 committed. The cells are listed in the table below with the outline areas
-that LVS reports in the CI run of 2026-12-24 (signoff run of the integrator1
-configuration) and the wiring capacitance of each extracted cell. The
+that LVS reports in the CI run of section 3.1 (signoff run of the
+integrator1 configuration) and the wiring capacitance of each extracted cell. The
 outline of ota1 is read from its GDS.
 
 .. csv-table::
@@ -579,7 +587,7 @@ outline of ota1 is read from its GDS.
 
    int1_resistors, 84.7 x 14.7, 1248, 51, 16
    int1_capacitors, 114.2 x 213.2, 24347, 256, 8
-   ota1, 295.2 x 438.2, 129376, 3408, 32
+   ota1, 341.6 x 512.4, 175036, 4279, 53
 
 int1_resistors splits every four-unit chain of R1 and Rdac1 into two
 two-unit halves and places the eight halves in one common-centroid row under
@@ -615,41 +623,45 @@ held at 2.05 V against temperature (``make k3-sweep``, schematic chain pair).
 .. image:: triode_temperature.png
 
 Both ends of temperature cost SNDR. At fast_hot the triode resistors are
-about 57 % above their typical value and OTA1's loop crosses at 9.0 MHz. At
-slow_cold the loop coefficients are about 1.48 times their typical value,
-and the second integrator reaches 0.79 VFS at -6 dBFS in the model. The
-model gives 75.72 dB at fast_hot and 73.16 dB at slow_cold against 77.09 dB
-at typical (CI run of section 3.1). The k sweep of section 5 shows how SNDR
-falls at both ends of k.
+about 57 % above their typical value and OTA1's loop crosses at 10.9 MHz on
+the bias block's 7.4 uA. At slow_cold the loop coefficients are about 1.48
+times their typical value, and the second integrator reaches 0.77 VFS at -6
+dBFS in the model. The model gives 75.59 dB at fast_hot and 73.68 dB at
+slow_cold against 77.35 dB at typical (CI run of section 3.1). The k sweep
+of section 5 shows how SNDR falls at both ends of k.
 
-Each integrator answers a DAC edge 9 to 18 ns after the half-clock delay
+Each integrator answers a DAC edge 8 to 19 ns after the half-clock delay
 (the path delays of section 5.2). At +0.5 FS the bitstream at slow_cold
-holds runs of up to 8 ones between runs of one or two zeros, against 5 at
-typical and fast_hot and the ideal loop's 5. The model with the slow_cold
-part's block runs gives 7. The model carries the measured delays and agrees
+holds runs of up to 10 ones between runs of two or three zeros, in bursts
+when both integrators swing out to about 0.68 VFS, against 5 at typical and
+fast_hot and the ideal loop's 5. The model with the slow_cold part's block
+runs gives 7. The model carries the measured delays and agrees
 with the transistors' density within one count at every corner.
 
 The start-up pulse SU ties OTA1's load gates to a fast replica and shorts
-OTA2's load filter, so both common modes settle within 10 mV 3.4 to 7.3 us
-after the supply ramp and 3.9 to 6.9 us after a PD release. VG
-settles 9.1 to 14.2 us after either. The density rows count from clock 128
+OTA2's load filter, so both common modes settle within 10 mV 3.1 to 7.3 us
+after the supply ramp and 4.6 to 8.1 us after a PD release. VG settles 9.1
+to 14.2 us after either. The density rows count from clock 128
 (25 us), and a user must allow 25 us from the supply ramp or a PD release
 to the first valid bit.
 
-At fast_hot OTA1 follows to 0.82 VFS (integrator_range), above the 0.8 VFS
-that the loop was planned for. At slow_cold the integrators reach 0.60 and
-0.55 VFS at +0.5 FS on the transistors, within their linear ranges of 1.23
-and 1.05 VFS there.
+At fast_hot OTA1 follows to 0.81 VFS (integrator_range), above the 0.8 VFS
+that the loop was planned for. At slow_cold the integrators reach 0.68 and
+0.69 VFS at +0.5 FS on the transistors, within their linear ranges of 1.21
+and 1.08 VFS there.
 
 The largest step of the gate string is 2.10 % at slow_cold, against the 2 %
 of the project row. The span from 1.78 to 2.35 V that the trim needs over
 process, capacitor corners and the reference's mismatch takes 31 steps of
 that size at ss and -40 C. Three attempts are recorded in the pending list.
 
-At the crossing of a fast part, wcs capacitors and -40 C, OTA1 kept 54.4
-deg of phase margin against 55 in the crossings record, which was made on
-an earlier design and has not been rerun (listed). The ota1 layout is large
-(0.155 mm2). It is drawn in device rows with a routing channel above and
+The crossings record, made on the mended common-mode loops, finds two
+misses beside the string's steps. OTA1 at ss transistors with
+low-capacitance passives, 1.08 V and 125 C keeps 54.1 deg of common-mode
+margin in normal mode and 52.9 deg in HOLD, with 59.3 dB of DC gain and its
+output common mode at 0.254 V, and the bias block of a fast part with
+high-capacitance passives at -40 C settles 10.02 us after the supply ramp
+against 3 us. Both are listed. The ota1 layout is large (0.175 mm2). It is drawn in device rows with a routing channel above and
 below each row and one Metal4 trunk for each net, and it has not been
 compacted.
 
@@ -662,14 +674,15 @@ extraction of ``make layout``. The integrator1 configuration signs off with
 zero DRC errors, an LVS match of all three drawn cells, its pair's HD3 met
 and its planted layout fault caught. The modulator configuration meets every
 binding row. The project rows idle_run_length and gate_step are missed and
-listed with their best figures and attempts, and all six planted faults are
-caught. The stretch rows are printed and gate nothing. ota1_loop and
-ota2_loop were run at eight crossings of the ranges with ``signoff sim``
-before PD and the start-up pulse, but ``make crossings`` and ``make
-mismatch`` were not rerun on this design, so the crossings and mismatch
-record (``crossings.rst``) still describes an earlier design. The model's
-long sweeps are recorded by ``make model-records`` with the parameters of
-the CI run's model bench, with no mismatch. Only ota1 and the first
+listed with their best figures and attempts. Five of the six planted faults
+are caught; the crossed Miller capacitors of ota1 are caught at typical and
+fast_hot, but at slow_cold the faulted OTA oscillates through the loop
+bench's power-up and no operating point is found, so that fault is listed.
+The stretch rows are printed and gate nothing. ``make crossings`` was run on
+the mended common-mode loops (``crossings.rst``); ``make mismatch`` was not
+rerun on this design, so the mismatch record describes an earlier design.
+The model's long sweeps of ``make model-records`` hold the parameters of the
+CI run of commit 8fcd6aa and were not rerun. Only ota1 and the first
 integrator's passives are drawn, and the logic is placed and routed by the
 flow. The other blocks are simulated from their schematics. Every open item
 is in ``signoff/pending``.

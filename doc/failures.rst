@@ -811,3 +811,95 @@ are set against the CI run of commit ef9473a.
        another draw of the four seeds (73.36 to 74.30 dB a seed). A
        ``signoff sim`` run of the same commit on the working tree gave
        73.86 dB with seeds of 73.46 to 74.58 dB.
+
+7. Figures that moved with the mended common-mode loops
+=======================================================
+
+The CI run of 2026-12-25 on commit 36f1cf2 ran the mended OTAs (section 1)
+with the loop benches at the top level (section 2). Its figures are set
+against the CI run of commit 8fcd6aa in the table below; every other figure
+that both runs measured is the same. "Not separated" means that no run of
+its own took the change apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Row
+     - 8fcd6aa to 36f1cf2
+     - Reason
+   * - ota1_gain, ota1_phase_margin, ota1_crossover
+     - 68.48 to 64.78 dB and 60.0 to 57.8 deg at fast_hot; crossover
+       11.03 to 8.83 MHz at slow_cold and 8.99 to 10.90 MHz at fast_hot
+     - The bench changed. OTA1 now runs on the bias block's current at the
+       corner (7.38 uA at fast_hot, 3.43 uA at slow_cold) in place of an
+       ideal 5 uA, so the crossover follows the current, and at fast_hot
+       the output resistance and the margin fall with it. The circuit
+       change's own share was not separated.
+   * - ota1_cm_phase_margin, ota2_cm_phase_margin
+     - 56.56 to 58.69 deg (OTA1, slow_cold) and 65.01 to 61.16 deg (OTA2,
+       fast_hot)
+     - The old figures came from a single voltage injection, which read 4
+       to 11 deg high (section 2); the new ones are exact double-injection
+       figures of the mended loops.
+   * - ota2_phase_margin, ota2_crossover
+     - 64.02 to 59.54 deg at fast_hot; crossover 9.55 to 11.61 MHz at
+       fast_hot and 18.88 to 10.91 MHz at slow_cold
+     - The same change of bench: OTA2 on 7.38 uA crosses higher at fast_hot
+       and keeps less margin, and on 3.43 uA at slow_cold crosses lower.
+       Not separated from the circuit change.
+   * - int1_range
+     - 0.8214 to 0.8132 VFS at fast_hot
+     - Harness runs of the OTA1 steps before the CI run gave 0.8205 with
+       the 6u/2u CMFB pair, 0.8173 with the CMFB amplifier at three times
+       its current and 0.8132 with the 10 pF on bg. How each step takes
+       from the range was not analysed. The row holds.
+   * - loop_settling, pd_release_settling
+     - 3.41 to 4.12 us and 3.91 to 8.14 us at slow_cold, 4.02 to 4.64 us
+       after a PD release at typical
+     - OTA1's load gates now sit on 10 pF behind the 190 kohm tie, a time
+       constant near 2 us that is longer with the slow_cold resistors, and
+       the common mode follows bg after SU releases it. Not separated by a
+       run of its own; both rows hold within their 10 us.
+   * - idle_run_length
+     - 8 to 10 at slow_cold
+     - The change of either OTA moves it. half_scale at slow_cold by
+       ``signoff sim`` on 2026-12-25 gave 8 (peaks 0.60 and 0.55 VFS) at
+       commit 97b7a3f, 10 (0.67, 0.63 VFS) with the mended ota1 and the old
+       ota2, 10 (0.68, 0.68 VFS) with the old ota1 and the mended ota2, and
+       10 (0.68, 0.69 VFS) at commit 36f1cf2, as in the CI run. The runs of
+       10 come in bursts when both integrators swing out; the model with the
+       new block runs still gives 7. The pattern at +0.5 FS at the cold end
+       of k is this sensitive to small changes of either OTA, and the
+       binding common-mode rows that the change mends come first. The row
+       stays open, with its new figure.
+   * - total_power
+     - 0.291 to 0.303 mW at typical
+     - OTA1's CMFB amplifier draws 15.75 uA in place of 5.25 uA, 12.6 uW
+       more at 1.2 V.
+   * - input_noise
+     - 16.83 to 16.86, 16.57 to 16.60 and 17.26 to 17.28 uV
+     - Not separated; the CMFB amplifier's devices are the new noise
+       sources of the change.
+   * - pd_current, pd_current_stretch
+     - 0.0017 to 0.0055 uA at slow_cold, 1.76 to 1.78 uA at fast_hot
+       (0.036 to 0.033 uA at typical)
+     - Not separated; OTA1's CMFB devices are three times wider.
+   * - dac2_ratio_error
+     - -0.05 to -0.56 % at typical and -0.52 to -0.87 % at fast_hot (+1.73
+       to +1.15 % at slow_cold)
+     - Not separated. The row holds.
+   * - model_sndr, model_temperature rows, model_sndr_m1dbfs_stretch
+     - 75.72 to 75.59 dB at fast_hot; 73.73 to 73.33 and 77.87 to 77.23 dB
+       for the typical part at 125 and -40 C; 73.08 to 72.94 dB for the
+       slow part at 125 C; 65.52 to 64.79 dB at -1 dBFS at slow_cold
+     - The block runs that set the model moved a little (path delays of
+       integrator 1 by 0.3 ns, OTA2's loop unity gain at slow_cold from
+       20.3 to 19.6 MHz), and the chaotic bitstream turns that into another
+       draw of the four seeds, which spread by about 1 dB at each corner.
+       Every gating row holds.
+   * - pair_hd3
+     - -73.88 to -73.83 dBc (linearity) and -73.85 to -73.94 dBc
+       (integrator1's pair_linearity), slow_cold
+     - Not analysed. Both benches hold only int1_resistors and the gate
+       generator, which did not change. The rows hold.

@@ -26,7 +26,7 @@ bias: beta multiplier with start-up          vcm: rppd midpoint of VREFP and VRE
 ## Results
 
 The table below holds every row of the modulator configuration as the CI run
-of 2026-12-24 on a clean clone of commit 8fcd6aa measured it (`signoff run
+of 2026-12-25 on a clean clone of commit 36f1cf2 measured it (`signoff run
 signoff/modulator.toml`, from `.ci/run` with an empty HOME). The first
 integrator's three drawn cells (int1_resistors, int1_capacitors, ota1) are
 simulated in every modulator bench from the merged extraction that `make
@@ -36,55 +36,58 @@ configuration come from the same run, on the same extraction. The model rows
 come from the real-number model with the parameters of that run's block
 runs, and the logic rows from the RTL in Icarus and the routed logic. Rows
 marked open or listed are in `signoff/pending`. The run ended SIGNOFF OPEN
-for the modulator, with idle_run_length and gate_step open, and SIGNOFF PASS
-for integrator1. It ran the circuits of the CI run of commit be8ce83, and
-every figure that both runs measured is the same except
-model_sndr_m1dbfs_stretch at slow_cold (64.41 to 65.52 dB); the clip deck
-of integrator_range and of the model now starts from a power-up transient
-(Design failures, sections 2 and 6).
+for the modulator, with idle_run_length, gate_step and the ota1 fault open,
+and SIGNOFF PASS for integrator1. The OTA rows come from both integrators
+at the top level, each OTA on the bias block's current and VG at the
+corner's trimmed code, with the common-mode loops broken by double
+injection at the CMFB sense gate. The figures that moved against the CI run
+of commit 8fcd6aa are set out in the failure log (Design failures,
+section 7).
 
 | Row (bench) | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | density_half_scale (half_scale, clocks 128 to 383) | 0.735 to 0.765 | 0.7539 (0.7500 typical and fast_hot) | slow_cold | extracted first integrator | met |
-| transfer_typical (transfer) | at most 0.015 | 0.0039 at -0.5 FS (0 at -0.25 and +0.25 FS) | typical | extracted first integrator | met |
-| total_power (half_scale) | at most 0.7 mW | 0.291 mW | typical | extracted first integrator | met |
-| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -73.88 dBc (-87.14 dBc best) | slow_cold | extracted pair | met |
-| ota1_gain (ota1_loop) | at least 60 dB | 68.48 dB (73.73 slow_cold) | fast_hot | extracted ota1 | met |
-| ota1_phase_margin | at least 55 deg | 60.0 deg | fast_hot | extracted ota1 | met |
-| ota1_cm_phase_margin | at least 55 deg | 56.56 deg | slow_cold | extracted ota1 | met |
-| ota2_gain (ota2_loop) | at least 60 dB | 63.57 dB (68.96 typical) | fast_hot | schematic | met |
-| ota2_phase_margin | at least 55 deg | 64.02 deg | fast_hot | schematic | met |
-| ota2_cm_phase_margin | at least 55 deg | 65.01 deg | fast_hot | schematic | met |
+| transfer_typical (transfer) | at most 0.015 | 0 at -0.5, -0.25 and +0.25 FS | typical | extracted first integrator | met |
+| total_power (half_scale) | at most 0.7 mW | 0.303 mW | typical | extracted first integrator | met |
+| pair_hd3 (linearity, 10 samples) | at most -72 dBc | -73.83 dBc (-87.15 dBc best) | slow_cold | extracted pair | met |
+| ota1_gain (ota1_loop, worse of normal and hold) | at least 60 dB | 64.78 dB (73.33 typical, 74.76 slow_cold) | fast_hot | extracted ota1 | met |
+| ota1_phase_margin | at least 55 deg | 57.83 deg in HOLD (66.9 typical) | fast_hot | extracted ota1 | met |
+| ota1_cm_phase_margin | at least 55 deg | 58.69 deg in HOLD (61.04 typical, 61.64 fast_hot) | slow_cold | extracted ota1 | met |
+| ota1_cm_hot_low_supply (ota1_loop, project, 1.08 V, 125 C) | at least 55 deg | 56.0 deg in HOLD (56.71 tt, 57.09 ss) | ff | extracted ota1 | met |
+| ota2_gain (ota2_loop, worse of normal and hold) | at least 60 dB | 64.14 dB (69.06 typical) | fast_hot | schematic | met |
+| ota2_phase_margin | at least 55 deg | 59.54 deg (77.29 typical) | fast_hot | schematic | met |
+| ota2_cm_phase_margin | at least 55 deg | 61.16 deg in HOLD (66.78 typical) | fast_hot | schematic | met |
+| ota2_cm_hot_low_supply (ota2_loop, project, 1.08 V, 125 C) | at least 55 deg | 59.06 deg in HOLD (62.85 tt, 65.71 ss) | ff | schematic | met |
 | bias_startup_current (bias_startup) | at least 1 uA | 3.43 uA | slow_cold | schematic | met |
 | bias_startup_settle | at most 20 us | 2.32 us | slow_cold | schematic | met |
-| ugf_after_trim (trim) | -3 to +3 % | +1.43 % (+0.84 typical, +0.46 fast_hot) | slow_cold | extracted first integrator | met |
-| input_noise (noise, 125 C) | at most 20 uV | 17.26 uV (16.57 to 17.26) | fast_hot | extracted first integrator | met |
-| model_sndr (model, four seeds pooled) | at least 70 dB | 73.16 dB (77.09 typical, 75.72 fast_hot) | slow_cold | model | met |
-| model_sndr_stretch (printed, gates nothing) | at least 76 dB | 73.16 dB (75.72 fast_hot) | slow_cold | model | missed at slow_cold and fast_hot, listed |
-| model_agreement (model) | -0.01 to +0.01 | +0.0039 at typical, -0.0039 at slow_cold, 0 at fast_hot | | model against extracted first integrator | met |
+| ugf_after_trim (trim) | -3 to +3 % | +1.34 % (+0.83 typical, +0.46 fast_hot) | slow_cold | extracted first integrator | met |
+| input_noise (noise, 125 C) | at most 20 uV | 17.28 uV (16.60 to 17.28) | fast_hot | extracted first integrator | met |
+| model_sndr (model, four seeds pooled) | at least 70 dB | 73.68 dB (77.35 typical, 75.59 fast_hot) | slow_cold | model | met |
+| model_sndr_stretch (printed, gates nothing) | at least 76 dB | 73.68 dB (75.59 fast_hot) | slow_cold | model | missed at slow_cold and fast_hot, listed |
+| model_agreement (model) | -0.01 to +0.01 | +0.0039 at typical, 0 at slow_cold and fast_hot | | model against extracted first integrator | met |
 | logic_bench_failures (logic_bench) | 0 | 0 | | RTL and model in Icarus | met |
 | logic_reset_unknowns (logic_reset) | 0 | 0 | | RTL in Icarus | met |
 | logic_setup_slack (logic_flow) | at least 0 | 74.24 ns | slow Liberty, 5 % derate | routed logic | met |
 | logic_hold_slack (logic_flow) | at least 0 | 0.120 ns | fast Liberty, 5 % derate | routed logic | met |
 | logic_derate (logic_flow) | at least 5 % | 5 % | | routed logic | met |
 | logic_route_violations (logic_flow) | 0 | 0 | | routed logic | met |
-| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.27 dBc | fast_hot part at -40 C | extracted pair | met |
-| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.39 dBc | slow_cold part at 125 C | extracted pair | met |
-| ota1_crossover (project) | at least 7.7 MHz | 8.99 MHz (10.24 typical, 11.03 slow_cold) | fast_hot | extracted ota1 | met |
-| ota2_crossover (project) | at least 7.7 MHz | 9.55 MHz (12.79 typical, 18.88 slow_cold) | fast_hot | schematic | met |
-| ota2_hot_network_crossover, _phase_margin (project) | at least 7.7 MHz, 55 deg | 8.41 MHz, 64.02 deg | each corner's process at 125 C | schematic | met |
+| pair_hd3_fast_cold (project, 10 samples) | at most -72 dBc | -74.84 dBc | fast_hot part at -40 C | extracted pair | met |
+| pair_hd3_slow_hot (project, 10 samples) | at most -72 dBc | -78.41 dBc | slow_cold part at 125 C | extracted pair | met |
+| ota1_crossover (project) | at least 7.7 MHz | 8.83 MHz (10.13 typical, 10.90 fast_hot) | slow_cold | extracted ota1 | met |
+| ota2_crossover (project) | at least 7.7 MHz | 10.91 MHz (12.21 typical, 11.61 fast_hot) | slow_cold | schematic | met |
+| ota2_hot_network_crossover, _phase_margin (project) | at least 7.7 MHz, 55 deg | 9.84 MHz (ss), 59.54 deg (ff) | each corner's process at 125 C | schematic | met |
 | dac1_delay, dac2_delay (dac_step, project) | at most 10 ns | 2.71 ns, 2.69 ns | slow_cold | extracted first integrator | met |
-| dac2_ratio_error (dac_step, project) | -3 to +3 % | +1.73 % (-0.05 typical, -0.52 fast_hot) | slow_cold | schematic T | met |
-| int1_range (integrator_range, project) | at least 0.8 VFS | 0.82 VFS (1.12 typical, 1.23 slow_cold) | fast_hot | extracted ota1 | met |
-| int2_range (integrator_range, project) | at least 0.8 VFS | 0.90 VFS (1.01 typical, 1.05 slow_cold) | fast_hot | schematic | met |
-| loop_settling (half_scale, project) | at most 10 us | 7.34 us (3.55 typical, 3.41 slow_cold) | fast_hot | extracted first integrator | met |
-| pd_release_settling (model, project) | at most 10 us | 6.94 us (4.02 typical, 3.91 slow_cold) | fast_hot | extracted first integrator | met |
-| idle_run_length (half_scale, project) | at most 6 | 8 (5 typical and fast_hot) | slow_cold | extracted first integrator | open |
-| model_temperature_typical (project) | at least 70 dB | 73.73 dB at 125 C (77.87 at -40 C) | typical part | model | met |
-| model_temperature_fast_cold (project) | at least 70 dB | 73.78 dB | fast_hot part at -40 C | model | met |
-| model_temperature_slow_hot (project) | at least 70 dB | 73.08 dB | slow_cold part at 125 C | model | met |
-| model_sndr_m1dbfs (project) | at least 70 dB | 77.11 dB at -1 dBFS | typical | model | met |
-| model_sndr_m1dbfs_stretch (printed, gates nothing) | at least 70 dB | 65.52 dB (79.82 fast_hot) | slow_cold | model | missed at slow_cold, listed |
+| dac2_ratio_error (dac_step, project) | -3 to +3 % | +1.15 % (-0.56 typical, -0.87 fast_hot) | slow_cold | schematic T | met |
+| int1_range (integrator_range, project) | at least 0.8 VFS | 0.813 VFS (1.10 typical, 1.21 slow_cold) | fast_hot | extracted ota1 | met |
+| int2_range (integrator_range, project) | at least 0.8 VFS | 0.93 VFS (1.04 typical, 1.08 slow_cold) | fast_hot | schematic | met |
+| loop_settling (half_scale, project) | at most 10 us | 7.29 us (3.08 typical, 4.12 slow_cold) | fast_hot | extracted first integrator | met |
+| pd_release_settling (model, project) | at most 10 us | 8.14 us (4.64 typical, 6.77 fast_hot) | slow_cold | extracted first integrator | met |
+| idle_run_length (half_scale, project) | at most 6 | 10 (5 typical and fast_hot) | slow_cold | extracted first integrator | open |
+| model_temperature_typical (project) | at least 70 dB | 73.33 dB at 125 C (77.23 at -40 C) | typical part | model | met |
+| model_temperature_fast_cold (project) | at least 70 dB | 73.82 dB | fast_hot part at -40 C | model | met |
+| model_temperature_slow_hot (project) | at least 70 dB | 72.94 dB | slow_cold part at 125 C | model | met |
+| model_sndr_m1dbfs (project) | at least 70 dB | 77.67 dB at -1 dBFS | typical | model | met |
+| model_sndr_m1dbfs_stretch (printed, gates nothing) | at least 70 dB | 64.79 dB (79.87 fast_hot) | slow_cold | model | missed at slow_cold, listed |
 | quantizer_decisions (project) | 0 | 0 | every corner | schematic | met |
 | quantizer_delay (project) | at most 20 ns | 1.60 ns | slow_cold | schematic | met |
 | dac_switch_ratio (project) | at most 1 % | 0.74 % | slow_cold | schematic | met |
@@ -103,23 +106,26 @@ of integrator_range and of the model now starts from a power-up transient
 | bias_pulse, bias_pulse_max (project) | at least 1.5 us, at most 6 us | 2.92 us (fast_hot), 4.84 us (slow_cold) | | schematic | met |
 | gate_release_settle (gate_startup, project) | at most 15 us | 14.2 us (12.3 typical, 9.1 fast_hot) | slow_cold | schematic | met |
 | gate_pd_current (gate_startup, project) | at most 0.2 uA | 0.00004 uA | typical | schematic | met |
-| pd_current (pd, project) | at most 1 uA | 0.036 uA | typical | extracted first integrator | met |
-| pd_current_stretch (pd, printed, gates nothing) | at most 1 uA | 1.76 uA (0.0017 slow_cold) | fast_hot | extracted first integrator | missed at fast_hot, listed |
+| pd_current (pd, project) | at most 1 uA | 0.033 uA | typical | extracted first integrator | met |
+| pd_current_stretch (pd, printed, gates nothing) | at most 1 uA | 1.78 uA (0.0055 slow_cold) | fast_hot | extracted first integrator | missed at fast_hot, listed |
 | integrator1: drc, lvs | 0 errors, match | 0, all three cells match | | layout | met |
-| integrator1: pair_hd3 (pair_linearity, 10 samples) | at most -72 dBc | -73.85 dBc (-87.15 dBc best) | slow_cold | extracted pair | met |
+| integrator1: pair_hd3 (pair_linearity, 10 samples) | at most -72 dBc | -73.94 dBc (-87.35 dBc best) | slow_cold | extracted pair | met |
 
 The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The planted
 faults are a layout fault in the integrator1 configuration (half of an R1
 chain on the wrong summing node), which LVS catches, crossed Miller
 capacitors in ota1 and in ota2, which ota1_phase_margin and
-ota2_phase_margin catch (the ota1 patch crosses the drawing too, because
-ota1 is simulated extracted), one of the twelve PMOS devices of a DAC1
+ota2_phase_margin are to catch (the ota1 patch crosses the drawing too,
+because ota1 is simulated extracted), one of the twelve PMOS devices of a DAC1
 reference switch, which moves the DAC gain and offset that the model takes
 and which dac_switch_ratio catches, a shunt of one unit where the Rdac2
 T-network has two, which dac2_ratio_error catches, and a comb register of
-the decimator one bit short, which logic_bench catches. All six were caught
-in the CI run. The datasheet (`doc/datasheet.rst`) gives the block figures
+the decimator one bit short, which logic_bench catches. Five were caught in
+the CI run. With ota1's capacitors crossed, ota1_loop missed its phase
+margin at typical and fast_hot but found no operating point at slow_cold,
+where the faulted OTA oscillates through its power-up, so that fault is
+listed as not caught. The datasheet (`doc/datasheet.rst`) gives the block figures
 at every corner, the crossings record (`doc/crossings.rst`) the runs at the
 crossings of the ranges and with mismatch, and the pending list the open
 items with their best figures.
@@ -158,15 +164,15 @@ matplotlib, and `python3 tools/plots.py records` redraws the plots of the
 records. The logic flow needs the OpenROAD flow scripts at `$FLOW_HOME`,
 with Yosys, OpenROAD and KLayout.
 
-The CI run of the results table, on a clean clone of commit 8fcd6aa of
-2026-12-24, took 2892 s on eight cores against the aim of 30 minutes. Its
-spec group took 2792 s, and the nine whole-modulator runs of 76 to 88 us
-(half_scale, transfer and the model bench's transistor run) took 20.0 to 24.5
-minutes each of ngspice analysis, against 27 to 32 minutes and 3659 s for
-the whole CI run of commit 694fdc3, before the merged extraction and the
-window from clock 128. The CI run of commit be8ce83, on the same circuits,
-took 3273 s with `make model-records` running beside it at the lowest
-priority for its last 21 minutes. The pending list records the time.
+The CI run of the results table, on a clean clone of commit 36f1cf2 of
+2026-12-25, took 4196 s on eight cores against the aim of 30 minutes. Its
+spec group took 2934 s and its faults group 1240 s, whose last runs to end
+were the OTA loop benches with the planted crossed Miller capacitors, each
+with two power-ups of an oscillating circuit at each corner. The CI run of
+commit 8fcd6aa took 2892 s, with a spec group of 2792 s; the nine
+whole-modulator runs of 76 to 88 us (half_scale, transfer and the model
+bench's transistor run) took 20.0 to 24.5 minutes each of ngspice analysis
+there. The pending list records the time.
 
 Each drawn cell is simulated from the project's own extraction. `make
 layout` reads each cell's GDS into Magic, flattens it, extracts
