@@ -40,7 +40,7 @@ The pins of the hard macro are listed in the table below.
 
    "VDD, VSS", supply, 1.08 to 1.32 V, core supply and ground
    VDDH, supply, 3.0 to 3.6 V, "gate generator, string and level shifters"
-   "INP, INN", analog in, 0.3 V common mode, "input, full scale 0.5 V peak differential"
+   "INP, INN", analog in, 0.3 V common mode, "input, full scale 0.5 V peak differential, at most 100 ohm source impedance"
    "VREFP, VREFN", analog in, "0.55 V, 0.05 V", "DAC reference, at most 100 ohm source impedance"
    CLK, digital in, VDD, "5.12 MHz, 50 % duty"
    TRIM[4:0], digital in, VDD, "time-constant code, static"
@@ -80,7 +80,7 @@ Where a row takes mismatch samples, the figure is the worst of ten.
    "Density error at -0.5, -0.25, +0.25 FS", 0, 0, 0, at most 0.015 (typical), "transistors, extracted"
    "Power from VDD and VDDH, +0.5 FS", 0.189 mW, 0.303 mW, 0.485 mW, at most 0.7 mW (typical), "transistors, extracted"
    "Current in PD from VDD, VDDH, VREFP and VREFN", 0.0055 uA, 0.033 uA, 1.78 uA, at most 1 uA (project; typical), "transistors, extracted"
-   "Input noise at 125 C, 20 Hz to 20 kHz", 16.60 uV, 16.86 uV, 17.28 uV, at most 20 uV, "estimate from .noise, extracted"
+   "Input noise at 125 C and zero input, 20 Hz to 20 kHz", 16.60 uV, 16.86 uV, 17.28 uV, at most 20 uV, "estimate from .noise, extracted"
    "HD3 of the R1 pair at 250 mV, 10 samples", -87.15 dBc, -78.05 dBc, -73.83 dBc, at most -72 dBc, "transient sweep, extracted pair"
    "f_u1 error after the 27 C trim", +0.46 %, +0.83 %, +1.34 %, -3 to +3 %, "tester procedure, extracted"
    "f_u1 shift at VDDH 3.0 and 3.6 V", -0.0008 %, -0.0006 %, -0.0004 %, -1.5 to +1.5 % (project), "tester procedure, extracted"
@@ -107,10 +107,12 @@ Where a row takes mismatch samples, the figure is the worst of ten.
 
 The density over 256 clocks moves in counts of 0.0039. The noise figure is
 an estimate from ``.noise``, because ngspice has no periodic noise analysis
-and its devices are silent in transient. Its largest contributors at every
-corner are the two halves of OTA1's input pair (40 merged fingers each in
-the extraction), at 4.4 to 4.6 uV each, and then units of the extracted R1
-chains, at 3.3 to 3.7 uV each.
+and its devices are silent in transient. It is taken at zero input, where no
+triode device carries DC. A DC input makes the triode resistors carry
+current, and their flicker noise then adds to the figure, which does not
+include it. Its largest contributors at every corner are the two halves of
+OTA1's input pair (40 merged fingers each in the extraction), at 4.4 to 4.6
+uV each, and then units of the extracted R1 chains, at 3.3 to 3.7 uV each.
 
 3.2 Per corner
 --------------
@@ -151,9 +153,10 @@ corner in the table below.
    "VG settling after start-up and after a PD release", "12.8, 12.3 us", "13.2, 14.2 us", "9.2, 9.1 us", "at most 20, 15 us (project)"
    Gate reference loop phase margin, 71.7 deg, 67.8 deg, 75.4 deg, at least 55 deg (project)
 
-The tester code can differ by one from the DC search's code, because the
-tester times the ramp of the whole first integrator. The half-scale
-waveforms at the typical corner of the same run are shown below.
+The tester code can differ by up to two codes from the DC search's code
+(28 and 30 at slow_cold), because the tester times the ramp of the whole
+first integrator. The half-scale waveforms at the typical corner of the same
+run are shown below.
 
 .. image:: half_scale.png
 
@@ -418,7 +421,10 @@ is released once the NPN bases rise.
 The 32 taps span 1.78 to 2.35 V at tt and 27 C. That covers the trimmed VG of
 every process and capacitor corner (about 1.85 V for a fast part with
 low-capacitance passives, 2.34 V for a slow part with high-capacitance
-passives), the reference's own spread and about two codes of its mismatch.
+passives) and the reference's own spread. At the slow part with
+high-capacitance passives the tester's search ends on code 30 of 31, so less
+than two codes of the reference's mismatch are covered there, and a part
+whose mismatch needs more ends on code 31, where the search fails.
 The tap lengths come from ``tools/gate_taper.py``, which makes the steps in
 triode resistance equal at ss and -40 C, where they are largest.
 
@@ -475,7 +481,11 @@ list.
 The benches of the whole modulator, the noise and the linearity do not run
 the tester's ramp. They find, at 27 C, the code whose R1 is 75 kohm scaled
 by 15.3 pF over the corner's own C1, in a DC search on the pair, and print
-the code and the target.
+the code and the target. The whole-modulator figures of this datasheet are
+therefore those of a part trimmed to the DC search's code. The tester's
+code, two codes higher at slow_cold, gives larger integrator swings there,
+with which the second integrator can be driven past its linear range at
++0.5 FS.
 
 The VG of every code at the typical corner (VDDH 3.3 V) is given below, from
 the gate_sweep bench of the CI run of 2026-12-23 (schematic). The largest
@@ -631,39 +641,41 @@ slow_cold against 77.35 dB at typical (CI run of section 3.1). The k sweep
 of section 5 shows how SNDR falls at both ends of k.
 
 Each integrator answers a DAC edge 8 to 19 ns after the half-clock delay
-(the path delays of section 5.2). At +0.5 FS the bitstream at slow_cold
-holds runs of up to 10 ones between runs of two or three zeros, in bursts
-when both integrators swing out to about 0.68 VFS, against 5 at typical and
-fast_hot and the ideal loop's 5. The model with the slow_cold part's block
-runs gives 7. The model carries the measured delays and agrees
-with the transistors' density within one count at every corner.
+(the path delays of section 5.2). At +0.5 FS the bitstream at slow_cold, at
+the DC search's code 28, holds runs of up to 10 ones between runs of two or
+three zeros, in bursts when both integrators swing out to about 0.68 VFS,
+against 5 at typical and fast_hot and the ideal loop's 5. The model with the
+slow_cold part's block runs gives 7. The model carries the measured delays
+and agrees with the transistors' density within one count at every corner.
 
 The start-up pulse SU ties OTA1's load gates to a fast replica and shorts
-OTA2's load filter, so both common modes settle within 10 mV 3.1 to 7.3 us
-after the supply ramp and 4.6 to 8.1 us after a PD release. VG settles 9.1
-to 14.2 us after either. The density rows count from clock 128
-(25 us), and a user must allow 25 us from the supply ramp or a PD release
-to the first valid bit.
+OTA2's load filter, so both common modes settle, at the DC search's codes,
+within 10 mV 3.1 to 7.3 us after the supply ramp and 4.6 to 8.1 us after a
+PD release. VG settles 9.1 to 14.2 us after either. The density rows count
+from clock 128 (25 us), and a user must allow 25 us from the supply ramp or
+a PD release to the first valid bit.
 
 At fast_hot OTA1 follows to 0.81 VFS (integrator_range), above the 0.8 VFS
-that the loop was planned for. At slow_cold the integrators reach 0.68 and
-0.69 VFS at +0.5 FS on the transistors, within their linear ranges of 1.21
-and 1.08 VFS there.
+that the loop was planned for. At slow_cold, at the DC search's code 28,
+the integrators reach 0.68 and 0.69 VFS at +0.5 FS on the transistors,
+within their linear ranges of 1.21 and 1.08 VFS there. The tester's code 30
+gives larger swings, with which the second integrator can be driven past
+its linear range.
 
 The largest step of the gate string is 2.10 % at slow_cold, against the 2 %
 of the project row. The span from 1.78 to 2.35 V that the trim needs over
 process, capacitor corners and the reference's mismatch takes 31 steps of
 that size at ss and -40 C. Three attempts are recorded in the pending list.
 
-The crossings record, made on the mended common-mode loops, finds two
-misses beside the string's steps. OTA1 at ss transistors with
-low-capacitance passives, 1.08 V and 125 C keeps 54.1 deg of common-mode
-margin in normal mode and 52.9 deg in HOLD, with 59.3 dB of DC gain and its
-output common mode at 0.254 V, and the bias block of a fast part with
-high-capacitance passives at -40 C settles 10.02 us after the supply ramp
-against 3 us. Both are listed. The ota1 layout is large (0.175 mm2). It is drawn in device rows with a routing channel above and
-below each row and one Metal4 trunk for each net, and it has not been
-compacted.
+The crossings record, made on the mended common-mode loops, finds two misses
+beside the string's steps. OTA1 at ss transistors with low-capacitance
+passives, 1.08 V and 125 C keeps 54.1 deg of common-mode margin in normal
+mode and 52.9 deg in HOLD, with 59.3 dB of DC gain and its output common
+mode at 0.254 V, and the bias block of a fast part with high-capacitance
+passives at -40 C settles 10.02 us after the supply ramp against 3 us. Both
+are listed. The ota1 layout is large (0.175 mm2). It is drawn in device rows
+with a routing channel above and below each row and one Metal4 trunk for
+each net, and it has not been compacted.
 
 11. Verification status
 =======================

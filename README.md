@@ -61,7 +61,7 @@ section 7).
 | bias_startup_current (bias_startup) | at least 1 uA | 3.43 uA | slow_cold | schematic | met |
 | bias_startup_settle | at most 20 us | 2.32 us | slow_cold | schematic | met |
 | ugf_after_trim (trim) | -3 to +3 % | +1.34 % (+0.83 typical, +0.46 fast_hot) | slow_cold | extracted first integrator | met |
-| input_noise (noise, 125 C) | at most 20 uV | 17.28 uV (16.60 to 17.28) | fast_hot | extracted first integrator | met |
+| input_noise (noise, 125 C, zero input; a DC input adds the triode resistors' flicker noise, not included) | at most 20 uV | 17.28 uV (16.60 to 17.28) | fast_hot | extracted first integrator | met |
 | model_sndr (model, four seeds pooled) | at least 70 dB | 73.68 dB (77.35 typical, 75.59 fast_hot) | slow_cold | model | met |
 | model_sndr_stretch (printed, gates nothing) | at least 76 dB | 73.68 dB (75.59 fast_hot) | slow_cold | model | missed at slow_cold and fast_hot, listed |
 | model_agreement (model) | -0.01 to +0.01 | +0.0039 at typical, 0 at slow_cold and fast_hot | | model against extracted first integrator | met |
