@@ -65,7 +65,7 @@ def read_raw(path):
     return names, values[:, 1:]
 
 
-# a node that moves less than this over the settling window has settled
+# a node that moves at most this over the settling window has settled
 SETTLED_SWING = 0.01
 
 
@@ -97,22 +97,22 @@ def settle_window(path, window=None):
     return [names[index] for index in nodes], columns[-1], mean, swing
 
 
-def nodesets(path, window=None):
-    """.nodeset lines of every node voltage of a transient raw file.
+def seed_lines(settled):
+    """.nodeset lines from what settle_window returned.
 
-    A node that settled within the window (see settle_window) is seeded at
-    its last value. One that still rings or oscillates there is seeded at
-    its time-weighted mean over the window, the centre of its swing, where
-    its operating point lies, rather than at one extreme of it.
+    A node that settled within the window is seeded at its last value. One
+    that still rings or oscillates there is seeded at its time-weighted mean
+    over the window, the centre of its swing, where its operating point
+    lies, rather than at one extreme of it.
     """
-    names, last, mean, swing = settle_window(path, window)
+    names, last, mean, swing = settled
     seeds = numpy.where(swing <= SETTLED_SWING, last, mean)
     return [f".nodeset {name}={value:.9g}" for name, value in zip(names, seeds)]
 
 
-def widest_swing(path, window=None):
-    """The node with the largest peak-to-peak swing over the window, and that swing in volts."""
-    names, _, _, swing = settle_window(path, window)
+def widest(settled):
+    """The node with the largest peak-to-peak swing in what settle_window returned, and that swing in volts."""
+    names, _, _, swing = settled
     index = int(numpy.argmax(swing))
     return names[index], float(swing[index])
 

@@ -103,8 +103,8 @@ def run_on_paths(title, body_for, folder, name, minutes=20, check=None):
 
 
 # From zero with the supplies ramped, in steps of at most 2 ns. The points
-# from {first} us on are kept, and every node gets a nodeset for the
-# operating point of the same circuit (noise.nodesets).
+# from the settling window's start on are kept, and every node gets a
+# nodeset for the operating point of the same circuit (noise.seed_lines).
 POWER_UP = """\
 {prelude}
 .control
@@ -138,10 +138,11 @@ def power_up(title, prelude, folder, name, temperature, stop_us, setup="", minut
     need(figures, "settle_done")
     window = (window_us[0] * 1e-6, window_us[1] * 1e-6)
     try:
-        lines = noise.nodesets(state, window)
-        node, swing = noise.widest_swing(state, window)
+        settled = noise.settle_window(state, window)
     except (noise.NoiseError, OSError) as error:
         raise SimulationError(f"{folder}: {error}") from error
+    lines = noise.seed_lines(settled)
+    node, swing = noise.widest(settled)
     path = folder / f"{name}_nodesets.sp"
     comment = (f"* from {window_us[0]:g} to {window_us[1]:g} us the widest swing is {swing * 1e3:.4g} mV, at {node};"
                f" nodes that moved over {noise.SETTLED_SWING * 1e3:g} mV there are seeded at their mean")

@@ -157,6 +157,14 @@ def settle_text(names, rows):
     return raw_text(names, rows, "Transient Analysis", "voltage")
 
 
+def nodesets(path, window=None):
+    return noise.seed_lines(noise.settle_window(path, window))
+
+
+def widest_swing(path, window=None):
+    return noise.widest(noise.settle_window(path, window))
+
+
 SETTLE_NAMES = ["time", "v(o1p)", "i(vvdd)", "v(xint1.xota.tail)", "v(n.xbias.m1.nsg13_lv_nmos#gp)"]
 
 
@@ -166,21 +174,21 @@ def test_nodesets_take_the_time_weighted_mean_of_each_node(tmp_path):
     # value, where the plain mean of the points would be 2 / 3 of it
     path.write_text(settle_text(SETTLE_NAMES, [[0, 0.0, -1e-3, 0.15, 0.0], [1e-6, 0.3, -2e-4, 0.15, 0.6],
                                                [3e-6, 0.3, -2e-4, 0.15, 0.6]]))
-    assert noise.nodesets(path) == [".nodeset v(o1p)=0.25", ".nodeset v(xint1.xota.tail)=0.15"]
+    assert nodesets(path) == [".nodeset v(o1p)=0.25", ".nodeset v(xint1.xota.tail)=0.15"]
 
 
 def test_nodesets_seed_an_oscillating_node_at_its_centre(tmp_path):
     path = tmp_path / "ringing.raw"
     rows = [[k * 1e-9, 0.04 if k % 2 else 0.66, 0.0, 0.15, 0.0] for k in range(9)]
     path.write_text(settle_text(SETTLE_NAMES, rows))
-    assert noise.nodesets(path)[0] == ".nodeset v(o1p)=0.35"
+    assert nodesets(path)[0] == ".nodeset v(o1p)=0.35"
 
 
 def test_nodesets_keep_the_last_value_of_a_settled_node(tmp_path):
     path = tmp_path / "settled.raw"
     # v(o1p) moves 8 mV, within the settled swing, so its last value stands
     path.write_text(settle_text(SETTLE_NAMES, [[0, 0.292, 0.0, 0.15, 0.0], [1e-6, 0.3, 0.0, 0.15, 0.0]]))
-    assert noise.nodesets(path)[0] == ".nodeset v(o1p)=0.3"
+    assert nodesets(path)[0] == ".nodeset v(o1p)=0.3"
 
 
 def test_nodesets_judge_and_average_over_the_window_alone(tmp_path):
@@ -189,10 +197,10 @@ def test_nodesets_judge_and_average_over_the_window_alone(tmp_path):
     rows = [[0, 0.0, 0.0, 0.15, 0.0], [1e-6, 0.1, 0.0, 0.15, 0.0], [2e-6, 0.5, 0.0, 0.15, 0.0],
             [3e-6, 0.1, 0.0, 0.15, 0.0], [4e-6, 0.5, 0.0, 0.16, 0.0]]
     path.write_text(settle_text(SETTLE_NAMES, rows))
-    assert noise.nodesets(path, (1e-6, 3e-6)) == [".nodeset v(o1p)=0.3", ".nodeset v(xint1.xota.tail)=0.16"]
-    assert noise.widest_swing(path, (1e-6, 3e-6)) == ("v(o1p)", pytest.approx(0.4))
+    assert nodesets(path, (1e-6, 3e-6)) == [".nodeset v(o1p)=0.3", ".nodeset v(xint1.xota.tail)=0.16"]
+    assert widest_swing(path, (1e-6, 3e-6)) == ("v(o1p)", pytest.approx(0.4))
     with pytest.raises(noise.NoiseError):
-        noise.nodesets(path, (5e-6, 6e-6))
+        nodesets(path, (5e-6, 6e-6))
 
 
 def test_widest_swing_names_the_node_and_its_peak_to_peak(tmp_path):
@@ -200,7 +208,7 @@ def test_widest_swing_names_the_node_and_its_peak_to_peak(tmp_path):
     for first, second in ((0.3, 0.1), (0.1, 0.3)):
         rows = [[0, 0.3, 0.0, 0.15, 0.0], [1e-6, 0.3 + first, 0.0, 0.15 + second, 0.0]]
         path.write_text(settle_text(SETTLE_NAMES, rows))
-        node, swing = noise.widest_swing(path)
+        node, swing = widest_swing(path)
         assert node == ("v(o1p)" if first > second else "v(xint1.xota.tail)")
         assert swing == pytest.approx(0.3)
 
@@ -209,20 +217,20 @@ def test_nodesets_garbled_or_missing_fail(tmp_path):
     path = tmp_path / "nan.raw"
     path.write_text(settle_text(SETTLE_NAMES, [[0, 0.0, 0.0, 0.0, 0.0], [1e-6, math.nan, 0.0, 0.1, 0.0]]))
     with pytest.raises(noise.NoiseError):
-        noise.nodesets(path)
+        nodesets(path)
     path = tmp_path / "currents.raw"
     path.write_text(settle_text(["time", "i(vvdd)"], [[0, 1e-3]]))
     with pytest.raises(noise.NoiseError):
-        noise.nodesets(path)
+        nodesets(path)
     path = tmp_path / "short.raw"
     path.write_text(settle_text(SETTLE_NAMES, [[0, 0.3, 0.0, 0.1, 0.0]]).rsplit("\n", 3)[0] + "\n")
     with pytest.raises(noise.NoiseError):
-        noise.nodesets(path)
+        nodesets(path)
     path = tmp_path / "one_point.raw"
     path.write_text(settle_text(SETTLE_NAMES, [[0, 0.3, 0.0, 0.1, 0.0]]))
     with pytest.raises(noise.NoiseError):
-        noise.nodesets(path)
+        nodesets(path)
     with pytest.raises(noise.NoiseError):
-        noise.widest_swing(path)
+        widest_swing(path)
     with pytest.raises(OSError):
-        noise.nodesets(tmp_path / "missing.raw")
+        nodesets(tmp_path / "missing.raw")
